@@ -1,0 +1,45 @@
+# ligain
+PYTHON ?= build/venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/ligain.toml
+
+.PHONY: all build rtl sizing venv test check function clean
+
+all: function
+
+build: rtl sizing
+
+# logic for d_cosim
+rtl: build/rtl/ligain_ctrl.vvp
+
+build/rtl/ligain_ctrl.vvp: rtl/ligain_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Python environment for the sizing script and tests
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# maximum-achievable-gain pick
+sizing: build/sizing/pick.txt
+
+build/sizing/pick.txt: venv $(wildcard sizing/*.py)
+	mkdir -p build/sizing
+	$(PYTHON) -m sizing --out $@
+
+# whole circuit at tt: trim code and gain
+function: build
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

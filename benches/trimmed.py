@@ -1,0 +1,98 @@
+# ligain trimmed bench
+
+import ligain_sim as sim
+
+# drain inductors, one a stage, whose DC current is the stage's current
+STAGES = ["l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch"]
+PORTS = """
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+"""
+NOMINAL_MA = 6.0
+
+
+def params(vsup, code, search):
+    values = {"vsup": vsup, "en0": 0 if search else 1, "ton": "200n", "te0": 0,
+              "te1": 1 if search else 0, "tten": "500n"}
+    values.update(sim.code_bits(code))
+    return values
+
+
+def stage_currents(settings, name, vsup, code):
+    """Chain current and each stage's current in an operating point at the corner."""
+    body = sim.circuit(settings, params(vsup, code, search=False)) + PORTS
+    lines = ["op"]
+    for index, vector in enumerate(STAGES, 1):
+        lines.append(f'let stage{index} = 1000*abs({vector})')
+        lines.append(f'echo "figure: stage{index}_ma $&stage{index}"')
+    values = sim.run(settings, name, body, "\n".join(lines), [f"stage{i}_ma" for i in range(1, len(STAGES) + 1)])
+    stages = [values[f"stage{i}_ma"] for i in range(1, len(STAGES) + 1)]
+    return sum(stages), stages
+
+
+def search(settings):
+    """The search at 27 C and 1.8 V, as the tester trims; the code from the trim_code pins."""
+    body = sim.circuit(settings, params(1.8, 0, search=True)) + PORTS
+    control = """save v(done) v(q4) v(q3) v(q2) v(q1) v(q0) v(vbond)
+option temp=27
+tran 5n 9.5u
+let last = length(time) - 1
+let supply = v(vbond)[last]
+let done = v(done)[last]
+let q4 = v(q4)[last]
+let q3 = v(q3)[last]
+let q2 = v(q2)[last]
+let q1 = v(q1)[last]
+let q0 = v(q0)[last]
+echo "figure: supply $&supply"
+echo "figure: done $&done"
+echo "figure: q4 $&q4"
+echo "figure: q3 $&q3"
+echo "figure: q2 $&q2"
+echo "figure: q1 $&q1"
+echo "figure: q0 $&q0"
+"""
+    values = sim.run(settings, "search", body, control, ["supply", "done", "q4", "q3", "q2", "q1", "q0"])
+    if values["done"] < values["supply"] / 2:
+        raise sim.BenchError("done is low at the end of the search")
+    return sim.code_from_levels([values[f"q{bit}"] for bit in (4, 3, 2, 1, 0)], values["supply"])
+
+
+def s_parameters(settings, vsup, code):
+    body = sim.circuit(settings, params(vsup, code, search=False)) + PORTS
+    control = """sp lin 11 2.4g 2.5g
+let Rbase = 50
+wrs2p band.s2p
+echo "figure: written 1"
+"""
+    sim.run(settings, "band", body, control, ["written"])
+    frequency, s = sim.read_touchstone(f"{settings['SIGNOFF_DIR']}/band.s2p")
+    center = abs(frequency - 2.45e9).argmin()
+    return float(sim.db(s[center, 1, 0])), float(sim.db(s[:, 0, 0]).max())
+
+
+def body():
+    settings = sim.environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+
+    sim.log("untrimmed current at code 16")
+    untrimmed, _ = stage_currents(settings, "untrimmed", vdd, 16)
+
+    sim.log("search at 27 C and 1.8 V")
+    code = search(settings)
+    sim.log(f"search found code {code}")
+
+    sim.log(f"code {code} at {vdd} V and {settings['SIGNOFF_TEMP']} C")
+    current, stages = stage_currents(settings, "trimmed", vdd, code)
+    s21, s11 = s_parameters(settings, vdd, code)
+
+    figures = {"trim_code": code, "untrimmed_ma": untrimmed,
+               "untrimmed_error_pct": 100 * (untrimmed - NOMINAL_MA) / NOMINAL_MA,
+               "current_ma": current, "s21_db": s21, "s11_db": s11}
+    for index, value in enumerate(stages, 1):
+        figures[f"stage{index}_ma"] = value
+    return figures
+
+
+if __name__ == "__main__":
+    sim.main(body)

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn. Each
+finding below was worked as a concrete failing case, and the plan was changed for
+each. Cases R1 to R9 come from the first review and C1 to C3 from a second one.
+The last column names the run that covers the case, or the signoff/pending row
+where that run comes in a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the rail on the error amplifier's inverting input, the inverting pass
+       device closes a positive loop. The rail latches near 1.2 V at about 25 mA.
+     - serious
+     - The rail goes to the non-inverting input and vrep to the inverting one.
+       The loop-gain phase at 10 kHz is printed beside the margin, so a sign
+       error can't pass as a margin.
+     - rail_loop (rail_pm), startup, fault ea_inputs_swapped on function_tt
+   * - R2
+     - The inductor's full Q loss in series dropped 46 mV across the interstage
+       inductor, so the second stage ran about 30% below the replica's density.
+     - serious
+     - The Q loss is a parallel resistor and only the metal resistance is in
+       series. C3 revisits the size of that resistance.
+     - trimmed (stage currents printed), sizing tests
+   * - R3
+     - gm falls 1.3 to 1.5 times from -40 to 125 C at a fixed current, which moves
+       two plain stages by about 6 dB against a 4 dB spread.
+     - serious
+     - Each stage gets a poly shunt-feedback resistor from drain to gate, and the
+       sizing script picks for a spread of 3 dB or less.
+     - trimmed (s21, s21_peak, spread goal), sizing tests
+   * - R4
+     - With the inductor as the gate node's only loss, the input match had a Q near
+       5 and missed S11 at the band edges of the slow and fast corners.
+     - serious
+     - The feedback resistor lowers the gate node's resistance and the match's Q.
+       The sizing script checks S11 at the band edges.
+     - trimmed (s11) at every corner, sizing tests
+   * - R5
+     - A ratio of 300 trips at exactly 6.0 mA, so the search lands 0 to 2% low.
+     - serious
+     - Rref is 303 times Rsense, so the trip point is 6.06 mA, half an LSB above
+       6.0 mA. The bench's iref source has 1 Gohm in parallel.
+     - trimmed (current, current_mismatch)
+   * - R6
+     - A 12 us transient could not hold the untrimmed point and a 32 + 5 x 16 cycle
+       search.
+     - moderate
+     - The waits come from the rail's measured settling and the bench's stop time
+       follows the sequence. The bench fails when done is low at the end.
+     - trimmed, function
+   * - R7
+     - With iref missing, or a part out of range, the search raises done with 00000
+       or 11111.
+     - moderate
+     - The DAC range puts the offset plus 3 sigma within codes 1 to 30, so codes 0
+       and 31 mean reject. The comparator's output is held low while it is off.
+     - pending: logic bench cases with the comparator stuck (third step), a run
+       with iref open (second step)
+   * - R8
+     - test_en falling mid-search left the search running against a powered-down
+       comparator.
+     - moderate
+     - test_en low aborts the search and clears done.
+     - pending: logic bench case at each bit (third step)
+   * - R9
+     - CI counted 33 to 40 minutes on 8 cores against 30.
+     - moderate
+     - The shorter search, a timed bench table in the README, and one ngspice
+       process a corner for the model's sweep.
+     - bench times in the README

@@ -1,0 +1,140 @@
+# Sizing entry point
+import os
+
+# Keep linear algebra on one thread, so that the search takes the same path on every machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import check, kit, pick, search, sweep
+from .chain import Parts
+from .device import FitError
+from .models import Models
+from .spice import SpiceError
+from .touchstone import TouchstoneError
+
+SWEPT_FINGERS = tuple(range(2, 59, 2))
+SIZING_POINTS = (kit.Point("tt", "typ", 27), kit.Point("ss", "high", 125), kit.Point("ff", "low", -40))
+STAGE_COUNTS = (2, 3)
+
+
+def log(message):
+    print(f"[sizing] {message}", flush=True)
+
+
+def transformation_loss_db(first, second, q):
+    """Loss of an L-section between two resistances whose coil has the given Q."""
+    high, low = max(first, second), min(first, second)
+    return 10 * math.log10(1 + math.sqrt(max(high / low - 1, 0.0)) / q)
+
+
+def matching_loss_db(unit, q):
+    """Loss of the input and output matches of one device to 50 ohm, with coils of the given Q.
+
+    The input's series capacitance is tuned out by a coil whose loss adds to Rin, and the output's parallel
+    capacitance by a shunt coil whose loss adds to 1/Rout. Each side then needs an L-section to 50 ohm."""
+    omega = 2 * math.pi * unit.frequency
+    input_loss = 1 / (omega * unit.cin * q)
+    input_db = 10 * math.log10(1 + input_loss / unit.rin) + transformation_loss_db(50.0, unit.rin + input_loss, q)
+    output_loss = omega * unit.cout / q
+    output_db = (10 * math.log10(1 + output_loss * unit.rout)
+                 + transformation_loss_db(50.0, 1 / (1 / unit.rout + output_loss), q))
+    return input_db + output_db
+
+
+def coil_q(swept, point):
+    """Q of the inductor cell at the centre frequency."""
+    frequencies, admittance = swept.passives.inductor_band[point]
+    impedance = 1 / admittance[int(np.argmin(abs(frequencies - sweep.CENTRE)))]
+    return impedance.imag / impedance.real
+
+
+def screen(models, swept):
+    """Maximum achievable gain per finger count, less the loss of its input and output matches."""
+    log("unilateral model at 2.45 GHz (Rin, Cin series; Rout, Cout parallel): maximum achievable gain of one device,")
+    log("  less the loss of its 50 ohm matches with the inductor cell's Q, an upper bound that leaves out feedback and the rail")
+    log("  point       fingers  Rin/ohm  Cin/fF  Rout/ohm  Cout/fF  gm/mS   MAG/dB  IL/dB  net/dB")
+    for point in SIZING_POINTS:
+        q = coil_q(swept, point)
+        log(f"  {point.name}: coil Q {q:.1f}")
+        for fingers in (4, 8, 16, 24, 32, 40, 48, 56):
+            unit = models.unit(point, fingers)
+            mag = 10 * math.log10(unit.max_gain())
+            loss = matching_loss_db(unit, q)
+            log(f"  {point.name:10s} {fingers:7d} {unit.rin:8.2f} {unit.cin * 1e15:7.1f} {unit.rout:9.0f} "
+                f"{unit.cout * 1e15:8.1f} {unit.gm * 1e3:6.2f} {mag:8.2f} {loss:6.2f} {mag - loss:7.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sizing", description="Size the ligain RF chain.")
+    parser.add_argument("--out", default="build/sizing/pick.txt", help="pick file to write")
+    parser.add_argument("--work", default=None, help="folder for the ngspice runs (default: beside the pick)")
+    parser.add_argument("--generations", type=int, default=120, help="search generations per stage count")
+    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("--no-check", action="store_true", help="skip the transistor check of the pick")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    work = Path(arguments.work) if arguments.work else out.parent / "work"
+    started = time.time()
+
+    try:
+        log(f"two-port sweep of nfet_01v8, {sweep.FINGER_WIDTH:g} um fingers, L = {sweep.LENGTH:g} um, "
+            f"{sweep.DENSITY * 1e6:g} uA/um, Vgs = Vds")
+        swept = sweep.run(work / "sweep", SWEPT_FINGERS, log=log)
+        models = Models(swept, sweep.CENTRE)
+        parts = Parts(swept, models)
+        screen(models, swept)
+
+        log("search of the complete loaded network at the nine points")
+        judge = search.Judge(parts)
+        candidates = []
+        for stages in STAGE_COUNTS:
+            design = pick.quantised(search.optimise(judge, stages, arguments.seed, arguments.generations, log=log), parts)
+            score = judge.score(design)
+            log(f"  {stages} stages: fingers {design.fingers}, S21 {score.s21_db.min():.2f} to {score.s21_db.max():.2f} dB, "
+                f"spread {score.spread_db:.2f} dB, S11 {score.s11_db.max():.2f} dB, K {score.k_min:.2f}")
+            candidates.append((score.cost, stages, design, score))
+        cost, stages, design, score = min(candidates, key=lambda item: (item[0], item[1]))
+        log(f"picked {stages} stages (lowest cost {cost:.2f}; fewer stages win a tie)")
+        log(f"  margins to the specification: S21 {score.s21_db.min() - 12:.2f} dB over 12 dB, spread "
+            f"{4 - score.spread_db:.2f} dB under 4 dB, S11 {-7 - score.s11_db.max():.2f} dB under -7 dB, "
+            f"K {score.k_min - 1:.2f} over 1")
+        missed = [name for name, bad in (("S21 of 13 dB", score.s21_db.min() < 13), ("spread of 3 dB", score.spread_db > 3),
+                                         ("S11 of -10 dB", score.s11_db.max() > -10), ("K of 1.3", score.k_min < 1.3)) if bad]
+        if missed:
+            log(f"  warning: the pick misses the design target of {', '.join(missed)}")
+        slow, fast = kit.Point("ss", "high", 125), kit.Point("ff", "low", -40)
+        log(f"  S11 at the band edges: slow 2.5 GHz {_band_edge(judge, design, slow, 2):.2f} dB, "
+            f"fast 2.4 GHz {_band_edge(judge, design, fast, 0):.2f} dB")
+
+        replica = sum(design.fingers) // 10
+        compensation = pick.compensation(design, parts)
+        deficits, _ = pick.gate_deficits(design, parts)
+        log(f"  gate deficits at 27 C: {', '.join(f'{value * 1e3:.1f} mV' for value in deficits)}; "
+            f"replica metal {compensation:.1f} ohm")
+
+        checked = None
+        if not arguments.no_check:
+            checked = check.run(work / "check", design, parts, replica, compensation, log=log)
+        pick.write(out, design, parts, replica, compensation, score, checked)
+        log(f"wrote {out} in {time.time() - started:.0f} s")
+    except (SpiceError, TouchstoneError, FitError, FileNotFoundError) as error:
+        log(f"error: {error}")
+        return 1
+    return 0
+
+
+def _band_edge(judge, design, point, index):
+    band = judge.band.s_parameters(design)
+    return float(20 * np.log10(abs(band[judge.band.points.index(point), index, 0, 0])))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+# Chain netlist against the sizing pick
+import re
+from pathlib import Path
+
+import pytest
+
+from sizing import pick
+
+ROOT = Path(__file__).resolve().parent.parent
+PICK = ROOT / "build" / "sizing" / "pick.txt"
+
+
+def instances(cell):
+    """Instance lines of a cell file as {name: (nodes, model, parameters)}."""
+    found = {}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        line = line.split("$", 1)[0].strip()
+        if not line or line[0] in "*." or line[0].lower() not in "xrc":
+            continue
+        words = line.split()
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        positional = [word for word in words[1:] if "=" not in word]
+        found[words[0].lower()] = (positional[:-1], positional[-1], parameters)
+    return found
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    assert match, f"not a number: {text}"
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    print(f"reading {PICK}")
+    return pick.read(PICK)
+
+
+def test_pick_is_two_stages(chosen):
+    assert chosen["stages"] == 2, "the cells hold two stages; a pick of another count needs new cells"
+
+
+def test_gain_transistors(chosen):
+    print("checking ligain_gm against the pick")
+    cells = instances("ligain_gm")
+    width, length = chosen["finger_width_um"], chosen["length_um"]
+    for stage, name in ((1, "xm1"), (2, "xm2")):
+        nodes, model, parameters = cells[name]
+        assert model == "sky130_fd_pr__nfet_01v8"
+        assert int(parameters["nf"]) == chosen[f"fingers_{stage}"], name
+        assert number(parameters["w"]) == pytest.approx(width * chosen[f"fingers_{stage}"]), name
+        assert number(parameters["l"]) == pytest.approx(length), name
+        for key in ("ad", "as", "pd", "ps"):
+            assert number(parameters[key]) > 0, f"{name} has no {key}"
+
+
+def test_replica(chosen):
+    cells = instances("ligain_gm")
+    replicas = [value for name, value in cells.items() if name.startswith("xrep")]
+    fingers = sum(int(parameters["nf"]) for _, _, parameters in replicas)
+    assert fingers == chosen["replica_fingers"]
+    assert 10 * fingers == chosen["fingers_1"] + chosen["fingers_2"]
+    for nodes, model, parameters in replicas:
+        assert nodes[0] == nodes[1], "the replica is diode-connected"
+        assert number(parameters["w"]) == pytest.approx(chosen["finger_width_um"] * int(parameters["nf"]))
+        assert number(parameters["l"]) == pytest.approx(chosen["length_um"])
+    nodes, value, parameters = cells["rcomp"]
+    assert number(value) == pytest.approx(chosen["compensation_ohm"], abs=0.05)
+    assert "tc1" in parameters
+
+
+def test_passives(chosen):
+    print("checking ligain_rf against the pick")
+    cells = instances("ligain_rf")
+
+    def side(name):
+        _, model, parameters = cells[name]
+        assert model == "sky130_fd_pr__cap_mim_m3_1", name
+        assert number(parameters["w"]) == number(parameters["l"]), name
+        return number(parameters["w"])
+
+    def poly(name):
+        _, model, parameters = cells[name]
+        assert model == "sky130_fd_pr__res_generic_po", name
+        assert number(parameters["w"]) == pytest.approx(chosen["poly_width_um"]), name
+        return number(parameters["l"])
+
+    def coil(name):
+        _, model, parameters = cells[name]
+        assert model == "ligain_ind", name
+        value = number(parameters["ind"])
+        assert value <= 10e-9, f"{name} is over 10 nH"
+        return value * 1e9
+
+    assert side("xcin") == pytest.approx(chosen["input_mim_side_um"])
+    assert coil("xlin") == pytest.approx(chosen["input_inductance_nh"])
+    assert poly("xrgate") == pytest.approx(chosen["filter_length_um"])
+    assert side("xcgate") == pytest.approx(chosen["filter_mim_side_um"])
+    for stage in (1, 2):
+        assert coil(f"xl{stage}") == pytest.approx(chosen[f"drain_inductance_{stage}_nh"])
+        assert side(f"xct{stage}") == pytest.approx(chosen[f"drain_mim_{stage}_side_um"])
+        assert poly(f"xrf{stage}") == pytest.approx(chosen[f"feedback_{stage}_length_um"])
+    assert side("xcout") == pytest.approx(chosen["output_mim_side_um"])
+    assert ("xlout" in cells) == (chosen["output_inductance_nh"] > 0)
+
+
+def test_topology():
+    print("checking the chain's connections")
+    rf = instances("ligain_rf")
+    gm = instances("ligain_gm")
+    assert rf["xl1"][0] == ["rail", "d1"] and rf["xl2"][0] == ["rail", "d2"]
+    assert rf["xrf1"][0] == ["d1", "g1"] and rf["xrf2"][0] == ["d2", "d1"]
+    assert rf["xcin"][0] == ["rfin", "g1"] and rf["xcout"][0] == ["d2", "rfout"]
+    assert gm["xm1"][0] == ["d1", "g1", "vss", "vss"] and gm["xm2"][0] == ["d2", "d1", "vss", "vss"]
