@@ -27,7 +27,7 @@ build/venv/.done: requirements.txt
 # maximum-achievable-gain pick
 sizing: build/sizing/pick.txt
 
-build/sizing/pick.txt: venv $(wildcard sizing/*.py)
+build/sizing/pick.txt: build/venv/.done $(wildcard sizing/*.py) cells/ligain_ind.spice
 	mkdir -p build/sizing
 	$(PYTHON) -m sizing --out $@
 

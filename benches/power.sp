@@ -6,7 +6,7 @@ ligain power
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
 * normal mode at code 31, the largest chain current
-.param vsup={vdd} en0=0 ton=100n te0=0 te1=0 tten=100n b4=1 b3=1 b2=1 b1=1 b0=1
+.param vsup={vdd} clock=0 en0=0 ton=100n te0=0 te1=0 tten=100n b4=1 b3=1 b2=1 b1=1 b0=1
 
 * RF ports terminated
 rsrc rfin 0 50
@@ -16,7 +16,7 @@ rload rfout 0 50
 set num_threads=1
 save v(vbond) i(vsupply) v(xdut.rail)
 echo "power: code 31, test mode off"
-tran 1n 2u
+tran 5n 2u
 
 * average after settling
 let supply_power = -v(vbond)*i(vsupply)

@@ -4,10 +4,11 @@ ligain rail loop
 * trim controller for ligain_logic
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} b4=0 b3=0 b2=0 b1=0 b0=0
+* analog blocks of ligain, with the amplifier's rail input broken out to xin
+.subckt loop_fixture vdd en c4 c3 c2 c1 c0 tst cmp rail xin
 
 * supply through the bond wire
-vsupply vbond 0 {vsup}
+vsupply vbond 0 {vdd}
 lbond vbond vbw 1n
 rbond vbw vdd 0.2
 
@@ -16,43 +17,16 @@ iiref 0 iref 20u
 riref iref 0 1g
 ciref iref 0 2p
 
-* digital pins from 50 ohm sources, normal mode
-vclk clk_s 0 pulse(0 {vsup} 50n 1n 1n 49n 100n)
-rclk clk_s clk 50
-venable enable_s 0 {vsup}
-renable enable_s enable 50
-vtest test_s 0 0
-rtest test_s test_en 50
-vtrim4 trim4_s 0 {b4*vsup}
-rtrim4 trim4_s trim4 50
-vtrim3 trim3_s 0 {b3*vsup}
-rtrim3 trim3_s trim3 50
-vtrim2 trim2_s 0 {b2*vsup}
-rtrim2 trim2_s trim2 50
-vtrim1 trim1_s 0 {b1*vsup}
-rtrim1 trim1_s trim1 50
-vtrim0 trim0_s 0 {b0*vsup}
-rtrim0 trim0_s trim0 50
-
 * RF ports terminated
 rsrc rfin 0 50
 rload rfout 0 50
 
-* the blocks of ligain, with the amplifier's rail input broken out to xin
 xcore vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
 xrf rfin rfout rail g1 d1 d2 0 ligain_rf
 xea vdd 0 en xin vrep pass_gate nbias ligain_ea
 xcmp vdd 0 tst ref rail cmp nbias ligain_cmp
 xsense pass_out rail ref ligain_sense
 xdecap vdd rail 0 ligain_decap
-xlogic vdd 0 clk enable test_en trim4 trim3 trim2 trim1 trim0 cmp
-+ c4 c3 c2 c1 c0 tst en q4 q3 q2 q1 q0 done ligain_logic
-cq4 q4 0 1p
-cq3 q3 0 1p
-cq2 q2 0 1p
-cq1 q1 0 1p
-cq0 q0 0 1p
-cdone done 0 1p
 
 * estimated wire loads
 cw_rail rail 0 200f
@@ -66,79 +40,108 @@ cw_pass pass_out 0 100f
 lbreak rail xin 1k
 cinject xin inject 1
 vinject inject 0 dc 0 ac 1
+.ends loop_fixture
+
+* digital pins from 50 ohm sources, normal mode, trim code 0
+vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_s clk 50
+venable enable_s 0 {vdd}
+renable enable_s enable 50
+vtest test_s 0 0
+rtest test_s test_en 50
+vtrim4 trim4_s 0 0
+rtrim4 trim4_s trim4 50
+vtrim3 trim3_s 0 0
+rtrim3 trim3_s trim3 50
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 50
+vtrim1 trim1_s 0 0
+rtrim1 trim1_s trim1 50
+vtrim0 trim0_s 0 0
+rtrim0 trim0_s trim0 50
+
+* Both codes share one ligain_logic, because d_cosim runs once a process. The copy at code 31
+* takes the complement of the logic's code outputs through kit inverters.
+xlogic vdd_low 0 clk enable test_en trim4 trim3 trim2 trim1 trim0 cmp_low
++ c4 c3 c2 c1 c0 tst en q4 q3 q2 q1 q0 done ligain_logic
+cq4 q4 0 1p
+cq3 q3 0 1p
+cq2 q2 0 1p
+cq1 q1 0 1p
+cq0 q0 0 1p
+cdone done 0 1p
+xinv4 c4 0 0 vdd_high vdd_high c4_high sky130_fd_sc_hd__inv_2
+xinv3 c3 0 0 vdd_high vdd_high c3_high sky130_fd_sc_hd__inv_2
+xinv2 c2 0 0 vdd_high vdd_high c2_high sky130_fd_sc_hd__inv_2
+xinv1 c1 0 0 vdd_high vdd_high c1_high sky130_fd_sc_hd__inv_2
+xinv0 c0 0 0 vdd_high vdd_high c0_high sky130_fd_sc_hd__inv_2
+
+* code 0 and code 31
+xlow vdd_low en c4 c3 c2 c1 c0 tst cmp_low rail_low xin_low loop_fixture
+xhigh vdd_high en c4_high c3_high c2_high c1_high c0_high tst cmp_high rail_high xin_high loop_fixture
+ccmp_high cmp_high 0 5f
 
 .control
 set num_threads=1
-save v(rail) v(xin) v(vrep) v(pass_gate)
-let pm_worst = 1000
-let ph10k_worst = 0
-let ugf_code0 = 0
-let ugf_code31 = 0
-let failed = 0
+save v(rail_low) v(xin_low) v(rail_high) v(xin_high)
+echo "rail_loop: loop gain at codes 0 and 31"
+ac dec 40 1k 1g
 
-foreach code 0 31
-  * set the trim pins
-  if $code = 0
-    alterparam b4 = 0
-    alterparam b3 = 0
-    alterparam b2 = 0
-    alterparam b1 = 0
-    alterparam b0 = 0
-  else
-    alterparam b4 = 1
-    alterparam b3 = 1
-    alterparam b2 = 1
-    alterparam b1 = 1
-    alterparam b0 = 1
-  end
-  reset
-  echo "rail_loop: code $code"
+* loop gain T = -rail/xin, code 0
+let loop_low = -v(rail_low)/v(xin_low)
+let db_low = db(loop_low)
+let ph_low = 180/pi*cph(loop_low)
+meas ac ugf_low when db_low=0 fall=1
+meas ac phu_low find ph_low when db_low=0 fall=1
+meas ac ph10k_low find ph_low at=10e3
+meas ac gain10k_low find db_low at=10e3
+let pm_low = 180 + phu_low
+let ugf_mhz_low = ugf_low/1e6
+echo "ugf_mhz_code0 = $&ugf_mhz_low"
+echo "loop_gain_10k_db_code0 = $&gain10k_low"
+echo "loop_phase_10k_deg_code0 = $&ph10k_low"
+echo "pm_deg_code0 = $&pm_low"
 
-  * operating point
-  op
-  let rail_dc = v(rail)
-  let vrep_dc = v(vrep)
-  let gate_dc = v(pass_gate)
-  echo "rail_v_code$code = $&rail_dc"
-  echo "vrep_v_code$code = $&vrep_dc"
-  echo "pass_gate_v_code$code = $&gate_dc"
+* code 31
+let loop_high = -v(rail_high)/v(xin_high)
+let db_high = db(loop_high)
+let ph_high = 180/pi*cph(loop_high)
+meas ac ugf_high when db_high=0 fall=1
+meas ac phu_high find ph_high when db_high=0 fall=1
+meas ac ph10k_high find ph_high at=10e3
+meas ac gain10k_high find db_high at=10e3
+let pm_high = 180 + phu_high
+let ugf_mhz_high = ugf_high/1e6
+echo "ugf_mhz_code31 = $&ugf_mhz_high"
+echo "loop_gain_10k_db_code31 = $&gain10k_high"
+echo "loop_phase_10k_deg_code31 = $&ph10k_high"
+echo "pm_deg_code31 = $&pm_high"
 
-  * loop gain T = -rail/xin
-  ac dec 40 1k 1g
-  let loop = -v(rail)/v(xin)
-  let loop_db = db(loop)
-  let loop_ph = 180/pi*cph(loop)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac ph_ugf find loop_ph when loop_db=0 fall=1
-  meas ac ph_10k find loop_ph at=10e3
-  meas ac gain_10k find loop_db at=10e3
-  let pm = 180 + ph_ugf
-  let ugf_mhz = ugf/1e6
-  echo "ugf_mhz_code$code = $&ugf_mhz"
-  echo "loop_gain_10k_db_code$code = $&gain_10k"
-  echo "loop_phase_10k_deg_code$code = $&ph_10k"
-  echo "pm_deg_code$code = $&pm"
-
-  * Negative feedback shows a loop-gain phase between -135 and +45 degrees at 10 kHz.
-  * Anything else is a sign error, and its margin is thrown away.
-  if ph_10k < -135
-    let failed = 1
-  end
-  if ph_10k > 45
-    let failed = 1
-  end
-  if gain_10k < 20
-    let failed = 1
-  end
-  if pm < pm_worst
-    let pm_worst = pm
-  end
-  if abs(ph_10k) > abs(ph10k_worst)
-    let ph10k_worst = ph_10k
-  end
-  destroy all
+* worst margin and the phase at 10 kHz farthest from zero
+let pm_worst = pm_low
+if pm_high < pm_low
+  let pm_worst = pm_high
+end
+let ph10k_worst = ph10k_low
+if abs(ph10k_high) > abs(ph10k_low)
+  let ph10k_worst = ph10k_high
 end
 
+* Negative feedback shows a loop-gain phase between -135 and +45 degrees and over 20 dB of
+* gain at 10 kHz. Anything else is a sign error, so its margin is thrown away.
+let failed = 0
+if ph10k_worst < -135
+  let failed = 1
+end
+if ph10k_worst > 45
+  let failed = 1
+end
+if gain10k_low < 20
+  let failed = 1
+end
+if gain10k_high < 20
+  let failed = 1
+end
 if failed > 0
   echo "error: the loop gain at 10 kHz does not show negative feedback"
   let pm_worst = 0

@@ -12,7 +12,7 @@ NOMINAL_MA = 6.0
 
 
 def params(vsup, code, search):
-    values = {"vsup": vsup, "en0": 0 if search else 1, "ton": "200n", "te0": 0,
+    values = {"vsup": vsup, "clock": 1 if search else 0, "en0": 0 if search else 1, "ton": "200n", "te0": 0,
               "te1": 1 if search else 0, "tten": "500n"}
     values.update(sim.code_bits(code))
     return values

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any circuit was drawn. Each
 finding below was worked as a concrete failing case, and the plan was changed for
-each. Cases R1 to R9 come from the first review and C1 to C3 from a second one.
+each. Cases R1 to R9 come from the first review of the plan and C1 to C3 from a second one.
 The last column names the run that covers the case, or the signoff/pending row
 where that run comes in a later step.
 
@@ -78,3 +78,34 @@ where that run comes in a later step.
      - The shorter search, a timed bench table in the README, and one ngspice
        process a corner for the model's sweep.
      - bench times in the README
+   * - C1
+     - The trimmed bench searched at each corner's own supply, so the search removed any
+       supply error. A part trimmed at 1.8 V must hold its current from 1.62 to
+       1.98 V, and the DAC's mirrors see the whole supply change.
+     - serious
+     - The trimmed bench searches at 1.8 V and 27 C and then measures at the
+       corner's supply and temperature. The DAC's NMOS copies and PMOS units are
+       cascoded, which holds the replica current at a fixed code within 0.53 to
+       0.70% over the supply range at every corner.
+     - trimmed (current at slow and fast), block bench loop_dac
+   * - C2
+     - A first-stage loop gain of 3 needs an input conductance of three times the
+       source's, so S11 can't reach -7 dB, and a matched first stage can't hold its
+       gain. Two tuned stages swing 4.65 dB with gm alone.
+     - serious
+     - The sizing script searches the whole loaded network at the nine corner and
+       temperature points with the kit's resistor corners. A large first stage with
+       strong feedback and a light second stage gave a 2.95 dB spread. Diode loads
+       were tried and spread more.
+     - trimmed (s21, s21_peak, spread goal), block benches rf_chain and
+       rf_feedback_swing, sizing tests
+   * - C3
+     - A spiral's metal resistance is about 1 ohm per nH, not 0.1. With 10 ohm in the
+       interstage coil, the second stage's gate sits 30 mV below the replica and
+       drifts 12 mV more by 125 C, about 3% of the chain current.
+     - serious
+     - ligain_ind carries 1 ohm per nH of metal in series with the kit's thick-metal
+       temperature coefficients. The replica is fed through a metal resistor that
+       reproduces the chain's average gate drop, which brings the drift from the 27 C
+       trim to 0.21% at most.
+     - trimmed (current at -40 and 125 C, stage currents printed), block bench rf_chain

@@ -1,5 +1,6 @@
 ligain_dac currents and supply rejection
 .include $ROOT/cells/ligain_dac.spice
+.include $ROOT/cells/ligain_gm.spice
 
 .param vsup={vdd} code=16 test=0
 
@@ -33,9 +34,9 @@ rtst tst_s tst 50
 vref ref_m 0 0.9
 vmref ref ref_m 0
 
-* replica load (stand-in for ligain_gm until that cell lands)
+* replica load, chain gates held off
 vmrep vrep vrep_m 0
-xrep vrep_m vrep_m 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgm 0 0 0 vrep_m 0 ligain_gm
 
 xdac vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias ligain_dac
 

@@ -1,9 +1,11 @@
-ligain rail start-up and MSB step, bias blocks on a stand-in chain
+ligain rail start-up and MSB step
 .include $ROOT/cells/ligain_dac.spice
 .include $ROOT/cells/ligain_ea.spice
 .include $ROOT/cells/ligain_pass.spice
 .include $ROOT/cells/ligain_sense.spice
 .include $ROOT/cells/ligain_decap.spice
+.include $ROOT/cells/ligain_gm.spice
+.include $ROOT/cells/ligain_rf.spice
 
 .param vsup={vdd}
 
@@ -40,13 +42,12 @@ xsense pass_out rail ref ligain_sense
 xdecap vdd rail 0 ligain_decap
 xea vdd 0 en rail vrep pass_gate nbias ligain_ea
 
-* stand-in chain and replica until ligain_gm lands
+* chain and replica
 vmchain rail rail_m 0
-rg1 rail_m g1 0.5
-xm1 g1 g1 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-rd1 rail_m d1 0.5
-xm2 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xrep vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgm g1 d1 d2 vrep 0 ligain_gm
+xrf rfin rfout rail_m g1 d1 d2 0 ligain_rf
+rsrc rfin 0 50
+rload rfout 0 50
 
 * estimated wire loads
 cw_rail rail 0 200f

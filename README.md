@@ -15,7 +15,43 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
                           └─ Rf1 ──┘     └─ Rf2 ──┘
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures below are from the schematic (transistors, with estimated wire loads) at the typical corner (tt, 1.8 V), each from `signoff sim signoff/ligain.toml BENCH --corner tt` on the bench named in the last column. Every corner (tt; ss at 1.62 V, -40 C, high R and C; ff at 1.98 V, 125 C, low R and C) is run by `signoff run` in CI, which prints the whole table. The core is not drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Figure at tt | Bench |
+|---|---|---|---|
+| S21 at 2.45 GHz after a 27 C trim, at -40, 27 and 125 C | at least 12 dB | 16.67, 15.49 and 14.40 dB | trimmed |
+| S11, 2.4 to 2.5 GHz | below -7 dB | -12.04 dB | trimmed |
+| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 4.88 | stability |
+| Rollett \|delta\| | below 1 | 0.9968 (at 0.1 GHz, where both series capacitors block) | stability |
+| Chain current after trim | 5.64 to 6.36 mA | 5.93 mA (code 16) | trimmed |
+| Chain current after trim, 8 mismatch samples | 5.64 to 6.36 mA | 5.91 to 5.96 mA (codes 12 to 20) | trimmed, `--samples 8` |
+| Chain current error before trim, 8 mismatch samples | printed | -6.9 to +5.8% | trimmed, `--samples 8` |
+| Rail loop phase margin, codes 0 and 31 | at least 50 deg | 83.4 deg (loop-gain phase at 10 kHz -81 deg, negative feedback) | rail_loop |
+| Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.31 us | startup |
+| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.04 mW | power |
+| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 15.46 dB (code 16) | function |
+| Output 1 dB compression (stretch) | above -5 dBm | -5.43 dBm, not met | p1db |
+| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.74 dB | noise |
+
+The real-number model, the logic bench and the logic's flow are not built yet, so their rows stand in signoff/pending with the drawn core and the faults F2 to F4.
+
+## Bench run times
+
+Each bench was timed at tt on one thread a run, on the schematic. A run of trimmed holds four ngspice processes (the untrimmed point, the search, the trimmed point and the S-parameters), because Icarus runs once in an ngspice process.
+
+| Bench | Runs in CI | CPU time a run at tt |
+|---|---|---|
+| trimmed | 3 corners x 3 temperatures, and 8 mismatch samples at tt | about 92 s |
+| function | 3 corners, and the fault ea_inputs_swapped at tt | 120 s |
+| p1db | tt | 264 s |
+| startup | 3 corners | 22 s |
+| power | tt | 14 s |
+| stability | 3 corners x 2 temperatures | 4 s |
+| rail_loop | 3 corners | 3 s |
+| noise | tt | 2 s |
+| sizing script (`make sizing`) | once | 61 s |
 
 ## Pins
 
@@ -34,7 +70,7 @@ RESULTS_TABLE
 
 ## Trimming a part
 
-Raise enable, then test_en, with the clock running. After about 7.5 us done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, and such a part must be rejected. Dropping test_en during a search aborts it and clears done.
+Raise enable, then test_en, with the clock running. After about 7.5 us done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, and such a part must be rejected. Dropping test_en during a search aborts it and clears done. The clock is needed only in test mode and can stop once the code is programmed.
 
 ## Tools and set-up
 
