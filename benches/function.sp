@@ -5,7 +5,7 @@ ligain function
 * trim controller
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} clock=1 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0
+.param vsup={vdd} clock=1 pulses=0 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0
 .param tone=9.6u
 
 * RF ports, the tone after the search

@@ -11,7 +11,7 @@ riref iref 0 1g
 ciref iref 0 2p
 
 * digital pins from 50 ohm sources
-vclk clk_s 0 pulse(0 {clock*vsup} 50n 1n 1n 49n 100n)
+vclk clk_s 0 pulse(0 {clock*vsup} 50n 1n 1n 49n 100n {pulses})
 rclk clk_s clk 50
 venable enable_s 0 pulse({en0*vsup} {vsup} {ton} 1n 1n 1 2)
 renable enable_s enable 50

@@ -12,16 +12,18 @@ NOMINAL_MA = 6.0
 
 
 def params(vsup, code, search):
-    values = {"vsup": vsup, "clock": 1 if search else 0, "en0": 0 if search else 1, "ton": "200n", "te0": 0,
+    values = {"vsup": vsup, "clock": 1 if search else 0, "pulses": 0, "en0": 0 if search else 1, "ton": "200n", "te0": 0,
               "te1": 1 if search else 0, "tten": "500n"}
     values.update(sim.code_bits(code))
     return values
 
 
-def stage_currents(settings, name, vsup, code):
-    """Chain current and each stage's current in an operating point at the corner."""
+def stage_currents(settings, name, vsup, code, temperature=None):
+    """Chain current and each stage's current in an operating point, at the corner's temperature
+    unless another is given."""
     body = sim.circuit(settings, params(vsup, code, search=False)) + PORTS
-    lines = ["op"]
+    lines = [] if temperature is None else [f"option temp={temperature}"]
+    lines.append("op")
     for index, vector in enumerate(STAGES, 1):
         lines.append(f'let stage{index} = 1000*abs({vector})')
         lines.append(f'echo "figure: stage{index}_ma $&stage{index}"')
@@ -86,9 +88,16 @@ def body():
     current, stages = stage_currents(settings, "trimmed", vdd, code)
     s21, s11 = s_parameters(settings, vdd, code)
 
+    sim.log("drift of the trimmed current with supply and with temperature alone")
+    reference, _ = stage_currents(settings, "reference", 1.8, code, temperature=27)
+    supply_only, _ = stage_currents(settings, "supply", vdd, code, temperature=27)
+    temperature_only, _ = stage_currents(settings, "temperature", 1.8, code)
+
     figures = {"trim_code": code, "untrimmed_ma": untrimmed,
                "untrimmed_error_pct": 100 * (untrimmed - NOMINAL_MA) / NOMINAL_MA,
-               "current_ma": current, "s21_db": s21, "s11_db": s11}
+               "current_ma": current, "s21_db": s21, "s11_db": s11,
+               "supply_drift_pct": 100 * (supply_only - reference) / reference,
+               "temp_drift_pct": 100 * (temperature_only - reference) / reference}
     for index, value in enumerate(stages, 1):
         figures[f"stage{index}_ma"] = value
     return figures

@@ -87,7 +87,8 @@ where that run comes in a later step.
        corner's supply and temperature. The DAC's NMOS copies and PMOS units are
        cascoded, which holds the replica current at a fixed code within 0.53 to
        0.70% over the supply range at every corner.
-     - trimmed (current at slow and fast), block bench loop_dac
+     - trimmed (row supply_drift of the project's own, and current at slow and
+       fast), block bench loop_dac
    * - C2
      - A first-stage loop gain of 3 needs an input conductance of three times the
        source's, so S11 can't reach -7 dB, and a matched first stage can't hold its
@@ -97,7 +98,7 @@ where that run comes in a later step.
        temperature points with the kit's resistor corners. A large first stage with
        strong feedback and a light second stage gave a 2.95 dB spread. Diode loads
        were tried and spread more.
-     - trimmed (s21, s21_peak, spread goal), block benches rf_chain and
+     - trimmed (s11, s21, s21_peak, spread goal), block benches rf_chain and
        rf_feedback_swing, sizing tests
    * - C3
      - A spiral's metal resistance is about 1 ohm per nH, not 0.1. With 10 ohm in the
@@ -108,4 +109,5 @@ where that run comes in a later step.
        temperature coefficients. The replica is fed through a metal resistor that
        reproduces the chain's average gate drop, which brings the drift from the 27 C
        trim to 0.21% at most.
-     - trimmed (current at -40 and 125 C, stage currents printed), block bench rf_chain
+     - trimmed (row temperature_drift of the project's own, current at -40 and
+       125 C, stage currents printed), block bench rf_chain
