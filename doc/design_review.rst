@@ -107,7 +107,10 @@ where that run comes in a later step.
      - serious
      - ligain_ind carries 1 ohm per nH of metal in series with the kit's thick-metal
        temperature coefficients. The replica is fed through a metal resistor that
-       reproduces the chain's average gate drop, which brings the drift from the 27 C
-       trim to 0.21% at most.
+       reproduces the chain's average gate drop. The chain bench with an ideal
+       replica feed drifts 0.21% at most from the 27 C trim. The whole circuit drifts
+       0.40% at tt and 1.52% at fast and 125 C, over the 1.5% budget, because the
+       compensation matches only the mean of the two stages' drops. That corner stands
+       in signoff/pending.
      - trimmed (row temperature_drift of the project's own, current at -40 and
        125 C, stage currents printed), block bench rf_chain

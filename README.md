@@ -17,7 +17,7 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 ## Results
 
-The figures below are from the schematic (transistors, with estimated wire loads), from `signoff run signoff/ligain.toml` in the CI run of commit 71e0ef8. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature. The core is not drawn yet, so no figure is from an extracted layout.
+The figures below are from the schematic (transistors, with estimated wire loads), from `signoff run signoff/ligain.toml` in the CI run of commit 71e0ef8, and the two drift rows from the CI run of commit 34faebe. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature. The core is not drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -29,8 +29,8 @@ The figures below are from the schematic (transistors, with estimated wire loads
 | Chain current after trim | 5.64 to 6.36 mA | 5.93 mA (code 16) | 5.90 to 6.12 mA | trimmed |
 | Chain current after trim, 8 mismatch samples | 5.64 to 6.36 mA | 5.91 to 5.96 mA (codes 12 to 20) | | trimmed |
 | Chain current error before trim, 8 mismatch samples | printed | -6.9 to +5.8% | | trimmed |
-| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% (signoff sim at tt) | not yet run | trimmed |
-| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | +0.13 and +0.40% (signoff sim at tt) | not yet run | trimmed |
+| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.50% (slow), +0.29% (fast) | trimmed |
+| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | +0.13 and +0.40% | +1.52% (fast, 125 C), not met | trimmed |
 | Rail loop phase margin, codes 0 and 31 | at least 50 deg | 83.4 deg | 80.3 deg (fast) | rail_loop |
 | Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.31 us | 0.39 us (fast) | startup |
 | Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.04 mW | | power |
@@ -38,7 +38,7 @@ The figures below are from the schematic (transistors, with estimated wire loads
 | Output 1 dB compression (stretch) | above -5 dBm | -5.43 dBm, not met | | p1db |
 | Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.74 dB | | noise |
 
-The loop-gain phase at 10 kHz is -62 to -81 deg with 52 to 57 dB of gain at every corner, which shows negative feedback. The real-number model, the logic bench and the logic's flow are not built yet, so their rows stand in signoff/pending with the drawn core and the faults F2 to F4.
+The loop-gain phase at 10 kHz is -62 to -81 deg with 52 to 57 dB of gain at every corner, which shows negative feedback. The temperature drift at fast and 125 C is over the 1.5% drift term of the current budget, although the locked current row holds there (6.12 mA). Stage 1 rises 2.3% from 27 to 125 C while stage 2 holds, because the replica's metal reproduces only the mean of the two stages' gate drops. The row stands in signoff/pending. The real-number model, the logic bench and the logic's flow are not built yet, so their rows stand there too, with the drawn core and the faults F2 to F4.
 
 ## Bench run times
 
