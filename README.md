@@ -63,7 +63,7 @@ Each bench was timed at tt on one thread a run, on the schematic. A run of trimm
 | ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (37 and 23 fingers) and a 6-finger diode-connected replica at the same 50 uA/um. The replica is fed through 43.6 ohm of met4, which reproduces the chain's mean gate drop across the coils' metal. |
 | ligain_rf | Input series MIM and 7.25 nH shunt coil, 9.8 nH drain coils tuned by MIMs to the rail, shunt feedback of about 590 ohm on the first stage and 6.1 kohm on the second, output series MIM |
 | ligain_ind | Coil model with 1 ohm per nH of metal in series (the kit's thick-metal temperature coefficients) and a parallel loss for a Q of 10 at 2.45 GHz |
-| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA into the replica (441, 601 and 751 uA at codes 0, 16 and 31, an LSB of 1.66%), and the 20 uA copy for the comparator's reference branch |
+| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA into the replica (441, 601 and 751 uA at codes 0, 16 and 31, an LSB of 1.66%, from the block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
 | ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input |
 | ligain_pass | 1000 um of pfet_01v8 at L = 0.15 um |
 | ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303 |
