@@ -8,9 +8,12 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["ligain_rf", "ligain_core", "ligain"]
+# Parents come from cells/; every block below them must come from the netlist that signoff writes.
+PARENTS = ["ligain_rf", "ligain"]
+BLOCKS = ["ligain_core", "ligain_ea", "ligain_cmp", "ligain_sense", "ligain_ind", "ligain_decap", "ligain_logic"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -52,14 +55,18 @@ def circuit(settings, params):
     """Header, cells, parents, harness and parameters: the same text, in the same order, for every
     deck of a bench, so that a mismatch sample draws the same devices in each process."""
     defined = defined_subcircuits(settings["SIGNOFF_NETLIST"])
+    missing = [name for name in BLOCKS if name not in defined]
+    if missing:
+        raise BenchError(f"{settings['SIGNOFF_NETLIST']} lacks {' '.join(missing)}: list them in the bench's cell")
     parts = [
         "* ligain command bench",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
     ]
     for name in PARENTS:
-        if name not in defined:
-            parts.append(parent_body(name))
+        if name in defined:
+            raise BenchError(f"{name} is a parent and must not be listed as a cell")
+        parts.append(parent_body(name))
     parts.append('.model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["ligain_ctrl.vvp"] delay=200p')
     parts.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     parts.append((ROOT / "benches" / "harness.spice").read_text())
@@ -130,44 +137,30 @@ def code_from_levels(levels, high):
 
 
 def read_touchstone(path):
-    """Frequencies and S matrices of a two-port Touchstone file in RI or MA format."""
+    """A two-port Touchstone file as a scikit-rf network."""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"missing Touchstone file {path}")
-    option = None
-    rows = []
-    for line in path.read_text().splitlines():
-        line = line.split("!")[0].strip()
-        if not line:
-            continue
-        if line.startswith("#"):
-            option = line.upper().split()
-            continue
-        try:
-            rows.append([float(item) for item in line.split()])
-        except ValueError as error:
-            raise BenchError(f"garbled Touchstone line in {path}: {line}") from error
-    if option is None or not rows or any(len(row) != 9 for row in rows):
-        raise BenchError(f"garbled Touchstone file {path}")
-    scale = {"HZ": 1, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}[option[1]]
-    data = np.array(rows)
-    if "RI" in option:
-        values = data[:, 1::2] + 1j * data[:, 2::2]
-    elif "MA" in option:
-        values = data[:, 1::2] * np.exp(1j * np.radians(data[:, 2::2]))
-    else:
-        raise BenchError(f"unsupported Touchstone format in {path}")
-    # Touchstone orders a two-port as S11 S21 S12 S22
-    s = np.empty((len(data), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = values.T
-    return data[:, 0] * scale, s
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise BenchError(f"garbled Touchstone file {path}: {error}") from error
+    if network.nports != 2 or len(network.f) == 0:
+        raise BenchError(f"garbled Touchstone file {path}: not a two-port")
+    return network
 
 
-def rollett(s):
+def rollett(network):
     """Rollett K and |delta| at each frequency."""
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    k = (1 - abs(s[:, 0, 0]) ** 2 - abs(s[:, 1, 1]) ** 2 + abs(delta) ** 2) / (2 * abs(s[:, 0, 1] * s[:, 1, 0]))
-    return k, abs(delta)
+    return network.stability, np.abs(np.linalg.det(network.s))
+
+
+def band(network, low, high):
+    """The network's points from low to high, ends included."""
+    inside = (network.f >= low * (1 - 1e-9)) & (network.f <= high * (1 + 1e-9))
+    if not inside.any():
+        raise BenchError(f"no point between {low:g} and {high:g} Hz")
+    return network[inside]
 
 
 def db(value):

@@ -87,6 +87,13 @@ save v(rail_low) v(xin_low) v(rail_high) v(xin_high)
 echo "rail_loop: loop gain at codes 0 and 31"
 ac dec 40 1k 1g
 
+* Start the crossing at no margin. A loop without a 0 dB crossing regulates nothing, and a failed
+* meas keeps the value it had before.
+let ugf_low = 0
+let phu_low = -180
+let ugf_high = 0
+let phu_high = -180
+
 * loop gain T = -rail/xin, code 0
 let loop_low = -v(rail_low)/v(xin_low)
 let db_low = db(loop_low)
@@ -143,7 +150,7 @@ if gain10k_high < 20
   let failed = 1
 end
 if failed > 0
-  echo "error: the loop gain at 10 kHz does not show negative feedback"
+  echo "sign check: the loop gain at 10 kHz shows no negative feedback, so the margin counts as 0"
   let pm_worst = 0
 end
 echo "lg_phase_10k_deg = $&ph10k_worst"

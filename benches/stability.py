@@ -17,8 +17,7 @@ wrs2p code{code}.s2p
 echo "figure: written 1"
 """
         sim.run(settings, f"code{code}", deck, control, ["written"])
-        _, s = sim.read_touchstone(f"{settings['SIGNOFF_DIR']}/code{code}.s2p")
-        k, delta = sim.rollett(s)
+        k, delta = sim.rollett(sim.read_touchstone(f"{settings['SIGNOFF_DIR']}/code{code}.s2p"))
         sim.log(f"code {code}: lowest K {k.min():.3f}, highest |delta| {delta.max():.3f}")
         worst_k = k.min() if worst_k is None else min(worst_k, k.min())
         worst_delta = delta.max() if worst_delta is None else max(worst_delta, delta.max())

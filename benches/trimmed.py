@@ -68,9 +68,10 @@ wrs2p band.s2p
 echo "figure: written 1"
 """
     sim.run(settings, "band", body, control, ["written"])
-    frequency, s = sim.read_touchstone(f"{settings['SIGNOFF_DIR']}/band.s2p")
-    center = abs(frequency - 2.45e9).argmin()
-    return float(sim.db(s[center, 1, 0])), float(sim.db(s[:, 0, 0]).max())
+    network = sim.band(sim.read_touchstone(f"{settings['SIGNOFF_DIR']}/band.s2p"), 2.4e9, 2.5e9)
+    center = abs(network.f - 2.45e9).argmin()
+    return (float(network.s_db[center, 1, 0]), float(network.s_db[:, 0, 0].max()),
+            float(network.s_db[:, 1, 1].max()))
 
 
 def body():
@@ -86,7 +87,7 @@ def body():
 
     sim.log(f"code {code} at {vdd} V and {settings['SIGNOFF_TEMP']} C")
     current, stages = stage_currents(settings, "trimmed", vdd, code)
-    s21, s11 = s_parameters(settings, vdd, code)
+    s21, s11, s22 = s_parameters(settings, vdd, code)
 
     sim.log("drift of the trimmed current with supply and with temperature alone")
     reference, _ = stage_currents(settings, "reference", 1.8, code, temperature=27)
@@ -95,7 +96,7 @@ def body():
 
     figures = {"trim_code": code, "untrimmed_ma": untrimmed,
                "untrimmed_error_pct": 100 * (untrimmed - NOMINAL_MA) / NOMINAL_MA,
-               "current_ma": current, "s21_db": s21, "s11_db": s11,
+               "current_ma": current, "s21_db": s21, "s11_db": s11, "s22_db": s22,
                "supply_drift_pct": 100 * (supply_only - reference) / reference,
                "temp_drift_pct": 100 * (temperature_only - reference) / reference}
     for index, value in enumerate(stages, 1):

@@ -70,22 +70,27 @@ xcr62 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr63 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * supply, 16 plates of 30 um
-* About 29 pF holds vdd behind the bond wire while the DAC bits and the pass gate switch.
+* Four plates sit straight on vdd for the edges of the logic and the DAC bits. The other twelve are
+* damped through about 8 ohm of poly, close to the 6 ohm characteristic impedance of the 1 nH bond
+* wire and the plates, which drops the supply resonance near 1 GHz from a Q of about 30 to about 2.
 xcs0 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcs1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcs2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcs3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs13 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs14 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcs15 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* damped part
+xrdamp vdd vdamp sky130_fd_pr__res_generic_po w=30 l=5 ; 8.0 ohm at tt with its heads
+xcs4 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs5 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs6 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs7 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs8 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs9 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs10 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs11 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs12 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs13 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs14 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs15 vdamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ligain_decap
