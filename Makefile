@@ -7,7 +7,7 @@ CONFIG := signoff/ligain.toml
 
 all: function
 
-build: rtl sizing
+build: rtl sizing layout
 
 # logic for d_cosim
 rtl: build/rtl/ligain_ctrl.vvp
@@ -43,3 +43,26 @@ check: test
 
 clean:
 	rm -rf build
+
+# drawn core and its picture
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/ligain_core.py --out build/layout/ligain_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/ligain_core.gds doc/ligain_core.png
+
+# Records outside CI, each renewing its page in doc/
+.PHONY: crossings mismatch failure-modes
+
+crossings: build
+	$(PYTHON) records/crossings.py
+
+mismatch: build
+	$(PYTHON) records/mismatch.py --samples 50
+
+failure-modes: build
+	$(PYTHON) records/failure_modes.py

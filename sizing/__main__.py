@@ -99,41 +99,38 @@ def main(argv=None):
             design = pick.quantised(search.optimise(judge, stages, arguments.seed, arguments.generations, log=log), parts)
             score = judge.score(design)
             log(f"  {stages} stages: fingers {design.fingers}, S21 {score.s21_db.min():.2f} to {score.s21_db.max():.2f} dB, "
-                f"spread {score.spread_db:.2f} dB, S11 {score.s11_db.max():.2f} dB, K {score.k_min:.2f}")
+                f"spread {score.spread_db:.2f} dB, S11 {score.s11_db.max():.2f} dB, S22 {score.s22_db.max():.2f} dB, "
+                f"peak {score.peak_hz.min() * 1e-9:.3f} to {score.peak_hz.max() * 1e-9:.3f} GHz, K {score.k_min:.2f}")
             candidates.append((score.cost, stages, design, score))
         cost, stages, design, score = min(candidates, key=lambda item: (item[0], item[1]))
         log(f"picked {stages} stages (lowest cost {cost:.2f}; fewer stages win a tie)")
         log(f"  margins to the specification: S21 {score.s21_db.min() - 12:.2f} dB over 12 dB, spread "
             f"{4 - score.spread_db:.2f} dB under 4 dB, S11 {-7 - score.s11_db.max():.2f} dB under -7 dB, "
-            f"K {score.k_min - 1:.2f} over 1")
+            f"S22 {-10 - score.s22_db.max():.2f} dB under -10 dB, K {score.k_min - 1:.2f} over 1, "
+            f"|delta| {1 - score.delta_max:.4f} under 1")
         missed = [name for name, bad in (("S21 of 13 dB", score.s21_db.min() < 13), ("spread of 3 dB", score.spread_db > 3),
-                                         ("S11 of -10 dB", score.s11_db.max() > -10), ("K of 1.3", score.k_min < 1.3)) if bad]
+                                         ("S11 of -10 dB", score.s11_db.max() > -10),
+                                         ("S22 of -12 dB", score.s22_db.max() > -12), ("K of 1.3", score.k_min < 1.3),
+                                         ("gain peak in 2.4 to 2.5 GHz",
+                                          score.peak_hz.min() < 2.4e9 or score.peak_hz.max() > 2.5e9)) if bad]
         if missed:
             log(f"  warning: the pick misses the design target of {', '.join(missed)}")
-        slow, fast = kit.Point("ss", "high", 125), kit.Point("ff", "low", -40)
-        log(f"  S11 at the band edges: slow 2.5 GHz {_band_edge(judge, design, slow, 2):.2f} dB, "
-            f"fast 2.4 GHz {_band_edge(judge, design, fast, 0):.2f} dB")
 
-        replica = sum(design.fingers) // 10
-        compensation = pick.compensation(design, parts)
+        guess = pick.compensation(design, parts)
         deficits, _ = pick.gate_deficits(design, parts)
-        log(f"  gate deficits at 27 C: {', '.join(f'{value * 1e3:.1f} mV' for value in deficits)}; "
-            f"replica metal {compensation:.1f} ohm")
+        log(f"  gate deficits at 27 C: {', '.join(f'{value * 1e3:.1f} mV' for value in deficits)}; first guess of the "
+            f"replicas' metal {', '.join(f'{value:.1f} ohm' for value in guess)}")
+        compensation = check.compensate(work / "lift", design, parts, guess, log=log)
 
         checked = None
         if not arguments.no_check:
-            checked = check.run(work / "check", design, parts, replica, compensation, log=log)
-        pick.write(out, design, parts, replica, compensation, score, checked)
+            checked = check.run(work / "check", design, parts, compensation, log=log)
+        pick.write(out, design, parts, compensation, score, checked)
         log(f"wrote {out} in {time.time() - started:.0f} s")
     except (SpiceError, TouchstoneError, FitError, FileNotFoundError) as error:
         log(f"error: {error}")
         return 1
     return 0
-
-
-def _band_edge(judge, design, point, index):
-    band = judge.band.s_parameters(design)
-    return float(20 * np.log10(abs(band[judge.band.points.index(point), index, 0, 0])))
 
 
 if __name__ == "__main__":

@@ -5,17 +5,20 @@ import numpy as np
 
 from . import kit, spice, sweep
 from .chain import DECOUPLING, WIRE
-from .pick import REPLICA_CURRENT
+from .pick import REPLICA_CURRENT, metal4_length, replica_fingers
 
 CHAIN_CURRENT = 6.0e-3
+BAND = (2.4e9, 2.5e9)
+CENTRE = 2.45e9
+COMPENSATION_ROUNDS = 6
 
-DECK = """* ligain sizing check, {process}
-{models}
+# Rail stand-in, chain, ports and the 27 C trim of the replicas' feed to 6.0 mA
+CIRCUIT = """{models}
 .include {inductor}
 .temp 27
 {cells}
 
-* rail stand-in: the replica's voltage through a bond wire, with the rail decoupling
+* rail stand-in: the replicas' voltage through a bond wire, with the rail decoupling
 irep 0 vrep {replica_current}
 erail src 0 vrep 0 1
 lbond src bond 1n
@@ -25,24 +28,49 @@ xgm g1 {drains} vrep 0 check_gm
 xrf rfin rfout rail g1 {drains} 0 check_rf
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+"""
 
-.control
-set wr_singlescale
-option temp=27
-let supply = {replica_current}
-repeat 3
+TRIM = """let supply = {replica_current}
+repeat 4
   op
   let supply = supply * {chain_current} / (-i(erail))
   alter irep = supply
 end
+"""
+
+COMPENSATION_DECK = """* ligain sizing replica lift
+{circuit}
+.control
+option temp=27
+{trim}
+op
+{report}
+.endc
+.end
+"""
+
+CHECK_DECK = """* ligain sizing check, {process}
+{circuit}
+.control
+set wr_singlescale
+option temp=27
+{trim}
 foreach t {temps}
   option temp=$t
   op
-  echo "point {process} $t current $&supply $&i(erail)" > current_{{$t}}.txt
-  sp lin 3 2.4e9 2.5e9
+{stage_currents}
+  echo "point {process} $t current $&supply $&i(erail) {stage_names}" > current_{{$t}}.txt
+  sp lin 37 2.0e9 2.9e9
   let s11 = db(s_1_1)
   let s21 = db(s_2_1)
-  wrdata band_{{$t}}.txt s11 s21
+  let s22 = db(s_2_2)
+  wrdata band_{{$t}}.txt s11 s21 s22
+  sp dec 10 1e8 1e10
+  let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
+  let k_min = vecmin(k)
+  let delta_max = vecmax(mag(delta))
+  echo "stability $&k_min $&delta_max" > stability_{{$t}}.txt
 end
 .endc
 .end
@@ -56,7 +84,8 @@ def _device(name, drain, gate, fingers):
             f"pd={perimeter_drain:.4g} ps={perimeter_source:.4g}")
 
 
-def cells(design, parts, replica, compensation):
+def cells(design, parts, lengths):
+    """The chain's two cells as the pick draws them, with the replicas' met4 lengths given in um."""
     stages = design.stages
     drains = [f"d{k}" for k in range(1, stages + 1)]
     gm = [f".subckt check_gm g1 {' '.join(drains)} vrep vss"]
@@ -64,8 +93,9 @@ def cells(design, parts, replica, compensation):
     for k, drain in enumerate(drains, 1):
         gm.append(_device(f"m{k}", drain, gate, design.fingers[k - 1]))
         gate = drain
-    gm.append(_device("rep", "vreplica", "vreplica", replica))
-    gm.append(f"rcomp vrep vreplica {compensation:.2f} tc1=3.424e-3 tc2=-7.739e-7")
+    for k, (fingers, length) in enumerate(zip(replica_fingers(design), lengths), 1):
+        gm.append(_device(f"rep{k}", f"vrep{k}", f"vrep{k}", fingers))
+        gm.append(f"rcomp{k} vrep vrep{k} sky130_fd_pr__res_generic_m4 w={sweep.METAL4_WIDTH:g} l={length:.0f}")
     gm.append(".ends check_gm")
 
     def mim(name, a, b, capacitance):
@@ -95,30 +125,96 @@ def cells(design, parts, replica, compensation):
     return "\n".join(gm + rf), " ".join(drains)
 
 
-def run(folder, design, parts, replica, compensation, log=print):
+def _circuit(design, parts, lengths, models):
+    text, drains = cells(design, parts, lengths)
+    return CIRCUIT.format(models=models, inductor=sweep.ROOT / "cells" / "ligain_ind.spice", cells=text,
+                          replica_current=REPLICA_CURRENT, decoupling=f"{parts.mim_side(DECOUPLING):.1f}",
+                          drains=drains)
+
+
+def _trim():
+    return TRIM.format(replica_current=REPLICA_CURRENT, chain_current=CHAIN_CURRENT)
+
+
+def _stage_currents(design):
+    return "\n".join(f"  let stage{k} = l.xrf.xl{k}.lcoil#branch" for k in range(1, design.stages + 1))
+
+
+def _stage_names(design):
+    return " ".join(f"$&stage{k}" for k in range(1, design.stages + 1))
+
+
+def compensate(folder, design, parts, first_guess, log=print):
+    """Lengths of the replicas' met4 so that each replica sits below the rail by its own stage's gate drop.
+
+    The replicas share vrep, so their currents part by their drops; each round sets every resistor to its stage's
+    gate drop over its replica's current in the last operating point (tt, 27 C, trimmed to 6.0 mA)."""
+    folder = Path(folder)
+    models = kit.models("tt", "typ")
+    ohms = list(first_guess)
+    gates = ["g1"] + [f"d{k}" for k in range(1, design.stages)]
+    report = [f'echo "stage {k} $&v(rail) $&v({gate}) $&@r.xgm.rcomp{k}[i]" >> lift.txt'
+              for k, gate in enumerate(gates, 1)]
+    log("replica lift: met4 per replica for its own stage's gate drop (tt, 27 C, trimmed to 6.0 mA)")
+    for round_ in range(1, COMPENSATION_ROUNDS + 1):
+        lengths = [metal4_length(parts, value) for value in ohms]
+        where = folder / f"round{round_}"
+        if (where / "lift.txt").exists():
+            (where / "lift.txt").unlink()
+        deck = COMPENSATION_DECK.format(circuit=_circuit(design, parts, lengths, models), trim=_trim(),
+                                        report="\n".join(report))
+        spice.run(where, "lift", deck, expect=["lift.txt"])
+        rows = [line.split() for line in (where / "lift.txt").read_text().splitlines()]
+        if len(rows) != design.stages:
+            raise spice.SpiceError(f"{where}/lift.txt has {len(rows)} lines for {design.stages} stages")
+        drops = [float(row[2]) - float(row[3]) for row in rows]
+        currents = [abs(float(row[4])) for row in rows]
+        new = [drop / current for drop, current in zip(drops, currents)]
+        log(f"  round {round_}: " + ", ".join(
+            f"stage {k} drop {drop * 1e3:.2f} mV at {current * 1e3:.3f} mA, {value:.1f} ohm"
+            for k, (drop, current, value) in enumerate(zip(drops, currents, new), 1)))
+        change = max(abs(a - b) / b for a, b in zip(new, ohms))
+        ohms = new
+        if change < 1e-3:
+            break
+    return tuple(ohms)
+
+
+def run(folder, design, parts, compensation, log=print):
     """Simulate the pick as transistors at the nine points, after a 27 C trim to 6.0 mA, and compare."""
     folder = Path(folder)
-    text, drains = cells(design, parts, replica, compensation)
-    decoupling = parts.mim_side(DECOUPLING)
+    lengths = [metal4_length(parts, value) for value in compensation]
     figures = {}
-    log("transistor check of the pick (rail stand-in, replica trimmed to 6.0 mA at 27 C)")
+    log("transistor check of the pick (rail stand-in, replicas trimmed to 6.0 mA at 27 C)")
     for process, rescap in kit.PROCESSES:
-        deck = DECK.format(process=process, models=kit.models(process, rescap), inductor=sweep.ROOT / "cells" / "ligain_ind.spice",
-                           cells=text, replica_current=REPLICA_CURRENT, decoupling=f"{decoupling:.1f}", drains=drains,
-                           chain_current=CHAIN_CURRENT, temps=" ".join(str(t) for t in kit.TEMPS))
-        expect = [f"{kind}_{t}.txt" for t in kit.TEMPS for kind in ("band", "current")]
+        deck = CHECK_DECK.format(process=process, circuit=_circuit(design, parts, lengths, kit.models(process, rescap)),
+                                 trim=_trim(), temps=" ".join(str(t) for t in kit.TEMPS),
+                                 stage_currents=_stage_currents(design), stage_names=_stage_names(design))
+        expect = [f"{kind}_{t}.txt" for t in kit.TEMPS for kind in ("band", "current", "stability")]
         spice.run(folder / process, "check", deck, expect=expect)
         for temp in kit.TEMPS:
-            data = np.loadtxt(folder / process / f"band_{temp}.txt", skiprows=0, ndmin=2)
-            s11, s21 = data[:, 1], data[:, 2]
+            data = np.loadtxt(folder / process / f"band_{temp}.txt", ndmin=2)
+            frequencies, s11, s21, s22 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+            band = (frequencies >= BAND[0] - 1) & (frequencies <= BAND[1] + 1)
+            centre = int(np.argmin(abs(frequencies - CENTRE)))
             words = (folder / process / f"current_{temp}.txt").read_text().split()
-            replica_current, chain = float(words[-2]), -float(words[-1])
+            stages = [abs(float(value)) for value in words[-design.stages:]]
+            replica_current, chain = float(words[4]), -float(words[5])
+            k_min, delta_max = (float(value) for value in (folder / process / f"stability_{temp}.txt").read_text().split()[1:3])
             name = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}"
-            figures[f"check_{name}_s21_db"] = f"{s21[1]:.2f}"
-            figures[f"check_{name}_s11_db"] = f"{s11.max():.2f}"
+            figures[f"check_{name}_s21_db"] = f"{s21[centre]:.2f}"
+            figures[f"check_{name}_s11_db"] = f"{s11[band].max():.2f}"
+            figures[f"check_{name}_s22_db"] = f"{s22[band].max():.2f}"
+            figures[f"check_{name}_peak_ghz"] = f"{frequencies[int(np.argmax(s21))] * 1e-9:.3f}"
+            figures[f"check_{name}_k_min"] = f"{k_min:.2f}"
+            figures[f"check_{name}_delta_max"] = f"{delta_max:.4f}"
             figures[f"check_{name}_chain_ma"] = f"{chain * 1e3:.3f}"
-            log(f"  {name:9s} S21 {s21[1]:6.2f} dB  S11 {s11.max():6.2f} dB  chain {chain * 1e3:.3f} mA "
-                f"(replica {replica_current * 1e3:.3f} mA)")
+            for k, value in enumerate(stages, 1):
+                figures[f"check_{name}_stage{k}_ma"] = f"{value * 1e3:.3f}"
+            log(f"  {name:9s} S21 {s21[centre]:6.2f} dB (peak {frequencies[int(np.argmax(s21))] * 1e-9:.3f} GHz)  "
+                f"S11 {s11[band].max():6.2f} dB  S22 {s22[band].max():6.2f} dB  K {k_min:.2f}  |delta| {delta_max:.4f}  "
+                f"chain {chain * 1e3:.3f} mA ({', '.join(f'{value * 1e3:.3f}' for value in stages)}; "
+                f"replicas {replica_current * 1e3:.3f} mA)")
     s21 = [float(value) for key, value in figures.items() if key.endswith("s21_db")]
     figures["check_spread_db"] = f"{max(s21) - min(s21):.2f}"
     log(f"  spread {max(s21) - min(s21):.2f} dB")

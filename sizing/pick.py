@@ -8,6 +8,7 @@ from . import kit, sweep
 from .chain import DECOUPLING
 
 REPLICA_CURRENT = 0.6e-3
+REPLICA_RATIO = 10
 INDUCTANCE_STEP = 0.05e-9
 SIDE_STEP = 0.1
 LENGTH_STEP = 0.1
@@ -91,20 +92,33 @@ def gate_deficits(design, parts):
     return [-value for value in gates], [-value for value in drains]
 
 
+def replica_fingers(design):
+    return tuple(fingers // REPLICA_RATIO for fingers in design.fingers)
+
+
 def compensation(design, parts):
-    """Series metal for the replica: the chain's mean gate deficit, weighted by width, at the replica's current."""
+    """First guess of each replica's series metal: its stage's gate deficit at the replica's share of the current."""
     deficits, _ = gate_deficits(design, parts)
-    weights = np.array(design.fingers, dtype=float) / sum(design.fingers)
-    return float(np.dot(weights, deficits) / REPLICA_CURRENT)
+    shares = np.array(design.fingers, dtype=float) / sum(design.fingers)
+    return tuple(float(deficit / (share * REPLICA_CURRENT)) for deficit, share in zip(deficits, shares))
 
 
-def write(path, design, parts, replica_fingers, compensation_ohm, score, checked=None):
+def metal4_length(parts, resistance):
+    """Length of the 0.4 um met4 resistor with this resistance at tt and 27 C."""
+    return resistance / parts.sweep.passives.metal4_per_um[parts.typical]
+
+
+def write(path, design, parts, compensation_ohm, score, checked=None):
     lines = ["# ligain sizing pick", f"stages = {design.stages}", f"finger_width_um = {sweep.FINGER_WIDTH:g}",
-             f"length_um = {sweep.LENGTH:g}", f"density_ua_per_um = {sweep.DENSITY * 1e6:g}"]
+             f"length_um = {sweep.LENGTH:g}", f"density_ua_per_um = {sweep.DENSITY * 1e6:g}",
+             f"metal4_width_um = {sweep.METAL4_WIDTH:g}"]
     for k, fingers in enumerate(design.fingers, 1):
         lines.append(f"fingers_{k} = {fingers}")
-    lines.append(f"replica_fingers = {replica_fingers}")
-    lines.append(f"compensation_ohm = {compensation_ohm:.1f}")
+    lines.append(f"replica_fingers = {sum(replica_fingers(design))}")
+    for k, (fingers, ohms) in enumerate(zip(replica_fingers(design), compensation_ohm), 1):
+        lines.append(f"replica_{k}_fingers = {fingers}")
+        lines.append(f"compensation_{k}_ohm = {ohms:.1f}")
+        lines.append(f"compensation_{k}_length_um = {metal4_length(parts, ohms):.0f}")
     for k in range(design.stages):
         lines.append(f"feedback_{k + 1}_length_um = {parts.poly_length(design.feedback[k]):.1f}")
         lines.append(f"drain_inductance_{k + 1}_nh = {design.drain_inductance[k] * 1e9:.2f}")
@@ -118,9 +132,12 @@ def write(path, design, parts, replica_fingers, compensation_ohm, score, checked
               f"filter_mim_side_um = {parts.mim_side(design.filter_capacitance):.1f}",
               f"decoupling_mim_side_um = {parts.mim_side(DECOUPLING):.1f}"]
     lines.append("# model figures at the nine points")
-    for point, s21, s11 in zip(kit.POINTS, score.s21_db, score.s11_db):
-        lines.append(f"model_{point.process}_{_temp(point.temp)}_s21_db = {s21:.2f}")
-        lines.append(f"model_{point.process}_{_temp(point.temp)}_s11_db = {s11:.2f}")
+    for point, s21, s11, s22, peak in zip(kit.POINTS, score.s21_db, score.s11_db, score.s22_db, score.peak_hz):
+        name = f"model_{point.process}_{_temp(point.temp)}"
+        lines.append(f"{name}_s21_db = {s21:.2f}")
+        lines.append(f"{name}_s11_db = {s11:.2f}")
+        lines.append(f"{name}_s22_db = {s22:.2f}")
+        lines.append(f"{name}_peak_ghz = {peak * 1e-9:.3f}")
     lines += [f"model_spread_db = {score.spread_db:.2f}", f"model_k_min = {score.k_min:.2f}",
               f"model_delta_max = {score.delta_max:.4f}"]
     if checked:

@@ -11,10 +11,13 @@ LENGTH = 0.15
 DENSITY = 50e-6
 BAND = (2.4e9, 2.45e9, 2.5e9)
 CENTRE = 2.45e9
+PASSIVE_BAND = (2.0e9, 2.9e9, 37)
 WIDE_POINTS_PER_DECADE = 10
 POLY_WIDTH = 1.0
 POLY_LENGTH = 20.0
 MIM_SIDES = (10.0, 40.0)
+METAL4_WIDTH = 0.4
+METAL4_LENGTH = 100.0
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -48,7 +51,7 @@ xdut drain gate 0 0 {nfet}
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
-* passives: the inductor cell at 1 nH, a poly resistor and two MIM capacitors
+* passives: the inductor cell at 1 nH, a poly resistor, two MIM capacitors and a met4 resistor
 iind 0 nind dc 0 ac 1
 xind nind 0 ligain_ind ind=1n
 ipoly 0 npoly dc 0 ac 1
@@ -59,6 +62,8 @@ rmim1 nmim1 0 1e12
 imim2 0 nmim2 dc 0 ac 1
 xmim2 nmim2 0 sky130_fd_pr__cap_mim_m3_1 w={mim2} l={mim2}
 rmim2 nmim2 0 1e12
+im4 0 nm4 dc 0 ac 1
+rm4 nm4 0 sky130_fd_pr__res_generic_m4 w={metal4_width} l={metal4_length}
 
 .include {inductor}
 
@@ -68,8 +73,8 @@ set wr_vecnames
 let Rbase = 50
 foreach t {temps}
   option temp=$t
-  ac lin 3 {band_start} {band_stop}
-  wrdata passive_band_{{$t}}.txt v(nind) v(npoly) v(nmim1) v(nmim2)
+  ac lin {passive_points} {passive_start} {passive_stop}
+  wrdata passive_band_{{$t}}.txt v(nind) v(npoly) v(nmim1) v(nmim2) v(nm4)
   ac dec {per_decade} {wide_start} {wide_stop}
   wrdata passive_wide_{{$t}}.txt v(nind)
 end
@@ -91,12 +96,14 @@ end
 
 @dataclass
 class Passives:
-    """Per point: the inductor cell's admittance at 1 nH, poly resistance per um at the design width, MIM area and edge."""
+    """Per point: the inductor cell's admittance at 1 nH, poly and met4 resistance per um at the design widths, MIM
+    area and edge."""
     inductor_band: dict = field(default_factory=dict)
     inductor_wide: dict = field(default_factory=dict)
     poly_per_um: dict = field(default_factory=dict)
     mim_area: dict = field(default_factory=dict)
     mim_edge: dict = field(default_factory=dict)
+    metal4_per_um: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -113,7 +120,9 @@ def deck(process, rescap, fingers):
                        finger_width=FINGER_WIDTH, density=DENSITY, nfet=NFET.format(length=LENGTH),
                        poly_width=POLY_WIDTH, poly_length=POLY_LENGTH, mim1=MIM_SIDES[0], mim2=MIM_SIDES[1],
                        inductor=ROOT / "cells" / "ligain_ind.spice", temps=" ".join(str(t) for t in kit.TEMPS),
-                       band_start=BAND[0], band_stop=BAND[-1], per_decade=WIDE_POINTS_PER_DECADE,
+                       band_start=BAND[0], band_stop=BAND[-1], passive_start=PASSIVE_BAND[0],
+                       passive_stop=PASSIVE_BAND[1], passive_points=PASSIVE_BAND[2], metal4_width=METAL4_WIDTH,
+                       metal4_length=METAL4_LENGTH, per_decade=WIDE_POINTS_PER_DECADE,
                        wide_start=0.1e9, wide_stop=10e9, fingers=" ".join(str(n) for n in fingers))
 
 
@@ -155,6 +164,7 @@ def _passives(passives, point, where):
     wide_frequencies, wide_values = _read_columns(where / f"passive_wide_{point.temp}.txt")
     passives.inductor_wide[point] = (wide_frequencies, 1 / wide_values[:, 0])
     passives.poly_per_um[point] = values[centre, 1].real / POLY_LENGTH
+    passives.metal4_per_um[point] = values[centre, 4].real / METAL4_LENGTH
 
     # Solve capacitance = area * (side + edge)^2 from the two squares
     small, large = (1 / (1j * omega[centre] * values[centre, 2])).real, (1 / (1j * omega[centre] * values[centre, 3])).real

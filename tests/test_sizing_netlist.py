@@ -55,19 +55,36 @@ def test_gain_transistors(chosen):
             assert number(parameters[key]) > 0, f"{name} has no {key}"
 
 
-def test_replica(chosen):
+def test_replicas(chosen):
+    print("checking each stage's replica and its met4 lift")
     cells = instances("ligain_gm")
-    replicas = [value for name, value in cells.items() if name.startswith("xrep")]
-    fingers = sum(int(parameters["nf"]) for _, _, parameters in replicas)
-    assert fingers == chosen["replica_fingers"]
-    assert 10 * fingers == chosen["fingers_1"] + chosen["fingers_2"]
-    for nodes, model, parameters in replicas:
-        assert nodes[0] == nodes[1], "the replica is diode-connected"
-        assert number(parameters["w"]) == pytest.approx(chosen["finger_width_um"] * int(parameters["nf"]))
+    total = 0
+    for stage in (1, 2):
+        nodes, model, parameters = cells[f"xrep{stage}"]
+        fingers = int(parameters["nf"])
+        total += fingers
+        assert nodes[0] == nodes[1] == f"vrep{stage}", "the replica is diode-connected"
+        assert fingers == chosen[f"replica_{stage}_fingers"]
+        assert 10 * fingers == chosen[f"fingers_{stage}"], "each replica is a tenth of its own stage"
+        assert number(parameters["w"]) == pytest.approx(chosen["finger_width_um"] * fingers)
         assert number(parameters["l"]) == pytest.approx(chosen["length_um"])
-    nodes, value, parameters = cells["rcomp"]
-    assert number(value) == pytest.approx(chosen["compensation_ohm"], abs=0.05)
-    assert "tc1" in parameters
+        for key in ("ad", "as", "pd", "ps"):
+            assert number(parameters[key]) > 0, f"xrep{stage} has no {key}"
+
+        nodes, model, parameters = cells[f"rcomp{stage}"]
+        assert nodes == ["vrep", f"vrep{stage}"]
+        assert model == "sky130_fd_pr__res_generic_m4", "the lift is the kit's met4 resistor, not an ideal one"
+        assert number(parameters["w"]) == pytest.approx(chosen["metal4_width_um"])
+        assert number(parameters["l"]) == pytest.approx(chosen[f"compensation_{stage}_length_um"])
+    assert total == chosen["replica_fingers"]
+    assert "rcomp" not in cells and "xrep" not in cells
+
+
+def test_coil_metal():
+    print("checking that the coils' series metal is the kit's met5 resistor")
+    text = (ROOT / "cells" / "ligain_ind.spice").read_text()
+    metal = [line.split() for line in text.splitlines() if line.lower().startswith("rmetal")]
+    assert len(metal) == 1 and metal[0][3] == "sky130_fd_pr__res_generic_m5"
 
 
 def test_passives(chosen):

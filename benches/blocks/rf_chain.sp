@@ -1,5 +1,6 @@
 ligain rf chain with its rail stand-in
 .include $ROOT/cells/ligain_rf.spice
+.include $ROOT/cells/ligain_gm.spice
 
 * Stand in for the regulator with the replica's voltage behind a bond wire, and 100 pF of MIM on the rail.
 * The chain's current comes from erail, and the replica's from irep.

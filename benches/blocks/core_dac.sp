@@ -1,0 +1,77 @@
+ligain_core DAC current into a held vrep
+.include $ROOT/cells/ligain_core.spice
+
+.param vsup={vdd} code=16 enable=1
+
+vsupply vdd 0 {vsup}
+
+* reference current
+iiref 0 iref 20u
+riref iref 0 1g
+ciref iref 0 2p
+
+* code, enable and test pins from 50 ohm sources
+venable en_s 0 {vsup*enable}
+renable en_s en 50
+vc4 c4_s 0 {vsup*floor(code/16)}
+rc4 c4_s c4 50
+vc3 c3_s 0 {vsup*(floor(code/8)-2*floor(code/16))}
+rc3 c3_s c3 50
+vc2 c2_s 0 {vsup*(floor(code/4)-2*floor(code/8))}
+rc2 c2_s c2 50
+vc1 c1_s 0 {vsup*(floor(code/2)-2*floor(code/4))}
+rc1 c1_s c1 50
+vc0 c0_s 0 {vsup*(code-2*floor(code/2))}
+rc0 c0_s c0 50
+vtst tst 0 0
+
+* comparator reference node held near the rail
+vref ref 0 0.9
+
+* Hold vrep at the rail's level. The replicas draw the same current from it at every code, so a run with the
+* DAC disabled gives that current, and each code's DAC current is the difference.
+vrep vrep 0 0.9
+
+* chain and pass device held off
+vg1 g1 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vpgate pass_gate vdd 0
+vpout pass_out 0 0
+
+xcore vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
+
+.control
+set num_threads=1
+echo "core_dac: DAC disabled, then codes 0, 16 and 31"
+alterparam enable = 0
+reset
+op
+let i_off = i(vrep)
+set i_off = $&i_off
+alterparam enable = 1
+
+alterparam code = 0
+reset
+op
+let i_low = (i(vrep) - $i_off)*1e6
+echo "idac_code0_ua = $&i_low"
+set i_low = $&i_low
+
+alterparam code = 16
+reset
+op
+let i_mid = (i(vrep) - $i_off)*1e6
+echo "idac_code16_ua = $&i_mid"
+set i_mid = $&i_mid
+
+alterparam code = 31
+reset
+op
+let i_high = (i(vrep) - $i_off)*1e6
+echo "idac_code31_ua = $&i_high"
+
+let lsb_pct = 100*(i_high - $i_low)/31/$i_mid
+echo "lsb_pct = $&lsb_pct"
+.endc
+.end

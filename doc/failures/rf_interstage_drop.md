@@ -38,5 +38,9 @@ The same bench with rcomp in place:
 | ss, high R and C | +0.16% | -0.21% | 0.605 mA |
 | ff, low R and C | +0.07% | -0.13% | 0.613 mA |
 
-rcomp must be drawn as a met4 resistor (about 950 squares at 0.046 ohm per square) that extraction keeps. A
-capacitance-only extraction of a plain met4 wire shorts it, and the drift above returns.
+The single rcomp reproduced only the chain's mean drop, and was an ideal resistor with met4's coefficients. It is
+now one replica a stage, each fed through its own kit met4 resistor (sky130_fd_pr__res_generic_m4, w 0.4 um) that
+reproduces its own stage's gate drop, and the coils' series metal is the kit's met5 card, so lift and drop follow
+the same resistor corner (the note "Trimmed current drifts at fast and 125 C" has the figures). Both met4 resistors
+must be drawn with the met4 resistor marker, so that extraction keeps them. A capacitance-only extraction of a
+plain met4 wire shorts them, and the drift above returns.
