@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn. Each
 finding below was worked as a concrete failing case, and the plan was changed for
 each. Cases R1 to R9 come from the first review of the plan and C1 to C3 from a second one.
-The last column names the run that covers the case, or the signoff/pending row
-where that run comes in a later step.
+Cases L1 to L10 come from a review of the landed circuit of the first step, with one more
+reader working through the later steps against the circuit as built. The last column names
+the run that covers the case, or the signoff/pending row where that run comes in a later step.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +115,77 @@ where that run comes in a later step.
        in signoff/pending.
      - trimmed (row temperature_drift of the project's own, current at -40 and
        125 C, stage currents printed), block bench rf_chain
+   * - L1
+     - rcomp, the replica's lift by the chain's gate drop, was an ideal resistor
+       inside the core to be drawn, which LVS refuses. Drawn as plain met4, a C-only
+       extraction shorts it, and the trimmed current then drifts about -3% at 125 C.
+     - serious
+     - The lift is the kit's met4 resistor card, drawn under the met4 resistor
+       marker so that Magic extracts it as sky130_fd_pr__res_generic_m4. The sizing
+       script, the cell and its test use the card.
+     - lvs of ligain_core, the sizing netlist tests, current and
+       temperature_drift on the extracted core
+   * - L2
+     - The command benches appended the schematic core whenever the netlist lacked
+       it, so the rows of the extracted core could have run the schematic without a word.
+     - serious
+     - Every bench lists ligain_core. benches/ligain_sim.py fails with the missing
+       block's name when the netlist lacks a listed block, and refuses a listed parent.
+     - the locked rows with cell ligain_core, test_circuit_fails_on_a_missing_block
+   * - L3
+     - The planned F2 (an interstage coil exchanged with the input coil) leaves S21 at
+       12.81 dB at slow and 125 C, above the limit, so it can't be caught.
+     - serious
+     - F2 becomes the input and output series MIMs exchanged.
+     - pending: fault F2 on model_s21 (third step)
+   * - L4
+     - CI took 35 minutes on 8 cores before the extracted core, the model and the
+       flow were added. The fault on the function bench alone took 10 minutes, and
+       the bond wire rang against the supply decoupling at every clock edge.
+     - moderate
+     - F1 swaps the error amplifier's input pair and fails rail_pm in seconds. Twelve of
+       the sixteen supply plates sit behind 8 ohm of poly, which damps the supply
+       resonance near 1 GHz from a Q of about 30 to about 2. The search waits follow
+       the measured settling. Every bench is timed again on the extracted core.
+     - CI wall time and bench times in the README
+   * - L5
+     - The kit's metal resistor follows the resistor corners while the coils' metal
+       did not, so the replica's lift and the coils' drop parted at slow and fast.
+     - moderate
+     - The coils' series metal is the kit's met5 card at a width whose corner
+       spread follows the 0.4 um met4 of the lift.
+     - current and temperature_drift at slow and fast
+   * - L6
+     - The benches carried their own Touchstone reader and Rollett formula.
+     - moderate
+     - The benches read Touchstone files and take K with scikit-rf. The tests hold
+       them to two-ports with known answers and to garbled files.
+     - tests/test_bench_measure.py
+   * - L7
+     - An enable that starts low gives Icarus no falling edge, so the controller's
+       outputs stay unknown until the first clock edge.
+     - moderate
+     - pending (third step)
+     - pending: logic_reset
+   * - L8
+     - The kit's hd libraries have no 1.98 V, 125 C view.
+     - moderate
+     - pending (third step)
+     - pending: logic_setup_slack, logic_hold_slack
+   * - L9
+     - The output port was not matched: S22 of -2.1 to -4.6 dB in the band and S21
+       peaking at 2.0 to 2.29 GHz.
+     - moderate
+     - The sizing search scores the loaded network on a grid from 2.0 to 2.9 GHz,
+       holds S22 below -12 dB in the band and the gain peak at the band centre, with
+       stage 2's drain coil and tank MIM as the shunt arm of the output match. A
+       row of the project's own holds S22 below -10 dB.
+     - trimmed (s22 of the project's own)
+   * - L10
+     - With iref open in test mode the whole-circuit transient took 11 minutes at tt
+       and did not finish at slow and fast.
+     - moderate
+     - The failure-mode bench bounds its stop time, loosens its tolerances only for
+       that case and saves only its nodes. It runs at tt in CI, and once at slow and
+       fast outside CI.
+     - failure_modes (rows of the project's own), doc/failure_modes.md
