@@ -5,8 +5,8 @@ ligain function
 * trim controller
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} clock=1 pulses=0 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0
-.param tone=9.6u
+.param vsup={vdd} clock=1 pulses=0 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u
+.param tone=6.6u
 
 * RF ports, the tone after the search
 vrf rf_s 0 dc 0 sin(0 {sqrt(8*50*1e-7)} 2.45g {tone})
@@ -21,7 +21,7 @@ rstep step 0 1k
 save v(done) v(q4) v(q3) v(q2) v(q1) v(q0) v(vbond) v(rfout)
 
 * search from enable, then the tone at the code found
-tran 5n 9.63u
+tran 5n 6.63u
 let last = length(time) - 1
 let half = v(vbond)[last] / 2
 let done_level = v(done)[last]
@@ -33,11 +33,11 @@ let code = 16*(v(q4)[last] gt half) + 8*(v(q3)[last] gt half) + 4*(v(q2)[last] g
 echo "trim_code = $&code"
 
 * fundamental of the output over 49 periods
-let phase = 2*pi*2.45e9*(time - 9.6u)
+let phase = 2*pi*2.45e9*(time - 6.6u)
 let in_phase = v(rfout)*sin(phase)
 let quadrature = v(rfout)*cos(phase)
-meas tran sine_part integ in_phase from=9.61u to=9.63u
-meas tran cosine_part integ quadrature from=9.61u to=9.63u
+meas tran sine_part integ in_phase from=6.61u to=6.63u
+meas tran cosine_part integ quadrature from=6.61u to=6.63u
 let amplitude = 2*sqrt(sine_part^2 + cosine_part^2)/20n
 let gain_db = 10*log10((amplitude^2/(2*50))/1e-7)
 echo "gain_db = $&gain_db"

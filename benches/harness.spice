@@ -5,17 +5,23 @@ vsupply vbond 0 {vsup}
 lbond vbond vbw 1n
 rbond vbw vdd 0.2
 
+* Defaults of the second edges and the reference current, which leave every run as before. A bench sets
+* them on a .param line after this file, because the last definition of a parameter wins.
+.param toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u
+
 * reference current
-iiref 0 iref 20u
+iiref 0 iref {iref_dc}
 riref iref 0 1g
 ciref iref 0 2p
 
 * digital pins from 50 ohm sources
 vclk clk_s 0 pulse(0 {clock*vsup} 50n 1n 1n 49n 100n {pulses})
 rclk clk_s clk 50
-venable enable_s 0 pulse({en0*vsup} {vsup} {ton} 1n 1n 1 2)
+venable enable_p 0 pulse({en0*vsup} {vsup} {ton} 1n 1n 1 2)
+vendrop enable_s enable_p pulse(0 {-vsup} {toff} 1n 1n {tgap} 2)
 renable enable_s enable 50
-vtest test_s 0 pulse({te0*vsup} {te1*vsup} {tten} 1n 1n 1 2)
+vtest test_p 0 pulse({te0*vsup} {te1*vsup} {tten} 1n 1n 1 2)
+vtedrop test_s test_p pulse(0 {-vsup} {ttoff} 1n 1n {ttgap} 2)
 rtest test_s test_en 50
 vtrim4 trim4_s 0 {b4*vsup}
 rtrim4 trim4_s trim4 50

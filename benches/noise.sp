@@ -5,7 +5,7 @@ ligain noise
 * trim controller
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} clock=0 pulses=0 en0=1 ton=200n te0=0 te1=0 tten=500n b4=1 b3=0 b2=0 b1=0 b0=0
+.param vsup={vdd} clock=0 pulses=0 en0=1 ton=200n te0=0 te1=0 tten=500n b4=1 b3=0 b2=0 b1=0 b0=0 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u
 
 * RF ports
 vrf rf_s 0 dc 0 ac 1

@@ -5,7 +5,7 @@ ligain p1db
 * trim controller
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} clock=1 pulses=90 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0 tone=9.6u
+.param vsup={vdd} clock=1 pulses=90 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u tone=9.6u
 
 * tone after the search, its power stepped every 6 ns from -40 to 0 dBm
 venvelope envelope 0 pwl(0 0 9599.999n 0 9600.0000n 0.00632456 9605.9990n 0.00632456 9606.0000n 0.02 9611.9990n 0.02 9612.0000n 0.0355656 9617.9990n 0.0355656 9618.0000n 0.0502377 9623.9990n 0.0502377 9624.0000n 0.0632456 9629.9990n 0.0632456 9630.0000n 0.0796214 9635.9990n 0.0796214 9636.0000n 0.100237 9641.9990n 0.100237 9642.0000n 0.126191 9647.9990n 0.126191 9648.0000n 0.158866 9653.9990n 0.158866 9654.0000n 0.251785 9659.9990n 0.251785 9660.0000n 0.632456 9665.9990n 0.632456)

@@ -6,7 +6,7 @@ ligain power
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
 * normal mode at code 31, the largest chain current
-.param vsup={vdd} clock=0 pulses=0 en0=0 ton=100n te0=0 te1=0 tten=100n b4=1 b3=1 b2=1 b1=1 b0=1
+.param vsup={vdd} clock=0 pulses=0 en0=0 ton=100n te0=0 te1=0 tten=100n b4=1 b3=1 b2=1 b1=1 b0=1 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u
 
 * RF ports terminated
 rsrc rfin 0 50

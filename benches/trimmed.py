@@ -37,9 +37,12 @@ def search(settings):
     body = sim.circuit(settings, params(1.8, 0, search=True)) + PORTS
     control = """save v(done) v(q4) v(q3) v(q2) v(q1) v(q0) v(vbond)
 option temp=27
-tran 5n 9.5u
+tran 5n 6.6u
 let last = length(time) - 1
 let supply = v(vbond)[last]
+meas tran done_at when v(done)=0.9 rise=1
+let search_us = (done_at - 500n)*1e6
+echo "figure: search_us $&search_us"
 let done = v(done)[last]
 let q4 = v(q4)[last]
 let q3 = v(q3)[last]
@@ -54,10 +57,10 @@ echo "figure: q2 $&q2"
 echo "figure: q1 $&q1"
 echo "figure: q0 $&q0"
 """
-    values = sim.run(settings, "search", body, control, ["supply", "done", "q4", "q3", "q2", "q1", "q0"])
+    values = sim.run(settings, "search", body, control, ["supply", "done", "q4", "q3", "q2", "q1", "q0", "search_us"])
     if values["done"] < values["supply"] / 2:
         raise sim.BenchError("done is low at the end of the search")
-    return sim.code_from_levels([values[f"q{bit}"] for bit in (4, 3, 2, 1, 0)], values["supply"])
+    return sim.code_from_levels([values[f"q{bit}"] for bit in (4, 3, 2, 1, 0)], values["supply"]), values["search_us"]
 
 
 def s_parameters(settings, vsup, code):
@@ -82,7 +85,7 @@ def body():
     untrimmed, _ = stage_currents(settings, "untrimmed", vdd, 16)
 
     sim.log("search at 27 C and 1.8 V")
-    code = search(settings)
+    code, search_us = search(settings)
     sim.log(f"search found code {code}")
 
     sim.log(f"code {code} at {vdd} V and {settings['SIGNOFF_TEMP']} C")
@@ -94,7 +97,7 @@ def body():
     supply_only, _ = stage_currents(settings, "supply", vdd, code, temperature=27)
     temperature_only, _ = stage_currents(settings, "temperature", 1.8, code)
 
-    figures = {"trim_code": code, "untrimmed_ma": untrimmed,
+    figures = {"trim_code": code, "search_us": search_us, "untrimmed_ma": untrimmed,
                "untrimmed_error_pct": 100 * (untrimmed - NOMINAL_MA) / NOMINAL_MA,
                "current_ma": current, "s21_db": s21, "s11_db": s11, "s22_db": s22,
                "supply_drift_pct": 100 * (supply_only - reference) / reference,

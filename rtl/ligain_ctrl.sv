@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ligain_ctrl #(
-    parameter int START_CYCLES  = 24,
+    parameter int START_CYCLES  = 12,
     parameter int SETTLE_CYCLES = 8
 ) (
     input  logic       clk,
