@@ -5,10 +5,10 @@ ligain p1db
 * trim controller
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
-.param vsup={vdd} clock=1 pulses=90 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u tone=9.6u
+.param vsup={vdd} clock=1 pulses=65 en0=0 ton=200n te0=0 te1=1 tten=500n b4=0 b3=0 b2=0 b1=0 b0=0 toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u tone=6.6u
 
 * tone after the search, its power stepped every 6 ns from -40 to 0 dBm
-venvelope envelope 0 pwl(0 0 9599.999n 0 9600.0000n 0.00632456 9605.9990n 0.00632456 9606.0000n 0.02 9611.9990n 0.02 9612.0000n 0.0355656 9617.9990n 0.0355656 9618.0000n 0.0502377 9623.9990n 0.0502377 9624.0000n 0.0632456 9629.9990n 0.0632456 9630.0000n 0.0796214 9635.9990n 0.0796214 9636.0000n 0.100237 9641.9990n 0.100237 9642.0000n 0.126191 9647.9990n 0.126191 9648.0000n 0.158866 9653.9990n 0.158866 9654.0000n 0.251785 9659.9990n 0.251785 9660.0000n 0.632456 9665.9990n 0.632456)
+venvelope envelope 0 pwl(0 0 6599.9990n 0 6600.0000n 0.00632456 6605.9990n 0.00632456 6606.0000n 0.02 6611.9990n 0.02 6612.0000n 0.0355656 6617.9990n 0.0355656 6618.0000n 0.0502377 6623.9990n 0.0502377 6624.0000n 0.0632456 6629.9990n 0.0632456 6630.0000n 0.0796214 6635.9990n 0.0796214 6636.0000n 0.100237 6641.9990n 0.100237 6642.0000n 0.126191 6647.9990n 0.126191 6648.0000n 0.158866 6653.9990n 0.158866 6654.0000n 0.251785 6659.9990n 0.251785 6660.0000n 0.632456 6665.9990n 0.632456)
 renvelope envelope 0 1k
 brf rf_s 0 v = v(envelope)*sin(2*pi*2.45e9*(time - {tone}))
 rrf rf_s rfin 50
@@ -22,7 +22,7 @@ rstep step 0 1k
 save v(done) v(vbond) v(rfout)
 
 * search from enable, then the power steps at the code found
-tran 5n 9666.0n
+tran 5n 6666.0n
 let last = length(time) - 1
 let half = v(vbond)[last] / 2
 let done_level = v(done)[last]
@@ -32,7 +32,7 @@ if done_level lt half
 end
 
 * fundamental over the last 12 periods of each step
-let phase = 2*pi*2.45e9*(time - 9.6u)
+let phase = 2*pi*2.45e9*(time - 6.6u)
 let in_phase = v(rfout)*sin(phase)
 let quadrature = v(rfout)*cos(phase)
 set step = 0
@@ -42,8 +42,8 @@ set op1db = 0
 set previous_out = -200
 set previous_compression = 0
 foreach power -40 -30 -25 -22 -20 -18 -16 -14 -12 -8 0
-  let start = 9.6u + $step*6n + 1.102n
-  let stop = 9.6u + $step*6n + 6n
+  let start = 6.6u + $step*6n + 1.102n
+  let stop = 6.6u + $step*6n + 6n
   set start_s = $&start
   set stop_s = $&stop
   meas tran sine_part integ in_phase from=$start_s to=$stop_s

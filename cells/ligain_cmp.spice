@@ -51,6 +51,14 @@ xmno o2 x vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.
 * hold out low while off
 xmhold o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, off in test mode
 
+* weak keeper, four long devices in series
+* Pull o2 up by under 1 uA, which the biased second stage overrides with its 20 uA, so that a comparator
+* left without its reference (iref open) reads low on every bit and the search ends on the reject code 31.
+xmk0 o2 vss k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk1 k1 vss k2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk2 k2 vss k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk3 k3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output inverter
 xinv o2 vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 .ends ligain_cmp
