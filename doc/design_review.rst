@@ -64,15 +64,20 @@ the run that covers the case, or the signoff/pending row where that run comes in
        or 11111.
      - moderate
      - The DAC range puts the offset plus 3 sigma within codes 1 to 30, so codes 0
-       and 31 mean reject. The comparator's output is held low while it is off.
-     - pending: logic bench cases with the comparator stuck (third step), a run
-       with iref open (second step)
+       and 31 mean reject. The comparator's output is held low while it is off, and a
+       weak keeper of under 1 uA holds it low while the comparator has no bias, so a
+       missing reference ends the search on code 31 at every corner. Without the
+       keeper the search ended on code 16 at fast.
+     - failure_modes (iref_open_done, iref_open_rejected, iref_open_chain) at tt,
+       doc/failure_modes.md at slow and fast; pending: logic bench cases with the
+       comparator stuck (third step)
    * - R8
      - test_en falling mid-search left the search running against a powered-down
        comparator.
      - moderate
      - test_en low aborts the search and clears done.
-     - pending: logic bench case at each bit (third step)
+     - failure_modes (abort_done, abort_current) at tt, doc/failure_modes.md at
+       slow and fast; pending: logic bench case at each bit (third step)
    * - R9
      - CI counted 33 to 40 minutes on 8 cores against 30.
      - moderate

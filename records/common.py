@@ -157,6 +157,20 @@ def printed(path):
     return figures
 
 
+def figure_in(path, name):
+    """One figure that a deck printed as 'name = number' in its ngspice log."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"missing {path}")
+    found = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith(f"{name} = ")]
+    if len(found) != 1:
+        raise RecordError(f"{path} prints {name} {len(found)} times")
+    match = PRINTED.match(found[0])
+    if not match:
+        raise RecordError(f"garbled figure in {path}: {found[0]}")
+    return float(match.group(2))
+
+
 def summary(numbers):
     """Count, mean, sample standard deviation, least and greatest."""
     if len(numbers) < 2:

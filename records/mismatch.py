@@ -31,11 +31,12 @@ def trimmed_samples(count):
 
 
 def offset_samples(count):
+    """Each sample's offset, from the offset bench's own log, since signoff keeps only the sigma."""
     found = {}
-    for row in common.values(OFFSET):
-        number = sample_number(row["where"])
-        if row["row"] == "cmp_offset_sigma" and number is not None and number <= count:
-            found[number] = row["value"]
+    for number in range(1, count + 1):
+        log = OFFSET / "spec" / "cmp_offset" / f"tt_sample_{number}" / "run.log"
+        if log.exists():
+            found[number] = common.figure_in(log, "offset_mv")
     return found
 
 
@@ -62,8 +63,7 @@ def document(count):
         current_text = (f"signoff reports the row as {verdict['Status']}, with its worst sample at "
                         f"{verdict['Worst']} mA ({verdict['Where']}).")
     else:
-        current_text = ("signoff's run had not finished when this page was written, so its verdict on the row is "
-                        "not given here.")
+        current_text = "signoff's run ended before it judged the row, so its verdict is not given here."
     rejected = sorted(number for number, code in found.items() if code in REJECT)
     histogram = Counter(found.values())
 

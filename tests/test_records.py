@@ -115,3 +115,13 @@ def test_status_keeps_escaped_pipes():
     assert entry["Worst"] == "0.99867"
     assert entry["Unit"] == ""
     assert entry["Where"] == "ss_hot_low_rc"
+
+
+def test_figure_in_deck_log():
+    print("reading one figure from a deck's log, and failing on a repeated or missing one")
+    assert common.figure_in(CASES / "run" / "run.log", "offset_mv") == pytest.approx(-0.04781222)
+    assert common.figure_in(CASES / "run" / "run.log", "offset_low_cm_mv") == pytest.approx(-0.04834008)
+    with pytest.raises(common.RecordError):
+        common.figure_in(CASES / "garbled" / "run.log", "offset_mv")
+    with pytest.raises(common.RecordError):
+        common.figure_in(CASES / "run" / "run.log", "offset_high_cm_mv")

@@ -15,19 +15,21 @@ riref iref 0 1g
 ciref iref 0 2p
 
 * code, enable and test pins from 50 ohm sources
-venable en_s 0 {vsup}
+* The pins follow the supply pin, as the kit buffers of ligain_logic do, so that the supply sweep leaves no
+* PMOS switch half open.
+eenable en_s 0 vbond 0 1
 renable en_s en 50
-vc4 c4_s 0 {vsup*floor(code/16)}
+ec4 c4_s 0 vbond 0 {floor(code/16)}
 rc4 c4_s c4 50
-vc3 c3_s 0 {vsup*(floor(code/8)-2*floor(code/16))}
+ec3 c3_s 0 vbond 0 {floor(code/8)-2*floor(code/16)}
 rc3 c3_s c3 50
-vc2 c2_s 0 {vsup*(floor(code/4)-2*floor(code/8))}
+ec2 c2_s 0 vbond 0 {floor(code/4)-2*floor(code/8)}
 rc2 c2_s c2 50
-vc1 c1_s 0 {vsup*(floor(code/2)-2*floor(code/4))}
+ec1 c1_s 0 vbond 0 {floor(code/2)-2*floor(code/4)}
 rc1 c1_s c1 50
-vc0 c0_s 0 {vsup*(code-2*floor(code/2))}
+ec0 c0_s 0 vbond 0 {code-2*floor(code/2)}
 rc0 c0_s c0 50
-vtst tst_s 0 {vsup*test}
+etst tst_s 0 vbond 0 {test}
 rtst tst_s tst 50
 
 * comparator reference node held near the rail
