@@ -5,7 +5,8 @@ The plan was read against the specification before any circuit was drawn. Each
 finding below was worked as a concrete failing case, and the plan was changed for
 each. Cases R1 to R9 come from the first review of the plan and C1 to C3 from a second one.
 Cases L1 to L10 come from a review of the landed circuit of the first step, with one more
-reader working through the later steps against the circuit as built. The last column names
+reader working through the later steps against the circuit as built, and H1 keeps the pass
+device's headroom at the slow corner. The last column names
 the run that covers the case, or the signoff/pending row where that run comes in a later step.
 
 .. list-table::
@@ -113,11 +114,11 @@ the run that covers the case, or the signoff/pending row where that run comes in
      - serious
      - ligain_ind carries 1 ohm per nH of metal in series with the kit's thick-metal
        temperature coefficients. The replica is fed through a metal resistor that
-       reproduces the chain's average gate drop. The chain bench with an ideal
-       replica feed drifts 0.21% at most from the 27 C trim. The whole circuit drifts
-       0.40% at tt and 1.52% at fast and 125 C, over the 1.5% budget, because the
-       compensation matches only the mean of the two stages' drops. That corner stands
-       in signoff/pending.
+       reproduces the chain's average gate drop. A single replica matched only
+       the mean of the two stages' drops and drifted 1.52% at fast and 125 C. Each
+       stage now has its own replica fed through its own met4 lift, and the DAC's units
+       and cascodes are longer, so the whole circuit drifts at most +0.60% (fast,
+       125 C) in the CI run of commit fc7cacc.
      - trimmed (row temperature_drift of the project's own, current at -40 and
        125 C, stage currents printed), block bench rf_chain
    * - L1
@@ -152,7 +153,8 @@ the run that covers the case, or the signoff/pending row where that run comes in
        the sixteen supply plates sit behind 8 ohm of poly, which damps the supply
        resonance near 1 GHz from a Q of about 30 to about 2. The search waits follow
        the measured settling. Every bench is timed again on the extracted core.
-     - CI wall time and bench times in the README
+     - CI wall time and bench times in the README (27.6 minutes on 8 cores in the
+       CI run of commit fc7cacc)
    * - L5
      - The kit's metal resistor follows the resistor corners while the coils' metal
        did not, so the replica's lift and the coils' drop parted at slow and fast.
@@ -190,7 +192,20 @@ the run that covers the case, or the signoff/pending row where that run comes in
      - With iref open in test mode the whole-circuit transient took 11 minutes at tt
        and did not finish at slow and fast.
      - moderate
-     - The failure-mode bench bounds its stop time, loosens its tolerances only for
-       that case and saves only its nodes. It runs at tt in CI, and once at slow and
-       fast outside CI.
+     - The crawl came from the bond wire ringing against the undamped supply
+       decoupling. With the damped decoupling of L4 the case runs like any other
+       search. The failure-mode bench bounds its stop time, loosens its tolerances
+       and saves only its nodes. It runs at tt in CI (all four cases in 648 s in the
+       CI run of commit fc7cacc), and at slow and fast outside CI.
      - failure_modes (rows of the project's own), doc/failure_modes.md
+   * - H1
+     - At the slow corner and code 31 the pass device keeps 0.37 V across it with its
+       gate at 0.49 V, under the plan's 0.45 V, so it runs at the edge of saturation.
+     - moderate
+     - None needed at the locked corners. The rail loop keeps 57.5 dB of loop gain at
+       10 kHz and 92 deg of margin there, and the rail settles within 0.07 mV of vrep
+       (startup and rail_loop at slow in the CI run of commit fc7cacc). The crossing
+       of slow transistors at 125 C with low R and C leaves 0.425 V on the block bench
+       loop_ac, which stands in signoff/pending.
+     - rail_loop, startup (rail_error_mv_code31, pass_vsd_v_code31 printed),
+       doc/crossings.md

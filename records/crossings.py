@@ -107,8 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except common.RecordError as error:
-        common.log(f"failed: {error}")
-        raise SystemExit(1)
+    common.run(main)

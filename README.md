@@ -17,73 +17,86 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 ## Results
 
-The figures below are from the schematic (transistors, with estimated wire loads), from `signoff run signoff/ligain.toml` in the CI run of commit 71e0ef8, and the two drift rows from the CI run of commit 34faebe. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature. The core is not drawn yet, so no figure is from an extracted layout.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit fc7cacc on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.40 to 16.67 dB | 14.17 dB (slow, 125 C) | trimmed |
-| S21 spread over every corner and temperature | at most 4 dB | | 2.94 dB (14.17 to 17.11 dB) | trimmed |
-| S11, 2.4 to 2.5 GHz | below -7 dB | -12.04 dB | -11.06 dB (fast) | trimmed |
-| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 4.88 | 4.63 (slow, -40 C) | stability |
-| Rollett \|delta\| | below 1 | 0.9968 | 0.9969 (slow, 125 C), at 0.1 GHz where both series capacitors block | stability |
-| Chain current after trim | 5.64 to 6.36 mA | 5.93 mA (code 16) | 5.90 to 6.12 mA | trimmed |
-| Chain current after trim, 8 mismatch samples | 5.64 to 6.36 mA | 5.91 to 5.96 mA (codes 12 to 20) | | trimmed |
-| Chain current error before trim, 8 mismatch samples | printed | -6.9 to +5.8% | | trimmed |
-| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.50% (slow), +0.29% (fast) | trimmed |
-| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | +0.13 and +0.40% | +1.52% (fast, 125 C), not met | trimmed |
-| Rail loop phase margin, codes 0 and 31 | at least 50 deg | 83.4 deg | 80.3 deg (fast) | rail_loop |
-| Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.31 us | 0.39 us (fast) | startup |
-| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.04 mW | | power |
-| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 15.46 dB (code 16) | 14.23 dB (fast, code 15) | function |
-| Output 1 dB compression (stretch) | above -5 dBm | -5.43 dBm, not met | | p1db |
-| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.74 dB | | noise |
+| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.34 to 16.68 dB | 14.10 dB (slow, 125 C) | trimmed |
+| S21 spread over every corner and temperature | at most 4 dB | | 3.30 dB (14.10 to 17.39 dB) | trimmed |
+| S11, 2.4 to 2.5 GHz | below -7 dB | -11.97 dB | -11.31 dB (slow) | trimmed |
+| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -16.04 dB | -14.20 dB (slow) | trimmed |
+| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 3.01 | 2.99 (fast, -40 C) | stability |
+| Rollett \|delta\| | below 1 | | 0.9983 (fast, 125 C), at 0.1 GHz where both series capacitors block | stability |
+| Chain current after trim | 5.64 to 6.36 mA | 5.97 mA (code 16) | 5.97 to 6.05 mA | trimmed |
+| Chain current after trim, 8 mismatch samples | 5.64 to 6.36 mA | 5.94 to 6.03 mA | | trimmed |
+| Chain current error before trim, 8 mismatch samples | printed | -5.57 to +3.37% | | trimmed |
+| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.29% (slow), +0.22% (fast) | trimmed |
+| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.60% (fast, 125 C) | trimmed |
+| Rail loop phase margin, codes 0 and 31 | at least 50 deg | | 81.4 deg (fast) | rail_loop |
+| Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | | 0.41 us (fast) | startup |
+| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.10 mW | | power |
+| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 15.43 dB (code 16) | 14.19 dB (fast) | function |
+| Failure modes at tt (the project's own rows) | see doc/failure_modes.md | all met | | failure_modes |
+| Output 1 dB compression (stretch) | above -5 dBm | -4.38 dBm, read 6 ns into each step | | p1db |
+| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.28 dB | | noise |
 
-The loop-gain phase at 10 kHz is -62 to -81 deg with 52 to 57 dB of gain at every corner, which shows negative feedback. The temperature drift at fast and 125 C is over the 1.5% drift term of the current budget, although the locked current row holds there (6.12 mA). Stage 1 rises 2.3% from 27 to 125 C while stage 2 holds, because the replica's metal reproduces only the mean of the two stages' gate drops. The row stands in signoff/pending. The real-number model, the logic bench and the logic's flow are not built yet, so their rows stand there too, with the drawn core and the faults F2 to F4.
+The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own row, the DAC step of 1.67% of the code-16 current at every corner against 2% (CI run of commit fc7cacc, SIGNOFF PASS).
+
+The loop-gain phase at 10 kHz shows negative feedback at every corner. At the slow corner and code 31 the pass device keeps 0.37 V across it with its gate at 0.49 V, the loop keeps 57.5 dB of gain at 10 kHz and the rail settles within 0.07 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.39 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
+
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench with the comparator's offset (doc/mismatch.md), and the failure-mode bench at slow and fast (doc/failure_modes.md). What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed at tt on one thread a run, on the schematic. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The clock runs only while the search needs it, since every clock edge rings the bond wire and costs time steps. The whole CI run took about 15 minutes on 8 cores.
+Each bench was timed in the CI run of commit fc7cacc, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The whole CI run took 27.6 minutes: 4 minutes of build and tests (the sizing script 191 s), 23 minutes for signoff/ligain.toml and 40 s for signoff/ligain_core.toml.
 
-| Bench | Runs in CI | CPU time a run at tt |
+| Bench | Runs in CI | Time a run |
 |---|---|---|
-| trimmed | 3 corners x 3 temperatures, and 8 mismatch samples at tt | about 120 s |
-| function | 3 corners, and the fault ea_inputs_swapped at tt | 120 s |
-| p1db | tt | 169 s |
-| startup | 3 corners | 22 s |
-| power | tt | 14 s |
-| stability | 3 corners x 2 temperatures | 4 s |
-| rail_loop | 3 corners | 3 s |
-| noise | tt | 2 s |
-| sizing script (`make sizing`) | once | 61 s |
+| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt | 240 to 280 s |
+| function | 3 corners | 480 to 515 s |
+| p1db | tt | 681 s |
+| failure_modes | tt (four cases in turn) | 648 s |
+| startup | 3 corners | 50 s |
+| stability | 3 corners x 2 temperatures | 15 s |
+| rail_loop | 3 corners, and the fault ea_inputs_swapped | 15 s |
+| power | tt | 23 s |
+| noise | tt | 5 s |
+
+The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it.
 
 ## Design
 
 | Block | Contents |
 |---|---|
-| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (37 and 23 fingers) and a 6-finger diode-connected replica at the same 50 uA/um. The replica is fed through 43.6 ohm of met4, which reproduces the chain's mean gate drop across the coils' metal. |
-| ligain_rf | Input series MIM and 7.25 nH shunt coil, 9.8 nH drain coils tuned by MIMs to the rail, shunt feedback of about 590 ohm on the first stage and 6.1 kohm on the second, output series MIM |
-| ligain_ind | Coil model with 1 ohm per nH of metal in series (the kit's thick-metal temperature coefficients) and a parallel loss for a Q of 10 at 2.45 GHz |
-| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA into the replica (441, 601 and 751 uA at codes 0, 16 and 31, an LSB of 1.66%, from the block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
+| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (30 and 30 fingers) and a 3-finger diode-connected replica for each stage at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 321 and 797 um), which lifts it by its own stage's gate drop across the coils' metal. |
+| ligain_rf | Input series MIM and 7.65 nH shunt coil, 9.0 nH and 5.45 nH drain coils tuned by MIMs to the rail, shunt feedback of poly on both stages, and the output match made of stage 2's drain coil and tank MIM with a 23.5 um series MIM |
+| ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz |
+| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
 | ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input |
-| ligain_pass | 1000 um of pfet_01v8 at L = 0.15 um |
+| ligain_pass | 1000 um of pfet_01v8 at L = 0.15 um, ten cells of 10 fingers |
 | ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303 |
-| ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off |
-| ligain_decap | 103 pF of MIM on the rail at the low cap corner, and MIM on vdd |
+| ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off, and a weak keeper of under 1 uA that holds it low while it has no bias, so that a missing reference ends the search on code 31 |
+| ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz |
 | ligain_logic | rtl/ligain_ctrl.sv in d_cosim (Icarus), kit buffers on every pin, and the code mux repeated in kit cells so that an operating point sees the trim pins |
 
-The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network at the nine corner and temperature points, and checks the pick in transistors. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice and cells/ligain_rf.spice to it.
+The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network at the nine corner and temperature points on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak), sizes each replica's met4 lift, and checks the pick in transistors. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice and cells/ligain_rf.spice to it.
 
-The search waits 24 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step (42 to 46 mV on the rail) settling to 0.1 mV in 0.12 us at tt and 0.14 us at slow, and the startup bench measured start-up within 1% in 0.39 us at most, so both waits hold more than four times the measured settling. The comparator decides a 1 mV overdrive through the reference resistor in 76 to 90 ns (block bench cmp_speed). A search takes 6.7 us from test_en to done.
+The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
 
-Design failures met on the way, with their causes and fixes, are in doc/failures/. The design review table, with the cases of both reviews of the plan and the runs that cover them, is doc/design_review.rst.
+The core is drawn by layout/ligain_core.py, a klayout.db script that reads every size from the cells, into build/layout/ligain_core.gds (`make layout`). Each replica's fingers are spread among its own stage's fingers in one row at the same orientation, with dummies at both ends. The met4 lifts are meanders under the met4 resistor marker. The pass device is ten islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror. The core measures 69.7 by 203.1 um. doc/ligain_core.png is drawn from the GDS by layout/plot.py (`make layout-png`).
+
+![ligain_core](doc/ligain_core.png)
+
+Design failures met on the way, with their causes and fixes, are in doc/failures/. The design review table, with the cases of both reviews of the plan, of the review of the landed circuit, and the runs that cover them, is doc/design_review.rst.
 
 ## Planted faults
 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| Error amplifier inputs swapped from their right polarity | tests/faults/ea_inputs_swapped.patch | function_tt | yes, in the CI run of commit 71e0ef8: the rail latches high, the search returns code 0 and the gain is -31.05 dB |
+| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit fc7cacc: the rail latches, the loop gain at 10 kHz is -54 dB, and the margin counts as 0 |
+| F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
 
-Faults F2 to F4 come with the parts that they test and stand in signoff/pending.
+Faults F2 and F4 come with the model and the logic bench, and stand in signoff/pending.
 
 ## Pins
 
@@ -102,19 +115,22 @@ Faults F2 to F4 come with the parts that they test and stand in signoff/pending.
 
 ## Trimming a part
 
-Raise enable, then test_en, with the clock running. After about 7.5 us done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, and such a part must be rejected. Dropping test_en during a search aborts it and clears done. The clock is needed only in test mode and can stop once the code is programmed.
+Raise enable, then test_en, with the clock running. About 5.5 us after test_en rises, done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, or that the reference current is missing, and such a part must be rejected. Dropping test_en during a search aborts it and clears done. The clock is needed only in test mode and can stop once the code is programmed.
 
 ## Tools and set-up
 
-You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Python 3 with venv, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, netgen and KLayout, Python 3 with venv, $PYTHON_EXE with the klayout module, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. .ci/run installs the Debian packages of the tools that are missing. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 | Command | Does |
 |---|---|
-| `make` | Builds the logic and the sizing pick, then runs the whole-circuit function bench at tt and prints the trim code and the gain |
+| `make` | Builds the logic, the sizing pick and the core's layout, then runs the whole-circuit function bench at tt and prints the trim code and the gain |
+| `make test` | Runs the project's tests |
 | `make check` | Runs the project's tests and then `signoff run signoff/ligain.toml` |
 | `make sizing` | Runs the maximum-achievable-gain sizing script into build/sizing/pick.txt |
+| `make layout` | Draws ligain_core into build/layout/ligain_core.gds |
+| `make crossings`, `make mismatch`, `make failure-modes` | Renew the records in doc/ that are too long for CI |
 
-CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml and ligain_core.toml), and prints signoff/pending.
 
 ## Layout of the project
 
@@ -124,6 +140,8 @@ CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run`
 | rtl/ | ligain_ctrl.sv, the trim search and code mux |
 | benches/ | ngspice decks and command benches of the locked rows; benches/blocks/ holds block benches |
 | sizing/ | The maximum-achievable-gain sizing script |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| layout/ | The klayout.db script of ligain_core and the script of its picture |
+| records/ | Scripts and configurations of the records too long for CI |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the sizing script, the bench measurements and the logic; planted faults in tests/faults/ |
-| doc/ | The design review table and notes on design failures |
+| doc/ | The design review table, the records, the layout picture and notes on design failures |

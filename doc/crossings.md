@@ -10,7 +10,7 @@ The locked rows hold at tt, slow (ss, 1.62 V, -40 C, high R and C) and fast (ff,
 | ss_hot_low_rc | ss, 1.62 V, 125 C, R and C low |
 | ff_cold_high_rc | ff, 1.98 V, -40 C, R and C high |
 
-The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_dac loop_ac loop_step cmp_sense cmp_offset cmp_speed logic_static logic_search rail_loop startup --corner ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc -j 1 --out build/records/crossings` on the working tree of 2026-12-22 (on commit 8cf3abb), 24.3 minutes of wall time, on the schematic (transistors with estimated wire loads). You can renew them with `make crossings`. A limit is the locked row's where one covers the figure, and otherwise the block's design target from the architecture's budgets.
+The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_dac loop_ac loop_step cmp_sense cmp_offset cmp_speed logic_static logic_search rail_loop startup --corner ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc -j 2 --out build/records/crossings` on commit 509eda8 (2026-12-22), 10.4 minutes of wall time, on the schematic (transistors with estimated wire loads). You can renew them with `make crossings`. A limit is the locked row's where one covers the figure, and otherwise the block's design target from the architecture's budgets.
 
 ## Results
 
@@ -22,7 +22,7 @@ The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_d
 | rf_chain | Rollett \|delta\| from 0.1 to 10 GHz, highest (locked row delta) | at most 1 | 0.9985 | 0.9986 | 0.9987 | 0.9984 | met on the schematic |
 | rf_chain | Chain current after a 27 C trim to 6.0 mA, at the crossing's temperature (locked row current) | at least 5.64, at most 6.36 mA | 6.012 | 6.007 | 5.991 | 5.997 | met on the schematic |
 | loop_dac | DAC step as a share of the code-16 current (architecture, at most 2%) | at most 2 % | 1.664 | 1.659 | 1.655 | 1.664 | met |
-| loop_dac | Replica current at code 16 from 1.62 to 1.98 V (the project's supply_drift row) | at least -1.7, at most 1.7 % | 0.4784 | -6.454 | -0.6227 | 0.5207 | missed |
+| loop_dac | Replica current at code 16 from 1.62 to 1.98 V (the project's supply_drift row) | at least -1.7, at most 1.7 % | 0.4798 | 0.5318 | 0.5217 | 0.5222 | met |
 | loop_dac | 20 uA copy for the comparator's reference branch (1.2% term of the current budget) | at least 19.76, at most 20.24 uA | 20 | 20 | 20 | 20 | met |
 | loop_ac | Rail loop phase margin at code 0, block bench (locked row rail_pm) | at least 50 deg | 91.6 | 81.5 | 78.98 | 90.14 | met on the schematic |
 | loop_ac | Rail loop phase margin at code 31, block bench (locked row rail_pm) | at least 50 deg | 93.21 | 81.92 | 79.32 | 91.19 | met on the schematic |
@@ -33,12 +33,12 @@ The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_d
 | loop_step | Rail within 0.1 mV after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.1693 | 0.2452 | 0.2203 | 0.1724 | met on the schematic |
 | loop_step | Chain current within 0.07% after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.1699 | 0.2387 | 0.211 | 0.1765 | met on the schematic |
 | cmp_sense | Rref to Rsense against 303 (0.9% ratio term of the current budget) | at least -0.9, at most 0.9 % | -5.551e-14 | 0 | -1.554e-13 | 6.661e-14 | met on the schematic |
-| cmp_offset | Systematic comparator offset at a 0.9 V common mode (within the budget's 0.5 mV sigma) | at least -0.5, at most 0.5 mV | -0.04781 | -0.1253 | -0.06482 | -0.07373 | met on the schematic |
-| cmp_offset | Systematic comparator offset at a 0.85 V common mode | at least -0.5, at most 0.5 mV | -0.04834 | -0.1263 | -0.06538 | -0.07443 | met on the schematic |
-| cmp_offset | Systematic comparator offset at a 1.0 V common mode | at least -0.5, at most 0.5 mV | -0.04704 | -0.124 | -0.06403 | -0.07263 | met on the schematic |
+| cmp_offset | Systematic comparator offset at a 0.9 V common mode (within the budget's 0.5 mV sigma) | at least -0.5, at most 0.5 mV | 0.1069 | 0.05548 | 0.08646 | 0.1016 | met on the schematic |
+| cmp_offset | Systematic comparator offset at a 0.85 V common mode | at least -0.5, at most 0.5 mV | 0.1081 | 0.05589 | 0.08727 | 0.1026 | met on the schematic |
+| cmp_offset | Systematic comparator offset at a 1.0 V common mode | at least -0.5, at most 0.5 mV | 0.1051 | 0.05485 | 0.08532 | 0.1001 | met on the schematic |
 | cmp_speed | Comparator output while off, within 10% of the lowest supply of ground | at most 0.16 V | 6.278e-09 | 1.012e-06 | 1.142e-08 | 7.063e-09 | met on the schematic |
-| cmp_speed | Decision on a 1 mV overdrive through the reference resistor, half the 600 ns that a bit allows | at most 300 ns | 82.59 | 81.73 | 81.26 | 83.01 | met on the schematic |
-| cmp_speed | Decision on a 1 mV overdrive through the reference resistor, half the 600 ns that a bit allows | at most 300 ns | 84.72 | 78.79 | 81.32 | 83.77 | met on the schematic |
+| cmp_speed | Decision on a 1 mV overdrive through the reference resistor, half the 600 ns that a bit allows | at most 300 ns | 79.37 | 78.04 | 78.27 | 79.3 | met on the schematic |
+| cmp_speed | Decision on a 1 mV overdrive through the reference resistor, half the 600 ns that a bit allows | at most 300 ns | 91.96 | 86.77 | 88.82 | 91.2 | met on the schematic |
 | logic_static | Switch on c4 passes with trim 10110 in an .sp operating point (the code reaches the DAC pins) | at least -3 dB | -2.335 | -3.638 | -3.959 | -1.624 | missed on the schematic |
 | logic_static | Switch on c3 blocks with trim 10110 in an .sp operating point | at most -20 dB | -115.9 | -89.93 | -83.48 | -122.9 | met on the schematic |
 | logic_search | Search done by 7.5 us with the loop stand-in | at least 1 | 1 | 1 | 1 | 1 | met on the schematic |
@@ -51,7 +51,6 @@ S21 of the chain block runs from 13.20 to 17.64 dB over the crossings, a spread 
 
 ## Misses
 
-- Replica current at code 16 from 1.62 to 1.98 V (the project's supply_drift row): missed, worst -6.4542 % at ff_hot_low_supply. The case can be held by a row of the project's own on loop_dac in a configuration with the corner ff_hot_low_supply alone.
 - Pass device source-drain voltage at code 31 (architecture's headroom table, at least 0.45 V): missed on the schematic, worst 0.42503 V at ss_hot_low_rc. The case can be held by a row of the project's own on loop_ac in a configuration with the corner ss_hot_low_rc alone.
 - Switch on c4 passes with trim 10110 in an .sp operating point (the code reaches the DAC pins): missed on the schematic, worst -3.9592 dB at ss_hot_low_rc. The case can be held by a row of the project's own on logic_static in a configuration with the corner ss_hot_low_rc alone.
 

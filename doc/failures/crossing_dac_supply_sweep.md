@@ -4,4 +4,4 @@ At the crossing of fast transistors, 125 C and a 1.62 V supply, the block bench 
 
 The cause is in the bench. loop_dac drives enable, test and the code pins at {vsup}, the corner's supply, and then sweeps only the supply source from 1.62 to 1.98 V. At a 1.62 V corner every pin that should sit at vdd is 0.36 V below it at the top of the sweep, which half opens the PMOS steering devices of the DAC when the transistors are fast and hot. In the circuit the kit buffers of ligain_logic drive those pins from vdd itself, so the whole-circuit row supply_drift (trimmed bench) is the figure that counts.
 
-The fix belongs in loop_dac: the pins must follow the swept supply, for example by driving them from the bond-wire node through their 50 ohm resistors. The row stays listed as missed in the crossings record until the bench is changed and the record is renewed.
+loop_dac now drives enable, test and the code pins from voltage-controlled sources that follow the supply pin (vbond) through their 50 ohm resistors, as the kit buffers do in the circuit. At tt the bench gives the same currents as before (441, 601 and 750 uA at codes 0, 16 and 31) and 0.47% over the supply range. doc/crossings.md gives the figure at the crossings after the change.
