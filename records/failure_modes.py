@@ -47,8 +47,9 @@ def document():
         "with done high and the reference code. |",
         "| enable low | The supply current, taken from a transient, stays below 1 uA. |",
         "",
-        f"The figures come from {common.run_name(stamp)}, on the schematic (transistors with estimated wire "
-        "loads). You can renew them with `make failure-modes`.",
+        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and "
+        "the other blocks on the schematic (transistors with estimated wire loads). signoff's status column "
+        "says \"on the schematic\" whenever any block is. You can renew them with `make failure-modes`.",
         "",
         "## Rows",
         "",

@@ -82,7 +82,9 @@ def document(count):
         f"- Comparator offset: {common.run_name(common.stamp_of(OFFSET))}.",
         "",
         *([common.stamp_of(TRIMMED)["note"], ""] if common.stamp_of(TRIMMED).get("note") else []),
-        "Both runs are on the schematic (transistors with estimated wire loads) at tt (1.8 V, 27 C). Sample N "
+        "The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the "
+        "schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the "
+        "schematic, both at tt (1.8 V, 27 C). Sample N "
         "uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew "
         "the record with `make mismatch`, which runs at most two samples at a time.",
         "",
