@@ -203,7 +203,7 @@ the run that covers the case, or the signoff/pending row where that run comes in
        gate at 0.49 V, under the plan's 0.45 V, so it runs at the edge of saturation.
      - moderate
      - None needed at the locked corners. The rail loop keeps 57.5 dB of loop gain at
-       10 kHz and 92 deg of margin there, and the rail settles within 0.07 mV of vrep
+       10 kHz and 92 deg of margin there, and the rail settles within 0.08 mV of vrep
        (startup and rail_loop at slow in the CI run of commit fc7cacc). The crossing
        of slow transistors at 125 C with low R and C leaves 0.425 V on the block bench
        loop_ac, which stands in signoff/pending.

@@ -42,9 +42,9 @@ The figures below come from `signoff run signoff/ligain.toml` in the CI run of c
 
 The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own row, the DAC step of 1.67% of the code-16 current at every corner against 2% (CI run of commit fc7cacc, SIGNOFF PASS).
 
-The loop-gain phase at 10 kHz shows negative feedback at every corner. At the slow corner and code 31 the pass device keeps 0.37 V across it with its gate at 0.49 V, the loop keeps 57.5 dB of gain at 10 kHz and the rail settles within 0.07 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.39 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
+The loop-gain phase at 10 kHz shows negative feedback at every corner. At the slow corner and code 31 the pass device keeps 0.37 V across it with its gate at 0.49 V, the loop keeps 57.5 dB of gain at 10 kHz and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.39 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
 
-Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench with the comparator's offset (doc/mismatch.md), and the failure-mode bench at slow and fast (doc/failure_modes.md). What is still unmet, and every part not built yet, stands in signoff/pending.
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench with the comparator's offset (doc/mismatch.md), and the failure-mode bench at slow and fast (doc/failure_modes.md). Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.65% (-8.35 to +7.14%), the trimmed current spans 5.89 to 6.05 mA, the codes found span 12 to 21 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV (trimmed bench on commit 509eda8, offset bench on commit 0862132, both recorded in doc/mismatch.md). What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 

@@ -5,46 +5,42 @@ The trim search takes out the chain current's untrimmed error, which mismatch in
 
 ## Runs
 
-- Trimmed bench: `signoff sim signoff/ligain.toml trimmed --corner tt --samples 50 -j 1 --out build/records/mismatch_trimmed` on the working tree of 2026-12-22 (on commit b956582), 130.4 minutes of wall time.
-- Comparator offset: `signoff sim records/ligain_mismatch.toml cmp_offset --corner tt --samples 50 -j 1 --out build/records/mismatch_cmp_offset` on the working tree of 2026-12-22 (on commit ed0ebd1), 29.7 minutes of wall time.
+- Trimmed bench: `signoff sim signoff/ligain.toml trimmed --corner tt --samples 50 -j 4 --out build/records/mismatch_trimmed` on commit 509eda8 (2026-12-22), 51.4 minutes of wall time.
+- Comparator offset: `signoff sim records/ligain_mismatch.toml cmp_offset --corner tt --samples 50 -j 4 --out build/records/mismatch_cmp_offset` on commit 0862132 (2026-12-22), 8.9 minutes of wall time.
 
-The run was stopped after 130 minutes with 19 of its 50 samples finished (1 to 16, 18, 19 and 21); samples 17 and 20 were lost when their simulations were paused past signoff's 30-minute limit to free a core. The RF chain's cells and the controller's start wait changed in the working tree while the run went on, so the samples do not all share one circuit.
-
-Both runs are on the schematic (transistors with estimated wire loads) at tt (1.8 V, 27 C). Sample N uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew the record with `make mismatch`, which runs at most two samples at a time.
+The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the schematic, both at tt (1.8 V, 27 C). Sample N uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew the record with `make mismatch`, which runs at most two samples at a time.
 
 ## Current before and after trim
 
 | Figure | Samples | Mean | Sigma | Least | Greatest | Unit |
 |---|---|---|---|---|---|---|
-| Chain current error before trim (code 16) | 19 | 0.86 | 4.36 | -6.88 | 8.47 | % |
-| Chain current after trim | 19 | 5.9490 | 0.0510 | 5.8857 | 6.1111 | mA |
-| Chain current error after trim, against 6.0 mA | 19 | -0.85 | 0.85 | -1.91 | 1.85 | % |
+| Chain current error before trim (code 16) | 50 | -0.18 | 3.65 | -8.35 | 7.14 | % |
+| Chain current after trim | 50 | 5.9812 | 0.0348 | 5.8945 | 6.0463 | mA |
+| Chain current error after trim, against 6.0 mA | 50 | -0.31 | 0.58 | -1.76 | 0.77 | % |
 
-The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff's run ended before it judged the row, so its verdict is not given here.
+The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff reports the row as "met on the schematic", with its worst sample at 5.8945 mA (tt sample 17). Its status column says "on the schematic" whenever any block is, and here the core is extracted and the other blocks are on the schematic.
 
 ## Codes found
 
 | Code | Samples |
 |---|---|
-| 11 | 4 |
-| 12 | 1 |
-| 14 | 1 |
-| 15 | 4 |
-| 16 | 4 |
-| 17 | 2 |
-| 18 | 2 |
-| 20 | 1 |
+| 12 | 4 |
+| 13 | 3 |
+| 14 | 7 |
+| 15 | 7 |
+| 16 | 7 |
+| 17 | 11 |
+| 18 | 4 |
+| 19 | 4 |
+| 20 | 2 |
+| 21 | 1 |
 
-Codes 0 and 31 mean that the part's bias lies outside the trim range, and the tester rejects the part. No sample ended on a reject code, and the codes found span 11 to 20.
+Codes 0 and 31 mean that the part's bias lies outside the trim range, and the tester rejects the part. No sample ended on a reject code, and the codes found span 12 to 21.
 
 ## Comparator offset
 
 | Figure | Samples | Mean | Sigma | Least | Greatest | Unit |
 |---|---|---|---|---|---|---|
-| Input offset at a 0.9 V common mode | 50 | -0.067 | 0.386 | -1.079 | 0.834 | mV |
+| Input offset at a 0.9 V common mode | 50 | 0.097 | 0.373 | -0.870 | 0.979 | mV |
 
-The current budget allows 0.5 mV sigma, which is 1.0% of the chain current at 3 sigma on the 150 mV sense drop. The measured sigma is 0.386 mV, or 0.77% at 3 sigma, and signoff reports the row as met on the schematic.
-
-## Samples without a figure
-
-The trimmed bench had not finished, or gave no figure, for samples 17, 20, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33, 34, 35, 36, 37, 38, 39, 40, 41, 42, 43, 44, 45, 46, 47, 48, 49, 50. Their logs are under build/records/mismatch_trimmed/spec/trimmed/.
+The current budget allows 0.5 mV sigma, which is 1.0% of the chain current at 3 sigma on the 150 mV sense drop. The measured sigma is 0.373 mV, or 0.75% at 3 sigma, and signoff reports the row as met on the schematic.
