@@ -153,8 +153,8 @@ the run that covers the case, or the signoff/pending row where that run comes in
        the sixteen supply plates sit behind 8 ohm of poly, which damps the supply
        resonance near 1 GHz from a Q of about 30 to about 2. The search waits follow
        the measured settling. Every bench is timed again on the extracted core.
-     - CI wall time and bench times in the README (27.6 minutes on 8 cores in the
-       CI run of commit fc7cacc)
+     - CI wall time and bench times in the README (bench times from the CI run of
+       commit fc7cacc; 29.0 minutes on 8 cores in the CI run of commit dd5c178)
    * - L5
      - The kit's metal resistor follows the resistor corners while the coils' metal
        did not, so the replica's lift and the coils' drop parted at slow and fast.

@@ -61,9 +61,8 @@ def document(count):
     if (TRIMMED / "spec" / "table.md").exists():
         verdict = common.verdict(TRIMMED, "signoff/ligain.toml", "current_mismatch")
         current_text = (f"signoff reports the row as \"{verdict['Status']}\", with its worst sample at "
-                        f"{verdict['Worst']} mA ({verdict['Where']}). Its status column says \"on the "
-                        "schematic\" whenever any block is, and here the core is extracted and the other "
-                        "blocks are on the schematic.")
+                        f"{verdict['Worst']} mA ({verdict['Where']}); its status says \"on the schematic\" whenever any "
+                        "block is.")
     else:
         current_text = "signoff's run ended before it judged the row, so its verdict is not given here."
     rejected = sorted(number for number, code in found.items() if code in REJECT)

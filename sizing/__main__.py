@@ -7,8 +7,10 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse
 import math
+import multiprocessing
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +74,17 @@ def screen(models, swept):
                 f"{unit.cout * 1e15:8.1f} {unit.gm * 1e3:6.2f} {mag:8.2f} {loss:6.2f} {mag - loss:7.2f}")
 
 
+# The judge of the running search, shared with the forked search processes
+_judge = None
+
+
+def _optimise(stages, seed, generations):
+    """One stage count's search in its own process; its log lines come back with its design."""
+    lines = []
+    design = search.optimise(_judge, stages, seed, generations, log=lines.append)
+    return design, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing", description="Size the ligain RF chain.")
     parser.add_argument("--out", default="build/sizing/pick.txt", help="pick file to write")
@@ -93,10 +106,18 @@ def main(argv=None):
         screen(models, swept)
 
         log("search of the complete loaded network at the nine points")
-        judge = search.Judge(parts)
+        global _judge
+        judge = _judge = search.Judge(parts)
+        # The stage counts search independently with the same seed, so each runs in a process of its own and
+        # finds what it would find alone; their logs are printed in order once both are done
+        with ProcessPoolExecutor(len(STAGE_COUNTS), mp_context=multiprocessing.get_context("fork")) as pool:
+            found = [pool.submit(_optimise, stages, arguments.seed, arguments.generations) for stages in STAGE_COUNTS]
+            found = [future.result() for future in found]
         candidates = []
-        for stages in STAGE_COUNTS:
-            design = pick.quantised(search.optimise(judge, stages, arguments.seed, arguments.generations, log=log), parts)
+        for stages, (optimum, lines) in zip(STAGE_COUNTS, found):
+            for line in lines:
+                log(line)
+            design = pick.quantised(optimum, parts)
             score = judge.score(design)
             log(f"  {stages} stages: fingers {design.fingers}, S21 {score.s21_db.min():.2f} to {score.s21_db.max():.2f} dB, "
                 f"spread {score.spread_db:.2f} dB, S11 {score.s11_db.max():.2f} dB, S22 {score.s22_db.max():.2f} dB, "

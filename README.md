@@ -48,7 +48,7 @@ Records too long for CI are kept in doc/ with the runs that made them: the cross
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit fc7cacc, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The whole CI run took 27.6 minutes: 4 minutes of build and tests (the sizing script 191 s), 23 minutes for signoff/ligain.toml and 40 s for signoff/ligain_core.toml.
+Each bench was timed in the CI run of commit fc7cacc, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The latest whole CI run on a clean clone, of commit dd5c178, took 29.0 minutes on 8 cores (1742 s by .ci/run's own clock, 29 min 1 s by `time`): about 4 minutes of tools, build and tests (the sizing script 219 s), 24.3 minutes for signoff/ligain.toml (its spec section 1438 s) and under a minute for signoff/ligain_core.toml. The sizing script now runs its two stage-count searches in processes of their own; on this machine outside CI that took it from 214 s to 164 s with the same pick file.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|

@@ -18,7 +18,7 @@ The trimmed bench runs the core (ligain_core) as Magic extracts it and the other
 | Chain current after trim | 50 | 5.9812 | 0.0348 | 5.8945 | 6.0463 | mA |
 | Chain current error after trim, against 6.0 mA | 50 | -0.31 | 0.58 | -1.76 | 0.77 | % |
 
-The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff reports the row as "met on the schematic", with its worst sample at 5.8945 mA (tt sample 17). Its status column says "on the schematic" whenever any block is, and here the core is extracted and the other blocks are on the schematic.
+The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff reports the row as "met on the schematic", with its worst sample at 5.8945 mA (tt sample 17); its status says "on the schematic" whenever any block is.
 
 ## Codes found
 
