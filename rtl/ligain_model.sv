@@ -33,7 +33,7 @@ module ligain_model (
     real gm_exponent;
     real gm_temperature_exponent;
 
-    // Shunt feedback and tuned loads at 2.45 GHz
+    // Shunt feedback and tuned loads at 2.45 GHz, as conductances
     real feedback_ohm [2];
     real feedback_linear;
     real feedback_square;
@@ -73,10 +73,13 @@ module ligain_model (
             stage_ma[k] = share[k] * current_ma;
             gm[k]       = gm_reference[k] * (stage_ma[k] / reference_ma[k]) ** gm_exponent
                           * kelvin ** (-gm_temperature_exponent);
-            feedback[k] = feedback_ohm[k] * (1.0 + feedback_linear * delta + feedback_square * delta * delta);
+            feedback[k] = 1.0 / (feedback_ohm[k] * (1.0 + feedback_linear * delta + feedback_square * delta * delta));
             load[k]     = load_siemens[k] * (1.0 + load_linear * delta);
-            gain[k]     = (gm[k] - 1.0 / feedback[k]) / (load[k] + 1.0 / feedback[k]);
         end
+
+        // Stage 2 into its load, then stage 1 into its load and stage 2's Miller input
+        gain[1] = (gm[1] - feedback[1]) / (load[1] + feedback[1]);
+        gain[0] = (gm[0] - feedback[0]) / (load[0] + feedback[0] + feedback[1] * (1.0 + gain[1]));
         return match_db + 20.0 * $log10(gain[0] * gain[1]);
     endfunction
 

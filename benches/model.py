@@ -1,0 +1,171 @@
+# ligain model bench
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import ligain_sim as sim
+import model_fit as fit
+from trimmed import PORTS, params
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fitting grid at the corner's supply, and the points kept out of the fit
+FIT_TEMPERATURES = (-40, 27, 125)
+FIT_CODES = (0, 7, 24, 31)
+CHECK_TEMPERATURES = (-10, 85)
+DEVICE_SCALES = (0.7, 1.0, 1.3)
+SWEEP_TEMPERATURES = range(-40, 130, 5)
+
+# The search's conditions, as a tester trims
+TRIM_TEMPERATURE = 27
+TRIM_SUPPLY = 1.8
+
+STAGES = ("l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch")
+
+
+def analog_top():
+    """The top level without its logic, as a subcircuit whose code, enable and test nets are pins."""
+    text = (ROOT / "cells" / "ligain.spice").read_text()
+    body = re.search(r"^\.subckt ligain .*?$(.*?)^\.ends", text, re.S | re.M | re.I)[1]
+    lines, skipping = [], True
+    # Drop the header's continuation and the logic's instance
+    for line in body.splitlines():
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        if line.strip():
+            skipping = line.split()[0] == "xlogic"
+        if not skipping:
+            lines.append(line)
+    if not any(line.startswith("xcore") for line in lines):
+        raise sim.BenchError("cells/ligain.spice has no xcore instance")
+    header = ".subckt ligain_analog vdd vss rfin rfout iref en c4 c3 c2 c1 c0 tst cmp"
+    return "\n".join([header, *lines, ".ends ligain_analog"])
+
+
+def instance(path, name):
+    """A device line of a cell, joined with its continuations, without its comment."""
+    text = (ROOT / path).read_text()
+    match = re.search(rf"^{name}\s.*?$(\n\+.*?$)*", text, re.M)
+    if not match:
+        raise sim.BenchError(f"{path} has no {name}")
+    return re.sub(r"\s*[;$].*$", "", match[0].replace("\n+", " "), flags=re.M).split()
+
+
+def block_deck(settings):
+    """Bias loop and chain with the code on pins, the gain device and the feedback resistors alone."""
+    defined = sim.defined_subcircuits(settings["SIGNOFF_NETLIST"])
+    missing = [name for name in sim.BLOCKS if name not in defined and name != "ligain_logic"]
+    if missing:
+        raise sim.BenchError(f"{settings['SIGNOFF_NETLIST']} lacks {' '.join(missing)}: list them in the bench's cell")
+    device = instance("cells/ligain_gm.spice", "xm1")
+    feedback = [instance("cells/ligain_rf.spice", name) for name in ("xrf1", "xrf2")]
+    code_pins = "\n".join(
+        f"ec{bit} c{bit}_s 0 vbond 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\nrc{bit} c{bit}_s c{bit} 50"
+        for bit in range(5))
+    return f"""* ligain model block runs
+.include {settings['SIGNOFF_HEADER']}
+.include {settings['SIGNOFF_NETLIST']}
+{sim.parent_body('ligain_rf')}
+{analog_top()}
+.param vsup={{vdd}} code=16 test=0 idevice=3m
+
+* supply through the bond wire
+vsupply vbond 0 {{vsup}}
+lbond vbond vbw 1n
+rbond vbw vdd 0.2
+
+* reference current
+iiref 0 iref 20u
+riref iref 0 1g
+ciref iref 0 2p
+
+* Drive the logic's outputs from 50 ohm sources that follow the supply, as its kit buffers do.
+eenable en_s 0 vbond 0 1
+renable en_s en 50
+{code_pins}
+etst tst_s 0 vbond 0 {{test}}
+rtst tst_s tst 50
+ccmp cmp 0 5f
+
+xdut vdd 0 rfin rfout iref en c4 c3 c2 c1 c0 tst cmp ligain_analog
+{PORTS}
+* gain device alone, diode-connected as in the chain
+idevice 0 ddevice {{idevice}}
+xdevice ddevice ddevice 0 0 {' '.join(device[5:])}
+
+* feedback resistors alone
+vfeedback1 f1 0 0.01
+xfeedback1 f1 0 {' '.join(feedback[0][3:])}
+vfeedback2 f2 0 0.01
+xfeedback2 f2 0 {' '.join(feedback[1][3:])}
+"""
+
+
+def chain_lines(tag):
+    lines = ["op"]
+    for index, vector in enumerate(STAGES, 1):
+        lines.append(f"let value = 1000*abs({vector})")
+        lines.append(f'echo "figure: {tag}_stage{index} $&value"')
+    lines.append("let value = v(xdut.ref) - v(xdut.rail)")
+    lines.append(f'echo "figure: {tag}_sense $&value"')
+    return lines
+
+
+def block_control(vdd, device_currents):
+    lines = ["op", "let tcorner = @rbond[temp]", "set tcorner = $&tcorner"]
+
+    def point(code, test, supply, temperature):
+        lines.extend([f"alterparam code={code}", f"alterparam test={test}", f"alterparam vsup={supply}", "reset",
+                      f"option temp={temperature}"])
+
+    # Grid: chain currents and S21 over code and temperature at the corner's supply
+    for temperature in (*FIT_TEMPERATURES, *CHECK_TEMPERATURES):
+        for code in FIT_CODES:
+            tag = f"grid_{code}_{temperature}".replace("-", "m")
+            point(code, 0, vdd, temperature)
+            lines.extend(chain_lines(tag))
+            lines.extend(["sp lin 3 2.4g 2.5g", "let value = db(s_2_1)[1]", f'echo "figure: {tag}_s21 $&value"'])
+
+    # Trim conditions: the sense network in test mode at 1.8 V and 27 C
+    for code in (0, 31):
+        point(code, 1, TRIM_SUPPLY, TRIM_TEMPERATURE)
+        lines.extend(chain_lines(f"trim_{code}"))
+
+    # Supply: code 16 at 27 C
+    for supply in (1.62, 1.8, 1.98):
+        point(16, 0, supply, TRIM_TEMPERATURE)
+        lines.extend(chain_lines(f"supply_{int(round(supply * 100))}"))
+
+    # Gain device gm and the feedback resistors
+    for temperature in FIT_TEMPERATURES:
+        for index, current in enumerate(device_currents):
+            tag = f"device_{index}_{temperature}".replace("-", "m")
+            lines.extend([f"alterparam idevice={current:.6g}", "reset", f"option temp={temperature}", "op",
+                          "let value = @m.xdevice.msky130_fd_pr__nfet_01v8[gm]",
+                          f'echo "figure: {tag}_gm $&value"',
+                          f'echo "figure: {tag}_ma {1000 * current:.6g}"'])
+        for index in (1, 2):
+            lines.extend([f"let value = 0.01/abs(i(vfeedback{index}))",
+                          f'echo "figure: feedback{index}_{temperature}_ohm $&value"'.replace("-", "m")])
+    lines.append("option temp=$tcorner")
+    return "\n".join(lines)
+
+
+def body():
+    settings = sim.environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+    currents = [scale * 6.0e-3 / len(STAGES) for scale in DEVICE_SCALES]
+    sim.log("block runs")
+    values = sim.run(settings, "blocks", block_deck(settings), block_control(vdd, currents), [])
+    import json
+    Path(settings["SIGNOFF_DIR"], "blocks.json").write_text(json.dumps(values, indent=1))
+    return {"points": len(values)}
+
+
+if __name__ == "__main__":
+    sim.main(body)

@@ -1,0 +1,127 @@
+# Fit of the real-number model's parameters
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def tag(temperature):
+    return str(temperature).replace("-", "m")
+
+
+def value(values, name):
+    if name not in values:
+        raise FitError(f"block runs gave no {name}")
+    number = values[name]
+    if not math.isfinite(number):
+        raise FitError(f"{name} is not finite")
+    return number
+
+
+def chain_ma(values, prefix):
+    return value(values, f"{prefix}_stage1") + value(values, f"{prefix}_stage2")
+
+
+def quadratic_drift(temperatures, ratios):
+    """Linear and square coefficients of ratio - 1 against temperature - 27 C, through 27 C exactly."""
+    delta = np.asarray(temperatures, dtype=float) - 27.0
+    rise = np.asarray(ratios, dtype=float) - 1.0
+    keep = delta != 0
+    if keep.sum() < 2:
+        raise FitError("a drift needs two temperatures besides 27 C")
+    matrix = np.column_stack([delta[keep], delta[keep] ** 2])
+    linear, square = np.linalg.lstsq(matrix, rise[keep], rcond=None)[0]
+    return float(linear), float(square)
+
+
+def bias(values, codes, temperatures, trim_supply=1.8):
+    """DAC units, chain current per unit, drift, supply slope and the trip point."""
+    low, high = chain_ma(values, "trim_0"), chain_ma(values, "trim_31")
+    if not high > low > 0:
+        raise FitError(f"chain current does not rise with the code ({low:.4g} to {high:.4g} mA)")
+    unit = (high - low) / 31
+    sense_low, sense_high = value(values, "trim_0_sense"), value(values, "trim_31_sense")
+    if not sense_low < 0 < sense_high:
+        raise FitError(f"the trip point lies outside codes 0 to 31 (sense {sense_low:.4g} to {sense_high:.4g} V)")
+    trip = low + (high - low) * (-sense_low) / (sense_high - sense_low)
+
+    ratios = []
+    for temperature in temperatures:
+        ratios.append(np.mean([chain_ma(values, f"grid_{code}_{tag(temperature)}") / chain_ma(values, f"grid_{code}_27")
+                               for code in codes]))
+    linear, square = quadratic_drift(temperatures, ratios)
+
+    supplies = {supply: chain_ma(values, f"supply_{round(supply * 100)}") for supply in (1.62, 1.8, 1.98)}
+    slope = (supplies[1.98] - supplies[1.62]) / (0.36 * supplies[trim_supply])
+    return {"unit_ma": unit, "fixed_units": low / unit, "drift_linear": linear, "drift_square": square,
+            "supply_slope": slope, "trip_ma": trip}
+
+
+def gm_law(currents_ma, temperatures, gm, reference_ma):
+    """gm = gm_ref (I / I_ref)^a ((T + 273.15) / 300.15)^-b, in logarithms."""
+    currents = np.asarray(currents_ma, dtype=float)
+    kelvin = (np.asarray(temperatures, dtype=float) + 273.15) / 300.15
+    gm = np.asarray(gm, dtype=float)
+    if (currents <= 0).any() or (gm <= 0).any():
+        raise FitError("gm and current must be positive")
+    matrix = np.column_stack([np.ones_like(currents), np.log(currents / reference_ma), -np.log(kelvin)])
+    solution, *_ = np.linalg.lstsq(matrix, np.log(gm), rcond=None)
+    return float(np.exp(solution[0])), float(solution[1]), float(solution[2])
+
+
+def stage_gain(gm, feedback, load):
+    """Voltage gain of a common-source stage with shunt feedback into a resistive load."""
+    return (gm - 1 / feedback) / (load + 1 / feedback)
+
+
+class Model:
+    """The model's S21 equations in numpy, the same as in the SystemVerilog model."""
+
+    def __init__(self, parameters):
+        self.p = parameters
+
+    def settled_ma(self, code, temperature, supply):
+        p = self.p
+        delta = temperature - 27.0
+        return (p["unit_ma"] * (p["fixed_units"] + code) * (1 + p["drift_linear"] * delta + p["drift_square"] * delta ** 2)
+                * (1 + p["supply_slope"] * (supply - 1.8)))
+
+    def s21_db(self, current_ma, temperature):
+        p = self.p
+        delta = temperature - 27.0
+        kelvin = (temperature + 273.15) / 300.15
+        gm, feedback = [], []
+        for k in (1, 2):
+            stage = p[f"share{k}"] * current_ma
+            gm.append(p[f"gm{k}_reference"] * (stage / p[f"reference{k}_ma"]) ** p["gm_exponent"]
+                      * kelvin ** (-p["gm_temperature_exponent"]))
+            feedback.append(1 / (p[f"feedback{k}_ohm"] * (1 + p["feedback_linear"] * delta + p["feedback_square"] * delta ** 2)))
+        scale = 1 + p["load_linear"] * delta
+        load1, load2 = (p[name] * scale for name in ("load1_siemens", "load2_siemens"))
+
+        # Stage 2 into its load, then stage 1 into its load and stage 2's Miller input
+        gain2 = (gm[1] - feedback[1]) / (load2 + feedback[1])
+        gain1 = (gm[0] - feedback[0]) / (load1 + feedback[0] + feedback[1] * (1 + gain2))
+        return p["match_db"] + 20 * np.log10(gain1 * gain2)
+
+
+def loads(parameters, currents_ma, temperatures, s21_db):
+    """Gate node and tuned loads, their temperature slope and the matches, from S21 over the grid."""
+    currents = np.asarray(currents_ma, dtype=float)
+    temperatures = np.asarray(temperatures, dtype=float)
+    measured = np.asarray(s21_db, dtype=float)
+    names = ("match_db", "load1_siemens", "load2_siemens", "load_linear")
+
+    def residual(x):
+        return Model(dict(parameters, **dict(zip(names, x)))).s21_db(currents, temperatures) - measured
+
+    start = np.array([0.0, 0.005, 0.005, 0.0])
+    result = least_squares(residual, start, bounds=([-80, 0, 0, -0.02], [80, 1.0, 1.0, 0.02]))
+    if not result.success:
+        raise FitError(f"the load fit did not converge: {result.message}")
+    return dict(zip(names, (float(x) for x in result.x))), float(np.max(np.abs(result.fun)))
