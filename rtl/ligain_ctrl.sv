@@ -20,6 +20,7 @@ module ligain_ctrl #(
 
     localparam int COUNT_BITS = $clog2(START_CYCLES > SETTLE_CYCLES ? START_CYCLES : SETTLE_CYCLES) + 1;
 
+    logic                  enable_reset;
     logic [1:0]            reset_sync;
     logic                  reset_n;
     logic [1:0]            test_sync;
@@ -36,9 +37,16 @@ module ligain_ctrl #(
     assign tst  = enable & test_en;
     assign code = tst ? search : trim;
 
+    // Copy enable for the reset flops
+    // An enable that is low from time zero gives the flops no falling edge in simulation, and with
+    // the clock stopped their outputs would stay unknown. always_comb runs once at time zero after
+    // every always procedure has started (IEEE Standard for SystemVerilog, section 9.2.2.2), so the
+    // copy gives them that edge. It synthesises to a wire.
+    always_comb enable_reset = enable;
+
     // Release reset on the clock
-    always_ff @(posedge clk or negedge enable) begin
-        if (!enable) reset_sync <= 2'b00;
+    always_ff @(posedge clk or negedge enable_reset) begin
+        if (!enable_reset) reset_sync <= 2'b00;
         else         reset_sync <= {reset_sync[0], 1'b1};
     end
 
