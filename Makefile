@@ -49,8 +49,10 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout layout-png
 
-layout:
-	$(LAYOUT_PYTHON) layout/ligain_core.py --out build/layout/ligain_core.gds
+layout: build/layout/ligain_core.gds
+
+build/layout/ligain_core.gds: layout/ligain_core.py $(wildcard cells/*.spice)
+	$(LAYOUT_PYTHON) layout/ligain_core.py --out $@
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/ligain_core.gds doc/ligain_core.png

@@ -8,7 +8,7 @@ import numpy as np
 
 import ligain_sim as sim
 import model_fit as fit
-from trimmed import PORTS, params
+from trimmed import NOMINAL_MA, PORTS, params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -156,15 +156,79 @@ def block_control(vdd, device_currents):
     return "\n".join(lines)
 
 
+def model_run(settings, parameters_path, supply):
+    """Trim with the controller and the model in Icarus, then sweep the temperature."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    binary = folder / "model.vvp"
+    sources = [ROOT / "rtl" / "ligain_ctrl.sv", ROOT / "rtl" / "ligain_model.sv",
+               ROOT / "benches" / "model" / "ligain_model_tb.sv"]
+    sim.log("compiling the model")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or "sorry" in compiled.stderr:
+        raise sim.BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    sim.log("running the model")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameters_path}", f"+supply={supply}"],
+                            capture_output=True, text=True, timeout=300)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise sim.BenchError(f"the model stopped: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    return fit.model_output(result.stdout)
+
+
+def transistor_s21(settings, vdd, code, temperature):
+    """S21 at 2.45 GHz of the whole circuit with the code on its trim pins."""
+    tag = f"check_{temperature}".replace("-", "m")
+    body = sim.circuit(settings, params(vdd, code, search=False)) + PORTS
+    control = f"""option temp={temperature}
+sp lin 3 2.4g 2.5g
+let value = db(s_2_1)[1]
+echo "figure: s21 $&value"
+"""
+    return sim.run(settings, tag, body, control, ["s21"])["s21"]
+
+
 def body():
     settings = sim.environment()
+    folder = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
-    currents = [scale * 6.0e-3 / len(STAGES) for scale in DEVICE_SCALES]
-    sim.log("block runs")
+    reference_ma = NOMINAL_MA / len(STAGES)
+    currents = [scale * reference_ma * 1e-3 for scale in DEVICE_SCALES]
+
+    sim.log("block runs: bias loop and chain over code and temperature, gain device, feedback resistors")
     values = sim.run(settings, "blocks", block_deck(settings), block_control(vdd, currents), [])
-    import json
-    Path(settings["SIGNOFF_DIR"], "blocks.json").write_text(json.dumps(values, indent=1))
-    return {"points": len(values)}
+
+    sim.log("fitting the model")
+    parameters, residual = fit.parameters(values, FIT_CODES, FIT_TEMPERATURES, len(DEVICE_SCALES), reference_ma)
+    # The trim runs the settled model, since the search's timing is the logic bench's case.
+    parameters.update(offset_ma=0.0, settle_ns=0.0, decision_ns=0.0)
+    parameters_path = folder / "parameters.txt"
+    fit.write_parameters(parameters_path, parameters)
+    for name, number in parameters.items():
+        sim.log(f"  {name} = {number:.6g}")
+    sim.log(f"largest S21 residual over the grid: {residual:.3f} dB")
+
+    code, trim_current, sweep = model_run(settings, parameters_path, vdd)
+    sim.log(f"model trimmed to code {code} ({trim_current:.4f} mA at 27 C and 1.8 V)")
+    (folder / "sweep.csv").write_text("temperature_c,current_ma,s21_db\n" + "".join(
+        f"{t},{current:.6f},{s21:.6f}\n" for t, (current, s21) in sorted(sweep.items())))
+
+    errors = {}
+    for temperature in CHECK_TEMPERATURES:
+        if temperature not in sweep:
+            raise sim.BenchError(f"the model's sweep has no point at {temperature} C")
+        sim.log(f"transistors at code {code} and {temperature} C")
+        measured = transistor_s21(settings, vdd, code, temperature)
+        errors[temperature] = sweep[temperature][1] - measured
+        sim.log(f"  model {sweep[temperature][1]:.3f} dB, transistors {measured:.3f} dB")
+
+    lowest = min(sweep, key=lambda t: sweep[t][1])
+    figures = {"s21_error_db": max(abs(e) for e in errors.values()), "s21_min_db": sweep[lowest][1],
+               "s21_min_temp": lowest, "trim_code": code, "trim_current_ma": trim_current,
+               "fit_residual_db": residual}
+    for temperature, error in errors.items():
+        figures[f"error_{temperature}_db".replace("-", "m")] = error
+    return figures
 
 
 if __name__ == "__main__":

@@ -125,3 +125,79 @@ def loads(parameters, currents_ma, temperatures, s21_db):
     if not result.success:
         raise FitError(f"the load fit did not converge: {result.message}")
     return dict(zip(names, (float(x) for x in result.x))), float(np.max(np.abs(result.fun)))
+
+
+def feedback(values, stage, temperatures):
+    """A feedback resistor at 27 C and its drift, from the resistor run alone."""
+    resistances = [value(values, f"feedback{stage}_{tag(t)}_ohm") for t in temperatures]
+    if 27 not in temperatures or min(resistances) <= 0:
+        raise FitError(f"feedback resistor {stage} needs a positive value at 27 C")
+    nominal = resistances[list(temperatures).index(27)]
+    return nominal, quadratic_drift(temperatures, [r / nominal for r in resistances])
+
+
+def parameters(values, codes, temperatures, device_count, reference_ma):
+    """Every parameter of the model from the block runs of one corner, and the largest S21 residual of the fit."""
+    result = bias(values, codes, temperatures)
+
+    # Stage shares over the grid
+    grid = [f"grid_{code}_{tag(t)}" for code in codes for t in temperatures]
+    for stage in (1, 2):
+        result[f"share{stage}"] = float(np.mean([value(values, f"{point}_stage{stage}") / chain_ma(values, point)
+                                                 for point in grid]))
+
+    # gm of the gain device over current and temperature
+    currents, device_temperatures, gm = [], [], []
+    for index in range(device_count):
+        for t in temperatures:
+            currents.append(value(values, f"device_{index}_{tag(t)}_ma"))
+            device_temperatures.append(t)
+            gm.append(value(values, f"device_{index}_{tag(t)}_gm"))
+    gm_reference, exponent, temperature_exponent = gm_law(currents, device_temperatures, gm, reference_ma)
+    for stage in (1, 2):
+        result[f"reference{stage}_ma"] = reference_ma
+        result[f"gm{stage}_reference"] = gm_reference
+    result["gm_exponent"] = exponent
+    result["gm_temperature_exponent"] = temperature_exponent
+
+    # Feedback resistors, one card, so their mean drift serves both
+    drifts = []
+    for stage in (1, 2):
+        result[f"feedback{stage}_ohm"], drift = feedback(values, stage, temperatures)
+        drifts.append(drift)
+    result["feedback_linear"] = float(np.mean([d[0] for d in drifts]))
+    result["feedback_square"] = float(np.mean([d[1] for d in drifts]))
+
+    # Loads and matches from S21 over the grid
+    fitted, residual = loads(result, [chain_ma(values, point) for point in grid],
+                             [t for code in codes for t in temperatures],
+                             [value(values, f"{point}_s21") for point in grid])
+    result.update(fitted)
+    return result, residual
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as file:
+        for name, number in parameters.items():
+            file.write(f"{name} {number:.9g}\n")
+
+
+def model_output(text):
+    """Trim code, trimmed current and the temperature sweep that the model's bench prints."""
+    code = current = None
+    sweep = {}
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("trim_code = "):
+            code = int(words[2])
+        elif line.startswith("trim_current_ma = "):
+            current = float(words[2])
+        elif line.startswith("sweep "):
+            if len(words) != 4:
+                raise FitError(f"unparsed sweep line: {line}")
+            sweep[int(words[1])] = (float(words[2]), float(words[3]))
+    if code is None or current is None or not sweep:
+        raise FitError("the model printed no trim code, trimmed current or sweep")
+    if not all(math.isfinite(x) for pair in sweep.values() for x in pair):
+        raise FitError("the model's sweep is not finite")
+    return code, current, sweep

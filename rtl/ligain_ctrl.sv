@@ -47,7 +47,7 @@ module ligain_ctrl #(
     // Release reset on the clock
     always_ff @(posedge clk or negedge enable_reset) begin
         if (!enable_reset) reset_sync <= 2'b00;
-        else         reset_sync <= {reset_sync[0], 1'b1};
+        else               reset_sync <= {reset_sync[0], 1'b1};
     end
 
     assign reset_n = reset_sync[1];

@@ -1,0 +1,219 @@
+"""Fit of the real-number model, on block values with known answers."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_fit as fit  # noqa: E402
+
+CODES = (0, 7, 24, 31)
+TEMPERATURES = (-40, 27, 125)
+KNOWN = {
+    "unit_ma": 0.1, "fixed_units": 44.0, "drift_linear": 2e-5, "drift_square": -1e-7, "supply_slope": 0.01,
+    "trip_ma": 6.06, "offset_ma": 0.0, "settle_ns": 0.0, "decision_ns": 0.0,
+    "share1": 0.52, "share2": 0.48, "reference1_ma": 3.0, "reference2_ma": 3.0,
+    "gm1_reference": 0.021, "gm2_reference": 0.021, "gm_exponent": 0.4, "gm_temperature_exponent": 0.5,
+    "feedback1_ohm": 985.0, "feedback2_ohm": 755.0, "feedback_linear": 9e-4, "feedback_square": 1e-6,
+    "match_db": -6.0, "load1_siemens": 0.002, "load2_siemens": 0.0005, "load_linear": 0.005,
+}
+
+
+def block_values(parameters=KNOWN, sense_sign=1.0):
+    """Block-run figures that a circuit obeying the model exactly would print."""
+    model = fit.Model(parameters)
+    values = {}
+
+    def chain(prefix, code, temperature, supply):
+        current = model.settled_ma(code, temperature, supply)
+        values[f"{prefix}_stage1"] = parameters["share1"] * current
+        values[f"{prefix}_stage2"] = parameters["share2"] * current
+        # Sense drop: 25 ohm against the trip current
+        values[f"{prefix}_sense"] = sense_sign * 0.025 * (current - parameters["trip_ma"])
+        return current
+
+    for temperature in TEMPERATURES:
+        for code in CODES:
+            prefix = f"grid_{code}_{fit.tag(temperature)}"
+            current = chain(prefix, code, temperature, 1.8)
+            values[f"{prefix}_s21"] = float(model.s21_db(current, temperature))
+    for code in (0, 31):
+        chain(f"trim_{code}", code, 27, 1.8)
+    for supply in (1.62, 1.8, 1.98):
+        chain(f"supply_{round(supply * 100)}", 16, 27, supply)
+    kelvin = lambda t: (t + 273.15) / 300.15  # noqa: E731
+    for index, current in enumerate((2.1, 3.0, 3.9)):
+        for temperature in TEMPERATURES:
+            values[f"device_{index}_{fit.tag(temperature)}_ma"] = current
+            values[f"device_{index}_{fit.tag(temperature)}_gm"] = (
+                0.021 * (current / 3.0) ** 0.4 * kelvin(temperature) ** -0.5)
+    for stage in (1, 2):
+        for temperature in TEMPERATURES:
+            delta = temperature - 27
+            values[f"feedback{stage}_{fit.tag(temperature)}_ohm"] = (
+                parameters[f"feedback{stage}_ohm"] * (1 + 9e-4 * delta + 1e-6 * delta ** 2))
+    return values
+
+
+def test_stage_gain_known_answer():
+    print("stage gain with feedback and load")
+    assert fit.stage_gain(0.02, 1000.0, 0.001) == pytest.approx(9.5)
+    assert fit.stage_gain(0.04, 1000.0, 0.001) == pytest.approx(19.5)
+
+
+def test_drift_known_answer():
+    print("quadratic drift through 27 C")
+    temperatures = (-40, 27, 125)
+    ratios = [1 + 3e-4 * (t - 27) - 2e-6 * (t - 27) ** 2 for t in temperatures]
+    linear, square = fit.quadratic_drift(temperatures, ratios)
+    assert linear == pytest.approx(3e-4)
+    assert square == pytest.approx(-2e-6)
+
+
+def test_drift_needs_two_temperatures():
+    with pytest.raises(fit.FitError):
+        fit.quadratic_drift((27, 125), (1.0, 1.01))
+
+
+def test_gm_law_known_answer():
+    print("gm law over current and temperature")
+    currents = [2.0, 4.0, 2.0, 4.0]
+    temperatures = [27, 27, 125, 125]
+    kelvin = [(t + 273.15) / 300.15 for t in temperatures]
+    gm = [0.02 * (i / 3.0) ** 0.5 * k ** -1.5 for i, k in zip(currents, kelvin)]
+    reference, exponent, temperature_exponent = fit.gm_law(currents, temperatures, gm, 3.0)
+    assert reference == pytest.approx(0.02)
+    assert exponent == pytest.approx(0.5)
+    assert temperature_exponent == pytest.approx(1.5)
+
+
+def test_bias_known_answer():
+    print("DAC units, unit current, trip point and drift from block values")
+    result = fit.bias(block_values(), CODES, TEMPERATURES)
+    for name in ("unit_ma", "fixed_units", "drift_linear", "drift_square", "trip_ma"):
+        assert result[name] == pytest.approx(KNOWN[name], rel=1e-6, abs=1e-12), name
+    # The supply slope is read from 1.62 and 1.98 V, so the drift's square term does not enter it
+    assert result["supply_slope"] == pytest.approx(KNOWN["supply_slope"], rel=1e-6)
+
+
+def test_bias_rejects_a_reversed_sense():
+    print("a sense drop of the wrong sign must fail")
+    with pytest.raises(fit.FitError):
+        fit.bias(block_values(sense_sign=-1.0), CODES, TEMPERATURES)
+
+
+def test_bias_rejects_a_missing_value():
+    values = block_values()
+    del values["trim_31_stage2"]
+    with pytest.raises(fit.FitError):
+        fit.bias(values, CODES, TEMPERATURES)
+
+
+def test_parameters_reproduce_the_grid():
+    print("the whole fit reproduces S21 of a circuit that obeys the model")
+    values = block_values()
+    parameters, residual = fit.parameters(values, CODES, TEMPERATURES, 3, 3.0)
+    assert residual < 1e-3
+    model = fit.Model(parameters)
+    for temperature in (-10, 85):
+        current = model.settled_ma(16, temperature, 1.8)
+        assert model.s21_db(current, temperature) == pytest.approx(
+            fit.Model(KNOWN).s21_db(fit.Model(KNOWN).settled_ma(16, temperature, 1.8), temperature), abs=0.01)
+
+
+def test_parameters_follow_a_gain_change():
+    print("a chain with 3 dB less gain must fit 3 dB lower")
+    lower = dict(KNOWN, match_db=KNOWN["match_db"] - 3.0)
+    high, _ = fit.parameters(block_values(), CODES, TEMPERATURES, 3, 3.0)
+    low, _ = fit.parameters(block_values(lower), CODES, TEMPERATURES, 3, 3.0)
+    current = fit.Model(high).settled_ma(16, 27, 1.8)
+    difference = fit.Model(high).s21_db(current, 27) - fit.Model(low).s21_db(current, 27)
+    assert difference == pytest.approx(3.0, abs=0.01)
+
+
+def test_model_output_known_answer():
+    text = "trim_code = 16\ntrim_current_ma = 5.965\nsweep -40 5.97 16.5\nsweep 125 5.96 14.2\n"
+    code, current, sweep = fit.model_output(text)
+    assert code == 16 and current == pytest.approx(5.965)
+    assert sweep == {-40: (5.97, 16.5), 125: (5.96, 14.2)}
+
+
+@pytest.mark.parametrize("text", ["", "trim_code = 16\ntrim_current_ma = 5.9\n",
+                                  "trim_code = 16\ntrim_current_ma = 5.9\nsweep -40 5.97\n",
+                                  "trim_code = 16\ntrim_current_ma = 5.9\nsweep -40 5.97 nan\n"])
+def test_model_output_garbled(text):
+    with pytest.raises(fit.FitError):
+        fit.model_output(text)
+
+
+def test_systemverilog_model_agrees(tmp_path):
+    print("the SystemVerilog model and the fit's equations give the same S21")
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        pytest.fail("iverilog is not installed")
+    parameters = tmp_path / "parameters.txt"
+    fit.write_parameters(parameters, KNOWN)
+    points = [(0, -40.0, 1.62), (16, 27.0, 1.8), (31, 125.0, 1.98)]
+    checks = "\n".join(
+        f'model.temperature = {t}; model.supply = {v}; '
+        f'$display("%.9f %.9f", model.settled_ma({c}), model.gain_db(model.settled_ma({c})));'
+        for c, t, v in points)
+    bench = tmp_path / "agree.sv"
+    bench.write_text(f"""`timescale 1ns / 1ps
+module agree;
+    logic [4:0] code = 0;
+    logic tst = 0;
+    wire cmp;
+    ligain_model model (.code(code), .tst(tst), .cmp(cmp));
+    initial begin
+        model.load_parameters("{parameters}");
+        model.check_parameters();
+        {checks}
+        $finish;
+    end
+endmodule
+""")
+    binary = tmp_path / "agree.vvp"
+    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(ROOT / "rtl" / "ligain_model.sv"),
+                               str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    lines = [line.split() for line in run.stdout.splitlines() if line and line[0].isdigit()]
+    assert len(lines) == len(points), run.stdout
+    model = fit.Model(KNOWN)
+    for (code, temperature, supply), (current, s21) in zip(points, lines):
+        expected = model.settled_ma(code, temperature, supply)
+        assert float(current) == pytest.approx(expected, rel=1e-9)
+        assert float(s21) == pytest.approx(model.s21_db(expected, temperature), abs=1e-6)
+
+
+def test_systemverilog_model_stops_on_a_missing_parameter(tmp_path):
+    parameters = tmp_path / "parameters.txt"
+    fit.write_parameters(parameters, {k: v for k, v in KNOWN.items() if k != "match_db"})
+    bench = tmp_path / "missing.sv"
+    bench.write_text(f"""`timescale 1ns / 1ps
+module missing;
+    logic [4:0] code = 0;
+    logic tst = 0;
+    wire cmp;
+    ligain_model model (.code(code), .tst(tst), .cmp(cmp));
+    initial begin
+        model.load_parameters("{parameters}");
+        model.check_parameters();
+        $display("loaded");
+        $finish;
+    end
+endmodule
+""")
+    binary = tmp_path / "missing.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "ligain_model.sv"), str(bench)],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert "loaded" not in run.stdout
+    assert "parameters missing" in run.stdout + run.stderr
