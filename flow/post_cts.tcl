@@ -1,0 +1,8 @@
+# Timing repair after the clock tree
+set ::clock_tree_built 1
+source $::env(LIGAIN_SDC)
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
