@@ -66,3 +66,9 @@ mismatch: build
 
 failure-modes: build
 	$(PYTHON) records/failure_modes.py
+
+# Routed trim controller, outside signoff
+.PHONY: flow
+
+flow:
+	python3 flow/run.py --out build/flow
