@@ -23,7 +23,8 @@ export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Hot views, timed on the routed block only
 # Some arcs (an inverter's fall, a flip-flop's clock to falling Q) are slower at 100 C than at
-# -40 C in both processes, so neither cold view bounds them. The kit's hottest views are at 100 C.
+# -40 C in both processes, so neither cold view bounds them. The kit's hottest views are at 100 C,
+# so nothing between 100 and 125 C is timed and the 5% derates stand in for it.
 export STA_CORNERS = slow slow_hot fast fast_hot
 export SLOW_HOT_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_HOT_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
@@ -37,7 +38,7 @@ export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Re-read the SDC once the tree is built, so the clock is propagated again after create_clock.
+# Repair after the tree against the SDC read afresh, with its clock propagated.
 # SDC_FILE is unset in the CTS step, so the path goes under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

@@ -22,9 +22,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Static pins and tester inputs
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay -clock clk -max $input_max $inputs
-set_input_delay -clock clk -min 0.0 $inputs
+set_input_delay -clock clk -max $input_max [all_inputs -no_clocks]
+set_input_delay -clock clk -min 0.0 [all_inputs -no_clocks]
 set_output_delay -clock clk -max $output_max [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
