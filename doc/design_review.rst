@@ -7,7 +7,7 @@ each. Cases R1 to R9 come from the first review of the plan and C1 to C3 from a 
 Cases L1 to L10 come from a review of the landed circuit of the first step, with one more
 reader working through the later steps against the circuit as built, and H1 keeps the pass
 device's headroom at the slow corner. The last column names
-the run that covers the case, or the signoff/pending row where that run comes in a later step.
+the run that covers the case, and a case whose check still misses stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +70,15 @@ the run that covers the case, or the signoff/pending row where that run comes in
        missing reference ends the search on code 31 at every corner. Without the
        keeper the search ended on code 16 at fast.
      - failure_modes (iref_open_done, iref_open_rejected, iref_open_chain) at tt,
-       doc/failure_modes.md at slow and fast; pending: logic bench cases with the
-       comparator stuck (third step)
+       doc/failure_modes.md at slow and fast; logic_bench (comparator stuck high
+       and low, codes 0 and 31 with done)
    * - R8
      - test_en falling mid-search left the search running against a powered-down
        comparator.
      - moderate
      - test_en low aborts the search and clears done.
      - failure_modes (abort_done, abort_current) at tt, doc/failure_modes.md at
-       slow and fast; pending: logic bench case at each bit (third step)
+       slow and fast; logic_bench (test_en dropped at each bit and in the start wait)
    * - R9
      - CI counted 33 to 40 minutes on 8 cores against 30.
      - moderate
@@ -142,8 +142,13 @@ the run that covers the case, or the signoff/pending row where that run comes in
      - The planned F2 (an interstage coil exchanged with the input coil) leaves S21 at
        12.81 dB at slow and 125 C, above the limit, so it can't be caught.
      - serious
-     - F2 becomes the input and output series MIMs exchanged.
-     - pending: fault F2 on model_s21 (third step)
+     - F2 became the input and output series MIMs exchanged. Since the output match
+       was added the two MIMs differ by only 1.44 times in area, and F2 moves the
+       model's lowest S21 to 13.68 to 13.84 dB, still above 12 dB, so it stays in
+       as a listed miss. The two drain coils exchanged is a second model fault,
+       which gives 11.03 dB at slow and is caught.
+     - model_s21 with faults mims_exchanged (pending) and drain_coils_exchanged;
+       doc/failures/model_fault_mims.md
    * - L4
      - CI took 35 minutes on 8 cores before the extracted core, the model and the
        flow were added. The fault on the function bench alone took 10 minutes, and
@@ -172,13 +177,19 @@ the run that covers the case, or the signoff/pending row where that run comes in
      - An enable that starts low gives Icarus no falling edge, so the controller's
        outputs stay unknown until the first clock edge.
      - moderate
-     - pending (third step)
-     - pending: logic_reset
+     - Fixed in the RTL. The reset flops take a copy of enable made by an
+       always_comb, which runs once at time zero, so they see the edge. Without the
+       fix the reset test counts 12 unknown output bits with the clock stopped.
+     - logic_bench (logic_reset, with the clock running and stopped)
    * - L8
      - The kit's hd libraries have no 1.98 V, 125 C view.
      - moderate
-     - pending (third step)
-     - pending: logic_setup_slack, logic_hold_slack
+     - The flow times slow with ss_n40C_1v60 (the slow corner's -40 C, 20 mV below
+       its supply) and fast with ff_n40C_1v95, the faster of the two 1.95 V views
+       for hold. ss_100C_1v60 and ff_100C_1v95 are timed after the flow too,
+       because some arcs turn the other way with temperature. The 5% derate stands
+       in for the last 30 mV and 25 C.
+     - logic_flow (logic_setup_slack, logic_hold_slack, logic_route)
    * - L9
      - The output port was not matched: S22 of -2.1 to -4.6 dB in the band and S21
        peaking at 2.0 to 2.29 GHz.
