@@ -17,7 +17,7 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 ## Results
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit fc7cacc on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 72b1c4d on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -39,8 +39,15 @@ The figures below come from `signoff run signoff/ligain.toml` in the CI run of c
 | Failure modes at tt (the project's own rows) | see doc/failure_modes.md | all met | | failure_modes |
 | Output 1 dB compression (stretch) | above -5 dBm | -4.38 dBm, read 6 ns into each step | | p1db |
 | Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.28 dB | | noise |
+| Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.07 dB | 0.11 dB (fast, 85 C) | model |
+| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.23 dB (125 C) | 13.99 dB (slow, 125 C) | model |
+| Trim search bench, failed checks | 0 | 0 | | logic_bench |
+| Unknown outputs after reset, clock running and stopped | 0 | 0 | | logic_bench |
+| Worst setup slack of ligain_ctrl at 10 MHz, slow and fast | at least 0 ns | | 56.20 ns (ss_n40C_1v60) | logic_flow |
+| Worst hold slack, slow and fast | at least 0 ns | | 0.095 ns (ff_n40C_1v95) | logic_flow |
+| Routing and DRC violations of the routed logic | 0 | 0 | | logic_flow |
 
-The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own row, the DAC step of 1.67% of the code-16 current at every corner against 2% (CI run of commit fc7cacc, SIGNOFF PASS).
+The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own row, the DAC step of 1.67% of the code-16 current at every corner against 2% (CI run of commit 72b1c4d, SIGNOFF PASS).
 
 The loop-gain phase at 10 kHz shows negative feedback at every corner. At the slow corner and code 31 the pass device keeps 0.37 V across it with its gate at 0.49 V, the loop keeps 57.5 dB of gain at 10 kHz and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.39 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
 
@@ -48,19 +55,22 @@ Records too long for CI are kept in doc/ with the runs that made them: the cross
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit fc7cacc, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The latest whole CI run on a clean clone, of commit dd5c178, took 29.0 minutes on 8 cores (1742 s by .ci/run's own clock, 29 min 1 s by `time`): about 4 minutes of tools, build and tests (the sizing script 219 s), 24.3 minutes for signoff/ligain.toml (its spec section 1438 s) and under a minute for signoff/ligain_core.toml. The sizing script now runs its two stage-count searches in processes of their own; on this machine outside CI that took it from 214 s to 164 s with the same pick file.
+Each bench was timed in the CI run of commit 72b1c4d, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. That whole CI run on a clean clone took 11.2 minutes on 8 cores (670 s by .ci/run's own clock): the sign-off of signoff/ligain.toml took 11 minutes (its spec section 572 s, its faults 77 s), and the sizing script (95 s), the tests and signoff/ligain_core.toml ran beside it. Earlier CI runs on the same kind of machine, with every bench but model, logic_bench and logic_flow, took 27.6 to 29.0 minutes, and single benches then ran about three times as long as in this run. The machine's speed varies that much from run to run, so the 30-minute aim holds with a margin of that size.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt | 240 to 280 s |
-| function | 3 corners | 480 to 515 s |
-| p1db | tt | 681 s |
-| failure_modes | tt (four cases in turn) | 648 s |
-| startup | 3 corners | 50 s |
-| stability | 3 corners x 2 temperatures | 15 s |
-| rail_loop | 3 corners, and the fault ea_inputs_swapped | 15 s |
-| power | tt | 23 s |
+| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt | 90 to 139 s |
+| function | 3 corners | 137 to 140 s |
+| p1db | tt | 198 s |
+| failure_modes | tt (four cases in turn) | 182 s |
+| logic_flow | once (OpenROAD on 2 cores) | 81 s |
+| startup | 3 corners | 36 to 41 s |
+| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 35 to 38 s |
+| power | tt | 19 s |
+| rail_loop | 3 corners, and the fault ea_inputs_swapped | 10 to 18 s |
+| stability | 3 corners x 2 temperatures | 7 to 10 s |
 | noise | tt | 5 s |
+| logic_bench | once, and the fault search_keeps_bit | 1 s |
 
 The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it.
 
@@ -83,6 +93,10 @@ The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice t
 
 The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
 
+The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2.45 GHz. The chain current is the DAC's units (a fixed count plus the code) times the chain current a unit sets through the replica, with a drift in temperature and supply. Each stage takes its share of that current, and its gm follows a power law in current and in absolute temperature. The stage gain is gm less the feedback conductance, over the load and feedback conductances, and stage 1's load includes stage 2's Miller-multiplied feedback. A match term in dB completes S21. The comparator trips where the chain current passes the trip point, after the rail's first-order settling and a decision delay. The model bench (benches/model.py) fits every parameter at its corner from one ngspice process of block runs: the bias loop and chain with the code on pins at codes 0, 7, 24 and 31 and at -40, 27 and 125 C, the sense network in test mode at 27 C and 1.8 V, the gain device alone over current and temperature, and the feedback resistors alone. It then trims the model with ligain_ctrl in Icarus at 27 C and 1.8 V, sweeps the trimmed part from -40 to 125 C, and compares the model with the whole circuit on transistors at the trimmed code at -10 and 85 C, which the fit did not use. The fit's largest residual over its grid is 0.13 to 0.15 dB (CI run of commit 72b1c4d).
+
+The trim logic has a self-checking Icarus testbench (benches/logic/) around ligain_ctrl and the model. It sweeps parts whose ideal code walks from 1 to 30, sticks the comparator high and low, drops test_en at each bit and in the start wait, drops enable during a search, and checks the trim pins in normal mode. A second testbench holds enable low from time zero and counts unknown outputs with the clock running and stopped. The reset flops take a copy of enable from an always_comb, which runs once at time zero, so an enable that starts low resets them in simulation too. ligain_ctrl goes through OpenROAD-flow-scripts on sky130hd by flow/run.py (`make flow`), with a 10 MHz clock and a 5% derate, and is timed at ss_n40C_1v60 and ff_n40C_1v95 in the flow and at ss_100C_1v60 and ff_100C_1v95 after it. The kit has no 1.98 V or 125 C view, so the derate stands in for the last 30 mV and 25 C. The routed block holds 161 cells in 1699 um2. The flow's own LVS step is not run, because it fails as installed on sky130hd.
+
 The core is drawn by layout/ligain_core.py, a klayout.db script that reads every size from the cells, into build/layout/ligain_core.gds (`make layout`). Each replica's fingers are spread among its own stage's fingers in one row at the same orientation, with dummies at both ends. The met4 lifts are meanders under the met4 resistor marker. The pass device is ten islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror. The core measures 69.7 by 203.1 um. doc/ligain_core.png is drawn from the GDS by layout/plot.py (`make layout-png`).
 
 ![ligain_core](doc/ligain_core.png)
@@ -93,10 +107,11 @@ Design failures met on the way, with their causes and fixes, are in doc/failures
 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit fc7cacc: the rail latches, the loop gain at 10 kHz is -54 dB, and the margin counts as 0 |
+| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 72b1c4d: the rail latches and the margin counts as 0 deg at every corner |
+| F2: the input and output series MIMs exchanged | tests/faults/mims_exchanged.patch | model_s21 | no: the model's lowest S21 falls to 13.68 to 13.84 dB, above 12 dB (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
-
-Faults F2 and F4 come with the model and the logic bench, and stand in signoff/pending.
+| F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 19 failed checks |
+| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | yes, in the same run: 11.03 dB at slow |
 
 ## Pins
 
@@ -119,7 +134,7 @@ Raise enable, then test_en, with the clock running. About 5.5 us after test_en r
 
 ## Tools and set-up
 
-You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, netgen and KLayout, Python 3 with venv, $PYTHON_EXE with the klayout module, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. .ci/run installs the Debian packages of the tools that are missing. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, netgen, KLayout, OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with venv, $PYTHON_EXE with the klayout module, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. .ci/run installs the Debian packages of the tools that are missing. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 | Command | Does |
 |---|---|
@@ -128,17 +143,19 @@ You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, 
 | `make check` | Runs the project's tests and then `signoff run signoff/ligain.toml` |
 | `make sizing` | Runs the maximum-achievable-gain sizing script into build/sizing/pick.txt |
 | `make layout` | Draws ligain_core into build/layout/ligain_core.gds |
+| `make flow` | Runs ligain_ctrl through the OpenROAD flow into build/flow/ and prints its slack and violations |
 | `make crossings`, `make mismatch`, `make failure-modes` | Renew the records in doc/ that are too long for CI |
 
-CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml and ligain_core.toml), and prints signoff/pending.
+CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml and ligain_core.toml), and prints signoff/pending. The sizing script, the tests and ligain_core.toml run beside ligain.toml, and their output follows its own.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block, and the top level cells/ligain.spice |
-| rtl/ | ligain_ctrl.sv, the trim search and code mux |
-| benches/ | ngspice decks and command benches of the locked rows; benches/blocks/ holds block benches |
+| rtl/ | ligain_ctrl.sv, the trim search and code mux, and ligain_model.sv, the real-number model |
+| flow/ | The OpenROAD flow script and configuration of ligain_ctrl |
+| benches/ | ngspice decks and command benches of the locked rows; benches/blocks/ holds block benches, benches/logic/ the Icarus testbenches and benches/model/ the model's trim and sweep |
 | sizing/ | The maximum-achievable-gain sizing script |
 | layout/ | The klayout.db script of ligain_core and the script of its picture |
 | records/ | Scripts and configurations of the records too long for CI |
