@@ -68,3 +68,12 @@ mismatch: build
 
 failure-modes: build
 	$(PYTHON) records/failure_modes.py
+
+# Datasheet runs: the Touchstone files alone, or the whole record with its plots in doc/plots/
+.PHONY: touchstone datasheet-plots
+
+touchstone: build
+	$(PYTHON) records/datasheet.py --touchstone-only
+
+datasheet-plots: build
+	$(PYTHON) records/datasheet.py
