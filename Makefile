@@ -74,3 +74,12 @@ failure-modes: build
 
 flow:
 	python3 flow/run.py --out build/flow
+
+# Datasheet runs: the Touchstone files alone, or the whole record with its plots in doc/plots/
+.PHONY: touchstone datasheet-plots
+
+touchstone: build
+	$(PYTHON) records/datasheet.py --touchstone-only
+
+datasheet-plots: build
+	$(PYTHON) records/datasheet.py
