@@ -17,6 +17,8 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 ## Results
 
+The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
+
 The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 72b1c4d on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
@@ -143,6 +145,8 @@ You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, 
 | `make check` | Runs the project's tests and then `signoff run signoff/ligain.toml` |
 | `make sizing` | Runs the maximum-achievable-gain sizing script into build/sizing/pick.txt |
 | `make layout` | Draws ligain_core into build/layout/ligain_core.gds |
+| `make touchstone` | Trims the part at each corner and writes Touchstone files from 0.5 to 5 GHz into build/touchstone/ |
+| `make datasheet-plots` | Renews the datasheet's figures (doc/datasheet_figures.md) and plots (doc/plots/) |
 | `make flow` | Runs ligain_ctrl through the OpenROAD flow into build/flow/ and prints its slack and violations |
 | `make crossings`, `make mismatch`, `make failure-modes` | Renew the records in doc/ that are too long for CI |
 
@@ -161,4 +165,4 @@ CI (.ci/run) installs what is missing, builds everything from source, runs `make
 | records/ | Scripts and configurations of the records too long for CI |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the sizing script, the bench measurements and the logic; planted faults in tests/faults/ |
-| doc/ | The design review table, the records, the layout picture and notes on design failures |
+| doc/ | The datasheet, the design review table, the records, the plots, the layout picture and notes on design failures |

@@ -1,0 +1,125 @@
+# ligain datasheet
+
+ligain is a 2.45 GHz gain block for the receive chain of a wireless-sensor chip on SKY130. Two common-source stages of nfet_01v8 with poly shunt feedback run from one regulated rail, which a replica of the gain transistors and a 5-bit current DAC on a 20 uA reference set. In test mode a comparator and a SAR search on a 10 MHz clock find the trim code that sets the chain to 6.0 mA. You program that code into the static trim pins, and the part then holds at least 12 dB of S21 from -40 to 125 C.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, DC-blocked by the input series MIM |
+| rfout | output | 50 ohm RF output through the lumped output match, DC-blocked |
+| vdd, vss | supply | 1.62 to 1.98 V, and ground |
+| iref | input | 20 uA reference current, sunk into vss |
+| clk | input | Test clock, 10 MHz, needed only in test mode |
+| enable | input | High turns the rail and the chain on; low holds the logic in reset |
+| trim[4:0] | input | Static trim code, used when test_en is low |
+| test_en | input | A rising edge starts the trim search, and high drives the DAC from it |
+| trim_code[4:0] | output | Code found by the search, held until the next search |
+| done | output | High once the search has finished |
+
+The digital pins are CMOS levels of vdd. The inductors of the matches and loads are lumped coils outside the drawn core, at most 10 nH each with a Q of 10 at 2.45 GHz.
+
+## Modes
+
+| enable | test_en | Mode | DAC code | Comparator |
+|---|---|---|---|---|
+| 0 | x | Off | none, the rail and DAC are off | off |
+| 1 | 0 | Normal | trim[4:0] | off |
+| 1 | 1 | Test | the search's trial code, then its result | on |
+
+In normal mode the clock can be stopped. The logic's outputs are defined from the moment enable is low, with the clock running or stopped.
+
+## Trimming
+
+Trim every part once, at 27 C and 1.8 V:
+
+1. Apply vdd, iref and the clock, and raise enable.
+2. Raise test_en. The search waits 12 clocks for the rail, then decides one bit every 8 clocks from the MSB.
+3. Wait for done, about 5.5 us after test_en rises, and read trim_code.
+4. Reject the part if trim_code is 0 or 31. These codes mean that the part's bias lies outside the trim range, or that iref is missing.
+5. Program trim_code into trim[4:0] and drop test_en.
+
+The search returns the code whose chain current lies nearest below the trip point of 6.06 mA, half an LSB above 6.0 mA. Dropping test_en during a search aborts it, clears done and returns the DAC to the trim pins, while trim_code keeps the last completed result. Dropping enable resets the logic, and the next rising edge of test_en starts a whole search.
+
+## Performance
+
+Every figure below names its run and its source. "Extracted core" means the whole circuit with ligain_core as Magic extracts it, with its wiring capacitance, and the other blocks as transistor schematics with estimated wire loads. "Model" means the real-number model fitted at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The part is trimmed at 27 C and 1.8 V and measured at the corner's supply and temperature, and the rows with temperatures are run at -40, 27 and 125 C at every corner. The CI run is that of commit 72b1c4d, and the datasheet record is that of commit 970b9db (doc/datasheet_figures.md).
+
+| Parameter | Condition | tt | Worst over the corners | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| S21 at 2.45 GHz | after trim, -40 to 125 C | 14.34 to 16.68 dB | 14.10 dB (slow, 125 C) | at least 12 dB | extracted core | CI |
+| S21 spread | every corner and temperature | | 3.30 dB (14.10 to 17.39 dB) | at most 4 dB | extracted core | CI |
+| S21 after trim | -40 to 125 C in 5 C steps | 14.23 dB (125 C) | 13.99 dB (slow, 125 C) | at least 12 dB | model | CI |
+| Model against transistors | S21 at the trimmed code, -10 and 85 C | 0.07 dB | 0.11 dB (fast) | within 1 dB | model and extracted core | CI |
+| S11 | 2.4 to 2.5 GHz | -11.97 dB | -11.31 dB (slow) | below -7 dB | extracted core | CI |
+| S22 | 2.4 to 2.5 GHz | -16.04 dB | -14.20 dB (slow) | below -10 dB (own limit) | extracted core | CI |
+| Rollett K | 0.1 to 10 GHz, codes 0, 16, 31, -40 and 125 C | 3.01 | 2.99 (fast, -40 C) | above 1 | extracted core | CI |
+| Rollett \|delta\| | same | | 0.9983 (fast, 125 C) | below 1 | extracted core | CI |
+| Chain current after trim | | 5.97 mA (code 16) | 5.97 to 6.05 mA | 5.64 to 6.36 mA | extracted core | CI |
+| Chain current after trim | 8 mismatch samples at tt | 5.94 to 6.03 mA | | 5.64 to 6.36 mA | extracted core | CI |
+| Chain current, supply drift | 1.8 V to the corner's supply, 27 C | 0% | -0.29% (slow) | within 1.7% (own limit) | extracted core | CI |
+| Chain current, temperature drift | 27 C to -40 and 125 C, 1.8 V | | +0.60% (fast, 125 C) | within 1.5% (own limit) | extracted core | CI |
+| Chain current | codes 0 and 31 | 4.38 and 7.45 mA | 4.39 and 7.47 mA (slow), 4.45 and 7.55 mA (fast) | | extracted core | datasheet record |
+| Rail loop phase margin | codes 0 and 31 | | 81.4 deg (fast) | at least 50 deg | extracted core | CI |
+| Rail settling to 1% after enable | codes 0 and 31 | | 0.41 us (fast) | at most 2 us | extracted core | CI |
+| Power | 1.8 V, 27 C, code 31, test mode off | 15.10 mW | | at most 24 mW | extracted core | CI |
+| Self-trimmed gain of a -40 dBm tone | whole circuit with the logic | 15.43 dB | 14.19 dB (fast) | at least 12 dB | extracted core | CI |
+| Output 1 dB compression | read 6 ns into each power step | -4.38 dBm | | above -5 dBm (stretch) | extracted core | CI |
+| Noise figure | code 16, estimated from .noise | 4.28 dB | | below 6 dB (stretch) | extracted core | CI |
+| Supply current, enable low | transient | 0.047 uA | 64.9 uA (fast, outside CI) | below 1 uA at tt (own limit) | extracted core | CI; doc/failure_modes.md |
+| Search time | test_en to done, 10 MHz | 5.45 us | | | extracted core | CI |
+| Logic setup slack | 10 MHz, 5% derate | | 56.20 ns | at least 0 ns | routed logic | CI |
+| Logic hold slack | same | | 0.095 ns | at least 0 ns | routed logic | CI |
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The compression point is read before the bias loop has followed the drive (doc/failures/p1db_dwell.md). The supply current with enable low meets its limit at tt but reads 64.9 uA at fast and 125 C, which stands in signoff/pending.
+
+## Offsets and trim
+
+Mismatch moves the untrimmed chain current, and the trim takes that out. Over 50 fixed-seed samples at tt (doc/mismatch.md, trimmed bench on commit 509eda8, offset bench on commit 0862132):
+
+| Figure | Mean | Sigma | Range |
+|---|---|---|---|
+| Chain current error before trim, code 16 | -0.18% | 3.65% | -8.35 to +7.14% |
+| Chain current after trim | 5.981 mA | 0.035 mA | 5.89 to 6.05 mA |
+| Chain current error after trim, against 6.0 mA | -0.31% | 0.58% | -1.76 to +0.77% |
+| Comparator input offset | | 0.373 mV | -0.87 to +0.98 mV |
+
+The codes found span 12 to 21, and no sample ends on the reject codes 0 or 31. One LSB is 1.66% of the code-16 current, and the comparator's offset sigma is 0.25% of its 150 mV input.
+
+## Matching
+
+Both ports are matched to 50 ohm in the band at every corner. The input match is a series MIM and a shunt coil to the rail, and the output match is stage 2's drain coil and tank MIM with a series MIM. The table gives each port's impedance at 2.45 GHz with the other port in 50 ohm (datasheet record, commit 970b9db).
+
+| Corner | S11, 2.4 to 2.5 GHz | Input impedance | S22, 2.4 to 2.5 GHz | Output impedance |
+|---|---|---|---|---|
+| tt | -11.97 dB | 76.7 + j13.5 ohm | -16.04 dB | 60.3 + j11.8 ohm |
+| slow | -11.31 dB | 76.2 + j20.3 ohm | -14.20 dB | 61.7 + j17.2 ohm |
+| fast | -12.72 dB | 76.3 + j4.5 ohm | -19.00 dB | 58.1 + j5.3 ohm |
+
+The input sits near 76 ohm, so its reflection is -11.7 to -13.5 dB at 2.45 GHz, inside the -7 dB of the specification but with less margin than the output. You need no external match on a 50 ohm line. If the part drives or is driven by another impedance, add that match outside ligain. The match is tuned a little low (S11 is best near 2.0 to 2.2 GHz), so keep the series inductance of the bond wires and package on rfin small, because it moves the input further from 50 ohm at 2.45 GHz.
+
+`make touchstone` writes Touchstone files of the trimmed part from 0.5 to 5 GHz at each corner into build/touchstone/, for your own system simulation. They are not kept in the repository.
+
+## Curves
+
+The curves come from the datasheet record (`make datasheet-plots`, commit 970b9db), with the core extracted.
+
+![S21 and S11 against frequency at the three corners](plots/s_parameters.png)
+
+S21 after a 27 C trim against temperature comes from the real-number model, because a sweep in 5 C steps is too long to run on transistors.
+
+![S21 after trim against temperature, model](plots/model_s21.png)
+
+![Chain current against trim code](plots/chain_current.png)
+
+![Rail start-up from enable](plots/startup.png)
+
+## Layout
+
+The drawn core holds the gain transistors with their replicas, the pass device and the DAC, and measures 69.7 by 203.1 um. It passes DRC in KLayout and Magic and LVS against its schematic (signoff/ligain_core.toml, CI run of commit 72b1c4d). The coils, the MIMs of the matches, the error amplifier, the comparator, the sense resistors, the decoupling and the logic sit outside it.
+
+![ligain_core layout](ligain_core.png)
+
+## Models for integration
+
+rtl/ligain_model.sv is a real-number SystemVerilog model of the part. It takes the DAC code and test mode, gives the comparator's decision, and gives the chain current and S21 at 2.45 GHz for any temperature and supply. Its parameters are read from a file of name and value lines. The model bench writes that file for each corner into its run folder (parameters.txt under build/signoff/ligain/spec/model/), and a missing parameter stops the simulation. rtl/ligain_ctrl.sv is the trim controller, which has been through the kit's stock OpenROAD flow on sky130_fd_sc_hd (161 cells, 1699 um2).
