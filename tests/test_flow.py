@@ -82,16 +82,26 @@ def test_route_report_garbled_or_disagreeing_fails():
         flow.route_violations(text("route_drc.rpt"), "")
 
 
+def layout_report(categories, items):
+    """A KLayout report database with the given rule names and one item for each rule in items."""
+    names = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
+    entries = "".join(f"<item><category>'{name}'</category><cell>ligain_ctrl</cell><values>"
+                      f"<value>edge-pair: (0,0;0,2)|(0.1,2;0.1,0)</value></values></item>" for name in items)
+    return (f'<?xml version="1.0" encoding="utf-8"?><report-database><top-cell>ligain_ctrl</top-cell>'
+            f"<categories>{names}</categories><cells/><items>{entries}</items></report-database>")
+
+
 def test_layout_report_counts_items():
     print("counting items in KLayout DRC reports")
-    assert flow.layout_violations(text("layout_drc.lyrdb")) == 2
-    assert flow.layout_violations(text("layout_drc_clean.lyrdb")) == 0
+    assert flow.layout_violations(layout_report(["m1.1", "m1.2"], ["m1.1", "m1.2"])) == 2
+    assert flow.layout_violations(layout_report(["m1.1", "m1.2"], [])) == 0
 
 
 def test_layout_report_garbled_fails():
     print("checking that a cut or foreign layout DRC report fails")
+    whole = layout_report(["m1.1"], ["m1.1"])
     with pytest.raises(flow.FlowError, match="not readable"):
-        flow.layout_violations(text("layout_drc_truncated.lyrdb"))
+        flow.layout_violations(whole[: len(whole) // 2])
     with pytest.raises(flow.FlowError, match="lacks"):
         flow.layout_violations("<report-database><categories/></report-database>")
 
