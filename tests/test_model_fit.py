@@ -152,40 +152,45 @@ def test_model_output_garbled(text):
         fit.model_output(text)
 
 
-def test_systemverilog_model_agrees(tmp_path):
-    print("the SystemVerilog model and the fit's equations give the same S21")
+def run_model(tmp_path, parameters, statements):
+    """Load the parameters into the SystemVerilog model, run the statements, and return its output."""
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         pytest.fail("iverilog is not installed")
-    parameters = tmp_path / "parameters.txt"
-    fit.write_parameters(parameters, KNOWN)
-    points = [(0, -40.0, 1.62), (16, 27.0, 1.8), (31, 125.0, 1.98)]
-    checks = "\n".join(
-        f'model.temperature = {t}; model.supply = {v}; '
-        f'$display("%.9f %.9f", model.settled_ma({c}), model.gain_db(model.settled_ma({c})));'
-        for c, t, v in points)
-    bench = tmp_path / "agree.sv"
+    path = tmp_path / "parameters.txt"
+    fit.write_parameters(path, parameters)
+    bench = tmp_path / "bench.sv"
     bench.write_text(f"""`timescale 1ns / 1ps
-module agree;
+module bench;
     logic [4:0] code = 0;
     logic tst = 0;
     wire cmp;
     ligain_model model (.code(code), .tst(tst), .cmp(cmp));
     initial begin
-        model.load_parameters("{parameters}");
+        model.load_parameters("{path}");
         model.check_parameters();
-        {checks}
+        {statements}
         $finish;
     end
 endmodule
 """)
-    binary = tmp_path / "agree.vvp"
+    binary = tmp_path / "bench.vvp"
     compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(ROOT / "rtl" / "ligain_model.sv"),
                                str(bench)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    lines = [line.split() for line in run.stdout.splitlines() if line and line[0].isdigit()]
-    assert len(lines) == len(points), run.stdout
+    return run.stdout + run.stderr
+
+
+def test_systemverilog_model_agrees(tmp_path):
+    print("the SystemVerilog model and the fit's equations give the same S21")
+    points = [(0, -40.0, 1.62), (16, 27.0, 1.8), (31, 125.0, 1.98)]
+    output = run_model(tmp_path, KNOWN, "\n".join(
+        f'model.temperature = {t}; model.supply = {v}; '
+        f'$display("%.9f %.9f", model.settled_ma({c}), model.gain_db(model.settled_ma({c})));'
+        for c, t, v in points))
+    lines = [line.split() for line in output.splitlines() if line and line[0].isdigit()]
+    assert len(lines) == len(points), output
     model = fit.Model(KNOWN)
     for (code, temperature, supply), (current, s21) in zip(points, lines):
         expected = model.settled_ma(code, temperature, supply)
@@ -194,26 +199,7 @@ endmodule
 
 
 def test_systemverilog_model_stops_on_a_missing_parameter(tmp_path):
-    parameters = tmp_path / "parameters.txt"
-    fit.write_parameters(parameters, {k: v for k, v in KNOWN.items() if k != "match_db"})
-    bench = tmp_path / "missing.sv"
-    bench.write_text(f"""`timescale 1ns / 1ps
-module missing;
-    logic [4:0] code = 0;
-    logic tst = 0;
-    wire cmp;
-    ligain_model model (.code(code), .tst(tst), .cmp(cmp));
-    initial begin
-        model.load_parameters("{parameters}");
-        model.check_parameters();
-        $display("loaded");
-        $finish;
-    end
-endmodule
-""")
-    binary = tmp_path / "missing.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "ligain_model.sv"), str(bench)],
-                   check=True, capture_output=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert "loaded" not in run.stdout
-    assert "parameters missing" in run.stdout + run.stderr
+    print("a parameter file without match_db must stop the model")
+    output = run_model(tmp_path, {k: v for k, v in KNOWN.items() if k != "match_db"}, '$display("loaded");')
+    assert "loaded" not in output
+    assert "parameters missing" in output

@@ -57,7 +57,7 @@ Records too long for CI are kept in doc/ with the runs that made them: the cross
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit 72b1c4d, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. That whole CI run on a clean clone took 11.2 minutes on 8 cores (670 s by .ci/run's own clock): the sign-off of signoff/ligain.toml took 11 minutes (its spec section 572 s, its faults 77 s), and the sizing script (95 s), the tests and signoff/ligain_core.toml ran beside it. Earlier CI runs on the same kind of machine, with every bench but model, logic_bench and logic_flow, took 27.6 to 29.0 minutes, and single benches then ran about three times as long as in this run. The machine's speed varies that much from run to run, so the 30-minute aim holds with a margin of that size.
+Each bench was timed in the CI run of commit 72b1c4d, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. That whole CI run on a clean clone took 11.2 minutes on 8 cores (670 s by .ci/run's own clock): the sign-off of signoff/ligain.toml took 11 minutes (its spec section 572 s, its faults 77 s), and the sizing script (95 s), the tests and signoff/ligain_core.toml ran beside it. The latest CI run on a clean clone, of commit a070c7c, timed with `time`, took 9 min 59 s on 8 cores (600 s by .ci/run's own clock, spec section 499 s). Earlier CI runs on the same kind of machine, with every bench but model, logic_bench and logic_flow, took 27.6 to 29.0 minutes, and single benches then ran about three times as long as in this run. The machine's speed varies that much from run to run, so the 30-minute aim holds with a margin of that size.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
