@@ -7,7 +7,11 @@ rbond vbw vdd 0.2
 
 * Defaults of the second edges and the reference current, which leave every run as before. A bench sets
 * them on a .param line after this file, because the last definition of a parameter wins.
-.param toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u
+.param toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u lground=0.2n
+
+* package ground, the downbonds to the exposed paddle; the ports, the supply and the reference stay on board ground
+lgnd vss vss_pad {lground}
+rgnd vss_pad 0 0.05
 
 * reference current
 iiref 0 iref {iref_dc}
@@ -42,4 +46,4 @@ cq1 q1 0 1p
 cq0 q0 0 1p
 cdone done 0 1p
 
-xdut vdd 0 rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain
+xdut vdd vss rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain

@@ -21,19 +21,23 @@ ciref iref 0 2p
 rsrc rfin 0 50
 rload rfout 0 50
 
-xcore vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
-xrf rfin rfout rail g1 d1 d2 0 ligain_rf
-xea vdd 0 en xin vrep pass_gate nbias ligain_ea
-xcmp vdd 0 tst ref rail cmp nbias ligain_cmp
+* package ground, the downbonds to the exposed paddle
+lgnd vss vss_pad 0.2n
+rgnd vss_pad 0 0.05
+
+xcore vdd vss iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
+xrf rfin rfout rail g1 d1 d2 vss ligain_rf
+xea vdd vss en xin vrep pass_gate nbias ligain_ea
+xcmp vdd vss tst ref rail cmp nbias ligain_cmp
 xsense pass_out rail ref ligain_sense
-xdecap vdd rail 0 ligain_decap
+xdecap vdd rail vss ligain_decap
 
 * estimated wire loads
-cw_rail rail 0 200f
-cw_vrep vrep 0 20f
-cw_gate pass_gate 0 30f
-cw_ref ref 0 20f
-cw_pass pass_out 0 100f
+cw_rail rail vss 200f
+cw_vrep vrep vss 20f
+cw_gate pass_gate vss 30f
+cw_ref ref vss 20f
+cw_pass pass_out vss 100f
 
 * loop break
 * The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC.
