@@ -4,27 +4,27 @@
 .subckt ligain_rf rfin rfout rail g1 d1 d2 vss
 
 * input match, series MIM and shunt coil
-xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
-xlin railg g1 ligain_ind ind=7.65n
+xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xlin railg g1 ligain_ind ind=6.95n
 
 * Bias the gate from the rail through a poly and MIM filter. The gate draws no current, so the resistor drops
 * nothing, and the filter keeps the output stage's current in the rail decoupling off the input.
-xrgate rail railg sky130_fd_pr__res_generic_po w=1 l=15.6
+xrgate rail railg sky130_fd_pr__res_generic_po w=1 l=27.3
 xcgate railg vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 * stage 1 load and feedback
 * Return the tank capacitors to the rail, so that the coil's circulating current stays out of the decoupling.
-xl1 rail d1 ligain_ind ind=9n
-xct1 d1 rail sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xrf1 d1 g1 sky130_fd_pr__res_generic_po w=1 l=19.3
+xl1 rail d1 ligain_ind ind=9.85n
+xct1 d1 rail sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xrf1 d1 g1 sky130_fd_pr__res_generic_po w=1 l=115
 
 * stage 2 load and feedback, also the shunt arm of the output match
-xl2 rail d2 ligain_ind ind=5.45n
-xct2 d2 rail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrf2 d2 d1 sky130_fd_pr__res_generic_po w=1 l=14.8
+xl2 rail d2 ligain_ind ind=7n
+xct2 d2 rail sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xrf2 d2 d1 sky130_fd_pr__res_generic_po w=1 l=10.1
 
 * output match, series MIM, DC-blocked
-xcout d2 rfout sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcout d2 rfout sky130_fd_pr__cap_mim_m3_1 w=41.2 l=41.2
 
 * estimated wire loads between the core and the coils
 cw_g1 g1 vss 20f

@@ -105,7 +105,7 @@ def main(argv=None):
         parts = Parts(swept, models)
         screen(models, swept)
 
-        log("search of the complete loaded network at the nine points")
+        log("search of the complete loaded network at the nine points and the two crossings, package ground 0.2 nH")
         global _judge
         judge = _judge = search.Judge(parts)
         # The stage counts search independently with the same seed, so each runs in a process of its own and

@@ -4,12 +4,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import kit
-from .network import Network
+from .network import Network, indefinite
 
 WIRE = 20e-15
 BOND_INDUCTANCE = 1e-9
 BOND_RESISTANCE = 0.2
 DECOUPLING = 100e-12
+GROUND_INDUCTANCE = 0.2e-9
+GROUND_RESISTANCE = 0.05
 
 
 @dataclass(frozen=True)
@@ -67,39 +69,41 @@ class Parts:
 
 
 def network(design, parts, point, frequency, wide=False):
-    """Nodal network of the chain with the rail stand-in, ports at rfin and rfout."""
+    """Nodal network of the chain with the rail stand-in and the package ground, ports at rfin and rfout on board
+    ground."""
     stages = design.stages
     drains = [f"d{k}" for k in range(1, stages + 1)]
-    net = Network(["rfin", "g1", *drains, "rail", "railg", "rfout"])
+    net = Network(["rfin", "g1", *drains, "rail", "railg", "rfout", "vss"])
     omega = 2 * np.pi * frequency
 
-    # Rail: decoupling and the bond wire to the replica's voltage
+    # Package ground and the rail: decoupling to vss, and the bond wire to the replica's voltage
+    net.shunt("vss", 1 / (GROUND_RESISTANCE + 1j * omega * GROUND_INDUCTANCE))
     net.shunt("rail", 1 / (BOND_RESISTANCE + 1j * omega * BOND_INDUCTANCE))
-    net.shunt("rail", 1j * omega * parts.mim(DECOUPLING, point))
+    net.series("rail", "vss", 1j * omega * parts.mim(DECOUPLING, point))
 
     # Input match and the filtered gate bias
     net.series("rfin", "g1", 1j * omega * parts.mim(design.input_capacitance, point))
     net.series("rail", "railg", 1 / parts.poly(design.filter_resistance, point))
-    net.shunt("railg", 1j * omega * parts.mim(design.filter_capacitance, point))
+    net.series("railg", "vss", 1j * omega * parts.mim(design.filter_capacitance, point))
     net.series("railg", "g1", parts.inductor(design.input_inductance, point, frequency, wide))
-    net.shunt("g1", 1j * omega * WIRE)
+    net.series("g1", "vss", 1j * omega * WIRE)
     if design.gate_capacitance > 0:
-        net.shunt("g1", 1j * omega * parts.mim(design.gate_capacitance, point))
+        net.series("g1", "vss", 1j * omega * parts.mim(design.gate_capacitance, point))
 
     # Stages
     gate = "g1"
     for k, drain in enumerate(drains):
-        net.device(gate, drain, parts.device(design.fingers[k], point, frequency, wide))
+        net.device(gate, drain, parts.device(design.fingers[k], point, frequency, wide), common="vss")
         net.series(drain, gate, 1 / parts.poly(design.feedback[k], point))
         net.series("rail", drain, parts.inductor(design.drain_inductance[k], point, frequency, wide))
         net.series("rail", drain, 1j * omega * parts.mim(design.drain_capacitance[k], point))
-        net.shunt(drain, 1j * omega * WIRE)
+        net.series(drain, "vss", 1j * omega * WIRE)
         gate = drain
 
     # Output match
     net.series(gate, "rfout", 1j * omega * parts.mim(design.output_capacitance, point))
     if design.output_inductance > 0:
-        net.shunt("rfout", parts.inductor(design.output_inductance, point, frequency, wide))
+        net.series("rfout", "vss", parts.inductor(design.output_inductance, point, frequency, wide))
     return net
 
 
@@ -110,7 +114,7 @@ def s_parameters(design, parts, point, frequency, wide=False):
 class Batch:
     """The same network, built for every point and frequency at once, for the search."""
 
-    def __init__(self, parts, points=kit.POINTS, frequencies=(2.4e9, 2.45e9, 2.5e9), wide=False):
+    def __init__(self, parts, points=kit.SEARCH_POINTS, frequencies=(2.4e9, 2.45e9, 2.5e9), wide=False):
         self.parts = parts
         self.points = tuple(points)
         self.frequencies = np.asarray(frequencies, dtype=float)
@@ -126,8 +130,9 @@ class Batch:
         self.counts = counts
         self.device_per_finger = np.array([[parts.device(n, point, frequency, wide) / n for n in counts]
                                            for point, frequency in cases])
-        self.rail = np.array([1 / (BOND_RESISTANCE + 1j * w * BOND_INDUCTANCE) for w in self.omega])
-        self.rail = self.rail + 1j * self.omega * self.mim(DECOUPLING)
+        self.rail = 1 / (BOND_RESISTANCE + 1j * self.omega * BOND_INDUCTANCE)
+        self.decoupling = 1j * self.omega * self.mim(DECOUPLING)
+        self.ground = 1 / (GROUND_RESISTANCE + 1j * self.omega * GROUND_INDUCTANCE)
         self.shape = (len(self.points), len(self.frequencies))
 
     def mim(self, capacitance):
@@ -147,8 +152,8 @@ class Batch:
 
     def s_parameters(self, design):
         stages = design.stages
-        size = stages + 5
-        rfin, g1, rail, railg, rfout = 0, 1, stages + 2, stages + 3, stages + 4
+        size = stages + 6
+        rfin, g1, rail, railg, rfout, vss = 0, 1, stages + 2, stages + 3, stages + 4, stages + 5
         y = np.zeros((len(self.omega), size, size), dtype=complex)
         jw = 1j * self.omega
 
@@ -161,30 +166,32 @@ class Batch:
             y[:, a, b] -= admittance
             y[:, b, a] -= admittance
 
+        shunt(vss, self.ground)
         shunt(rail, self.rail)
+        series(rail, vss, self.decoupling)
         series(rfin, g1, jw * self.mim(design.input_capacitance))
         series(rail, railg, 1 / self.poly(design.filter_resistance))
-        shunt(railg, jw * self.mim(design.filter_capacitance))
+        series(railg, vss, jw * self.mim(design.filter_capacitance))
         series(railg, g1, self.inductor_per_nh / (design.input_inductance * 1e9))
-        shunt(g1, jw * WIRE)
+        series(g1, vss, jw * WIRE)
         if design.gate_capacitance > 0:
-            shunt(g1, jw * self.mim(design.gate_capacitance))
+            series(g1, vss, jw * self.mim(design.gate_capacitance))
         gate = g1
         for k in range(stages):
             drain = 2 + k
-            two_port = self.device(design.fingers[k])
-            y[:, gate, gate] += two_port[:, 0, 0]
-            y[:, gate, drain] += two_port[:, 0, 1]
-            y[:, drain, gate] += two_port[:, 1, 0]
-            y[:, drain, drain] += two_port[:, 1, 1]
+            full = indefinite(self.device(design.fingers[k]))
+            terminals = (gate, drain, vss)
+            for row, a in enumerate(terminals):
+                for column, b in enumerate(terminals):
+                    y[:, a, b] += full[:, row, column]
             series(drain, gate, 1 / self.poly(design.feedback[k]))
             series(rail, drain, self.inductor_per_nh / (design.drain_inductance[k] * 1e9))
             series(rail, drain, jw * self.mim(design.drain_capacitance[k]))
-            shunt(drain, jw * WIRE)
+            series(drain, vss, jw * WIRE)
             gate = drain
         series(gate, rfout, jw * self.mim(design.output_capacitance))
         if design.output_inductance > 0:
-            shunt(rfout, self.inductor_per_nh / (design.output_inductance * 1e9))
+            series(rfout, vss, self.inductor_per_nh / (design.output_inductance * 1e9))
         z0 = 50.0
         y[:, rfin, rfin] += 1 / z0
         y[:, rfout, rfout] += 1 / z0

@@ -4,15 +4,15 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice, sweep
-from .chain import DECOUPLING, WIRE
-from .pick import REPLICA_CURRENT, metal4_length, replica_fingers
+from .chain import DECOUPLING, GROUND_INDUCTANCE, GROUND_RESISTANCE, WIRE
+from .pick import REPLICA_CURRENT, label, metal4_length, replica_fingers
 
 CHAIN_CURRENT = 6.0e-3
 BAND = (2.4e9, 2.5e9)
 CENTRE = 2.45e9
 COMPENSATION_ROUNDS = 6
 
-# Rail stand-in, chain, ports and the 27 C trim of the replicas' feed to 6.0 mA
+# Rail stand-in, chain, package ground, ports and the 27 C trim of the replicas' feed to 6.0 mA
 CIRCUIT = """{models}
 .include {inductor}
 .temp 27
@@ -23,9 +23,11 @@ irep 0 vrep {replica_current}
 erail src 0 vrep 0 1
 lbond src bond 1n
 rbond bond rail 0.2
-xdecouple rail 0 sky130_fd_pr__cap_mim_m3_1 w={decoupling} l={decoupling}
-xgm g1 {drains} vrep 0 check_gm
-xrf rfin rfout rail g1 {drains} 0 check_rf
+xdecouple rail vss sky130_fd_pr__cap_mim_m3_1 w={decoupling} l={decoupling}
+lground vss pad {ground_inductance}
+rground pad 0 {ground_resistance}
+xgm g1 {drains} vrep vss check_gm
+xrf rfin rfout rail g1 {drains} vss check_rf
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 """
@@ -129,7 +131,7 @@ def _circuit(design, parts, lengths, models):
     text, drains = cells(design, parts, lengths)
     return CIRCUIT.format(models=models, inductor=sweep.ROOT / "cells" / "ligain_ind.spice", cells=text,
                           replica_current=REPLICA_CURRENT, decoupling=f"{parts.mim_side(DECOUPLING):.1f}",
-                          drains=drains)
+                          drains=drains, ground_inductance=GROUND_INDUCTANCE, ground_resistance=GROUND_RESISTANCE)
 
 
 def _trim():
@@ -181,27 +183,28 @@ def compensate(folder, design, parts, first_guess, log=print):
 
 
 def run(folder, design, parts, compensation, log=print):
-    """Simulate the pick as transistors at the nine points, after a 27 C trim to 6.0 mA, and compare."""
+    """Simulate the pick as transistors at the nine points and the two crossings, after a 27 C trim to 6.0 mA."""
     folder = Path(folder)
     lengths = [metal4_length(parts, value) for value in compensation]
     figures = {}
     log("transistor check of the pick (rail stand-in, replicas trimmed to 6.0 mA at 27 C)")
-    for process, rescap in kit.PROCESSES:
+    for process, rescap, temps in kit.runs():
+        where = folder / f"{process}_{rescap}"
         deck = CHECK_DECK.format(process=process, circuit=_circuit(design, parts, lengths, kit.models(process, rescap)),
-                                 trim=_trim(), temps=" ".join(str(t) for t in kit.TEMPS),
+                                 trim=_trim(), temps=" ".join(str(t) for t in temps),
                                  stage_currents=_stage_currents(design), stage_names=_stage_names(design))
-        expect = [f"{kind}_{t}.txt" for t in kit.TEMPS for kind in ("band", "current", "stability")]
-        spice.run(folder / process, "check", deck, expect=expect)
-        for temp in kit.TEMPS:
-            data = np.loadtxt(folder / process / f"band_{temp}.txt", ndmin=2)
+        expect = [f"{kind}_{t}.txt" for t in temps for kind in ("band", "current", "stability")]
+        spice.run(where, "check", deck, expect=expect)
+        for temp in temps:
+            data = np.loadtxt(where / f"band_{temp}.txt", ndmin=2)
             frequencies, s11, s21, s22 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
             band = (frequencies >= BAND[0] - 1) & (frequencies <= BAND[1] + 1)
             centre = int(np.argmin(abs(frequencies - CENTRE)))
-            words = (folder / process / f"current_{temp}.txt").read_text().split()
+            words = (where / f"current_{temp}.txt").read_text().split()
             stages = [abs(float(value)) for value in words[-design.stages:]]
             replica_current, chain = float(words[4]), -float(words[5])
-            k_min, delta_max = (float(value) for value in (folder / process / f"stability_{temp}.txt").read_text().split()[1:3])
-            name = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}"
+            k_min, delta_max = (float(value) for value in (where / f"stability_{temp}.txt").read_text().split()[1:3])
+            name = label(kit.Point(process, rescap, temp))
             figures[f"check_{name}_s21_db"] = f"{s21[centre]:.2f}"
             figures[f"check_{name}_s11_db"] = f"{s11[band].max():.2f}"
             figures[f"check_{name}_s22_db"] = f"{s22[band].max():.2f}"

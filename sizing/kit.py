@@ -14,13 +14,27 @@ class Point:
 
     @property
     def name(self):
-        return f"{self.process}_{self.temp:g}C"
+        corner = "" if self.rescap == PASSIVES.get(self.process) else f"_{self.rescap}"
+        return f"{self.process}{corner}_{self.temp:g}C"
 
 
 # The nine points: tt, and slow and fast with their passive corners, each at three temperatures
 TEMPS = (-40, 27, 125)
 PROCESSES = (("tt", "typ"), ("ss", "high"), ("ff", "low"))
+PASSIVES = dict(PROCESSES)
 POINTS = tuple(Point(process, rescap, temp) for process, rescap in PROCESSES for temp in TEMPS)
+
+# The crossings of passives against transistors that the specification's ranges allow, held beside the nine
+CROSSINGS = (Point("ss", "low", 125), Point("ff", "high", -40))
+SEARCH_POINTS = POINTS + CROSSINGS
+
+
+def runs():
+    """Points grouped by model set, one ngspice run each: (process, passive corner, temperatures)."""
+    groups = {}
+    for point in SEARCH_POINTS:
+        groups.setdefault((point.process, point.rescap), []).append(point.temp)
+    return tuple((process, rescap, tuple(temps)) for (process, rescap), temps in groups.items())
 
 
 def kit_folder():

@@ -2,6 +2,17 @@
 import numpy as np
 
 
+def indefinite(two_port):
+    """A common-source two-port's indefinite admittance matrix over gate, drain and source, whose rows and columns
+    each sum to zero."""
+    full = np.zeros(two_port.shape[:-2] + (3, 3), dtype=complex)
+    full[..., :2, :2] = two_port
+    full[..., :2, 2] = -two_port.sum(axis=-1)
+    full[..., 2, :2] = -two_port.sum(axis=-2)
+    full[..., 2, 2] = two_port.sum(axis=(-2, -1))
+    return full
+
+
 class Network:
     """Admittances between named nodes, with ground implied, solved for a two-port between two nodes."""
 
@@ -20,13 +31,15 @@ class Network:
         self.y[a, b] -= admittance
         self.y[b, a] -= admittance
 
-    def device(self, gate, drain, y):
-        """A two-port with its common terminal at ground."""
-        a, b = self.index[gate], self.index[drain]
-        self.y[a, a] += y[0, 0]
-        self.y[a, b] += y[0, 1]
-        self.y[b, a] += y[1, 0]
-        self.y[b, b] += y[1, 1]
+    def device(self, gate, drain, y, common=None):
+        """A two-port whose common terminal is a node, or ground when none is named."""
+        nodes = [self.index[gate], self.index[drain]]
+        full = indefinite(np.asarray(y))
+        if common is not None:
+            nodes.append(self.index[common])
+        for row, a in enumerate(nodes):
+            for column, b in enumerate(nodes):
+                self.y[a, b] += full[row, column]
 
     def s_parameters(self, first, second, z0=50.0):
         """S matrix of the two-port between two nodes, each port with a z0 source or load."""

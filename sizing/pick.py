@@ -131,9 +131,9 @@ def write(path, design, parts, compensation_ohm, score, checked=None):
               f"filter_length_um = {parts.poly_length(design.filter_resistance):.1f}",
               f"filter_mim_side_um = {parts.mim_side(design.filter_capacitance):.1f}",
               f"decoupling_mim_side_um = {parts.mim_side(DECOUPLING):.1f}"]
-    lines.append("# model figures at the nine points")
-    for point, s21, s11, s22, peak in zip(kit.POINTS, score.s21_db, score.s11_db, score.s22_db, score.peak_hz):
-        name = f"model_{point.process}_{_temp(point.temp)}"
+    lines.append("# model figures at the nine points and the two crossings")
+    for point, s21, s11, s22, peak in zip(kit.SEARCH_POINTS, score.s21_db, score.s11_db, score.s22_db, score.peak_hz):
+        name = f"model_{label(point)}"
         lines.append(f"{name}_s21_db = {s21:.2f}")
         lines.append(f"{name}_s11_db = {s11:.2f}")
         lines.append(f"{name}_s22_db = {s22:.2f}")
@@ -141,14 +141,17 @@ def write(path, design, parts, compensation_ohm, score, checked=None):
     lines += [f"model_spread_db = {score.spread_db:.2f}", f"model_k_min = {score.k_min:.2f}",
               f"model_delta_max = {score.delta_max:.4f}"]
     if checked:
-        lines.append("# transistor check of the pick at the nine points")
+        lines.append("# transistor check of the pick at the nine points and the two crossings")
         lines += [f"{key} = {value}" for key, value in checked.items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def _temp(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+def label(point):
+    """A point's name in the pick file: process, the passive corner where it is crossed, and temperature."""
+    corner = "" if point.rescap == kit.PASSIVES[point.process] else f"_{point.rescap}"
+    temp = f"m{-point.temp:g}" if point.temp < 0 else f"{point.temp:g}"
+    return f"{point.process}{corner}_{temp}"
 
 
 def read(path):

@@ -64,7 +64,7 @@ class Space:
 
 
 class Judge:
-    """Figures of a design at the nine points, and the cost that the search lowers."""
+    """Figures of a design at the nine points and the two crossings, and the cost that the search lowers."""
 
     def __init__(self, parts, target_s21=TARGET_S21_MIN):
         self.band = Batch(parts, frequencies=FREQUENCIES)

@@ -115,11 +115,11 @@ class Sweep:
     passives: Passives = field(default_factory=Passives)
 
 
-def deck(process, rescap, fingers):
+def deck(process, rescap, fingers, temps=kit.TEMPS):
     return DECK.format(process=process, models=kit.models(process, rescap), first=fingers[0],
                        finger_width=FINGER_WIDTH, density=DENSITY, nfet=NFET.format(length=LENGTH),
                        poly_width=POLY_WIDTH, poly_length=POLY_LENGTH, mim1=MIM_SIDES[0], mim2=MIM_SIDES[1],
-                       inductor=ROOT / "cells" / "ligain_ind.spice", temps=" ".join(str(t) for t in kit.TEMPS),
+                       inductor=ROOT / "cells" / "ligain_ind.spice", temps=" ".join(str(t) for t in temps),
                        band_start=BAND[0], band_stop=BAND[-1], passive_start=PASSIVE_BAND[0],
                        passive_stop=PASSIVE_BAND[1], passive_points=PASSIVE_BAND[2], metal4_width=METAL4_WIDTH,
                        metal4_length=METAL4_LENGTH, per_decade=WIDE_POINTS_PER_DECADE,
@@ -140,12 +140,12 @@ def run(folder, fingers, log=print):
     """Run the two-port sweep and the passive probes at every point, one ngspice run per process."""
     folder = Path(folder)
     result = Sweep(tuple(fingers))
-    for process, rescap in kit.PROCESSES:
-        where = folder / process
-        expect = [f"{kind}_{n}_{t}.s2p" for n in fingers for t in kit.TEMPS for kind in ("band", "wide")]
-        log(f"  ngspice: {process} with {rescap} passives, {len(fingers)} finger counts at {kit.TEMPS} C")
-        spice.run(where, "sweep", deck(process, rescap, fingers), expect=expect)
-        for temp in kit.TEMPS:
+    for process, rescap, temps in kit.runs():
+        where = folder / f"{process}_{rescap}"
+        expect = [f"{kind}_{n}_{t}.s2p" for n in fingers for t in temps for kind in ("band", "wide")]
+        log(f"  ngspice: {process} with {rescap} passives, {len(fingers)} finger counts at {temps} C")
+        spice.run(where, "sweep", deck(process, rescap, fingers, temps), expect=expect)
+        for temp in temps:
             point = kit.Point(process, rescap, temp)
             for n in fingers:
                 result.band[point, n] = touchstone.read(where / f"band_{n}_{temp}.s2p")

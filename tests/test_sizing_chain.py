@@ -20,7 +20,7 @@ def coil_per_nh(frequencies, temp):
 def fake_parts():
     unit = Unilateral(2.45e9, 200.0, 3e-15, 40e3, 1e-15, 0.7e-3, 0.5e-15)
     passives = SimpleNamespace(inductor_band={}, inductor_wide={}, poly_per_um={}, mim_area={}, mim_edge={})
-    for number, point in enumerate(kit.POINTS):
+    for number, point in enumerate(kit.SEARCH_POINTS):
         passives.inductor_band[point] = (FREQUENCIES, coil_per_nh(FREQUENCIES, point.temp))
         passives.inductor_wide[point] = (WIDE, coil_per_nh(WIDE, point.temp))
         passives.poly_per_um[point] = 51.0 * (1 + 0.01 * number)
@@ -32,7 +32,7 @@ def fake_parts():
         counts = np.array([2, 60])
 
         def admittance(self, point, fingers, frequency):
-            scale = 1 + 0.01 * kit.POINTS.index(point)
+            scale = 1 + 0.01 * kit.SEARCH_POINTS.index(point)
             return unit.scaled(fingers * scale).admittance(frequency)
 
         def measured(self, point, fingers, frequency):
@@ -48,7 +48,7 @@ def test_batch_matches_the_nodal_model(output_inductance):
     design = Design((30, 30), (600.0, 6000.0), (9.8e-9, 9.0e-9), (0.3e-12, 0.25e-12), 7e-9, 1.2e-12, 0.35e-12,
                     output_inductance, 0.05e-12, 700.0, 10e-12)
     batch = Batch(parts).s_parameters(design)
-    for i, point in enumerate(kit.POINTS):
+    for i, point in enumerate(kit.SEARCH_POINTS):
         for j, frequency in enumerate(FREQUENCIES):
             plain = s_parameters(design, parts, point, frequency)
             assert np.allclose(batch[i, j], plain, rtol=1e-9, atol=1e-12), (point, frequency)
