@@ -58,7 +58,7 @@ layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/ligain_core.gds doc/ligain_core.png
 
 # Records outside CI, each renewing its page in doc/
-.PHONY: crossings mismatch failure-modes
+.PHONY: crossings mismatch failure-modes ground coils
 
 crossings: build
 	$(PYTHON) records/crossings.py
@@ -68,6 +68,12 @@ mismatch: build
 
 failure-modes: build
 	$(PYTHON) records/failure_modes.py
+
+ground: build
+	$(PYTHON) records/package.py ground
+
+coils: build
+	$(PYTHON) records/package.py coils
 
 # Routed trim controller, outside signoff
 .PHONY: flow

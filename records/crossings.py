@@ -7,6 +7,7 @@ import common
 
 CONFIG = "records/ligain_crossings.toml"
 OUT = common.BUILD / "crossings"
+SPREAD_DB = 4.0
 
 
 def configuration():
@@ -75,9 +76,15 @@ def document():
                           f"with the corner {where} alone.")
     s21 = [values[("rf_s21", corner)] for corner in corners if ("rf_s21", corner) in values]
     if s21:
+        spread = max(s21) - min(s21)
+        held = "within" if spread <= SPREAD_DB else "over"
         text += ["", f"S21 of the chain block runs from {min(s21):.2f} to {max(s21):.2f} dB over the crossings, a "
-                     f"spread of {max(s21) - min(s21):.2f} dB. The specification's 4 dB spread is held over tt, slow "
-                     "and fast and their three temperatures by the locked rows."]
+                     f"spread of {spread:.2f} dB, {held} the specification's {SPREAD_DB:g} dB, which applies at the "
+                     "crossings as at the corners. The sizing search holds the two crossed-passive points beside "
+                     "the nine of the locked corners."]
+        if spread > SPREAD_DB:
+            misses.append(f"S21 of the chain block spreads {spread:.2f} dB over the crossings, over "
+                          f"{SPREAD_DB:g} dB.")
     text += ["", "## Misses", ""]
     if misses:
         text += [f"- {miss}" for miss in misses]

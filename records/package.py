@@ -1,0 +1,119 @@
+# ligain package ground and coil self-resonance records
+
+import argparse
+
+import common
+
+CONFIG = "records/ligain_datasheet.toml"
+SWEEPS = {
+    "ground": {
+        "out": common.BUILD / "ground",
+        "doc": "doc/ground.md",
+        "prefix": "ground",
+        "limit": "ground_limit_nh",
+    },
+    "coils": {
+        "out": common.BUILD / "coils",
+        "doc": "doc/coils.md",
+        "prefix": "srf",
+        "limit": "srf_lowest_ghz",
+    },
+}
+KEYS = ("k_min", "delta_max", "s21_db", "s11_db")
+
+
+def points(figures, prefix):
+    """Swept values and their figures, in the order the bench printed them."""
+    found = {}
+    for name, value in figures.items():
+        if not name.startswith(prefix + "_") or not name.endswith(KEYS):
+            continue
+        rest = name[len(prefix) + 1:]
+        key = next(key for key in KEYS if rest.endswith("_" + key))
+        swept = float(rest[:-len(key) - 1].replace("p", ".").replace("m", "-"))
+        found.setdefault(swept, {})[key] = value
+    incomplete = [swept for swept, row in found.items() if set(row) != set(KEYS)]
+    if not found or incomplete:
+        raise common.RecordError(f"the bench printed no complete {prefix} sweep")
+    return found
+
+
+def table(found, heading):
+    lines = [f"| {heading} | Lowest K | Highest \\|delta\\| | S21 at 2.45 GHz (dB) | Worst S11, 2.4 to 2.5 GHz (dB) |",
+             "|---|---|---|---|---|"]
+    for swept, row in found.items():
+        lines.append(f"| {swept:g} | {row['k_min']:.3f} | {row['delta_max']:.4f} | {row['s21_db']:.2f} | "
+                     f"{row['s11_db']:.2f} |")
+    return lines
+
+
+def ground_page(stamp, figures):
+    found = points(figures, "ground")
+    limit = figures["ground_limit_nh"]
+    end = figures["ground_limit_is_sweep_end"] == 1
+    verdict = (f"K stays above 1 and S21 at least 12 dB over the whole sweep, up to {limit:g} nH." if end else
+               f"K stays above 1 and S21 at least 12 dB up to {limit:g} nH of package ground, the largest value "
+               "swept before the first that fails.")
+    return "\n".join([
+        "# Package ground",
+        "",
+        "The part's vss returns to the board through the package. Every bench models that return as 0.2 nH and "
+        "0.05 ohm (several downbonds to an exposed paddle), with the RF ports, the supply and the reference on "
+        "board ground. This record trims the part at tt with that ground, then holds the trimmed code on the pins "
+        "and sweeps the ground inductance with the resistance kept at 0.05 ohm, so that you can see how much "
+        "ground your package may have.",
+        "",
+        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and the "
+        f"other blocks on the schematic, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}. K and "
+        "|delta| are taken from 0.1 to 10 GHz in 50 MHz steps. You can renew the record with `make ground`.",
+        "",
+        *table(found, "Ground inductance (nH)"),
+        "",
+        verdict,
+    ]) + "\n"
+
+
+def coils_page(stamp, figures):
+    found = points(figures, "srf")
+    lowest = figures["srf_lowest_ghz"]
+    return "\n".join([
+        "# Coil self-resonance",
+        "",
+        "The coils are lumped models (ligain_ind) with no winding capacitance. This record adds a capacitance "
+        "across every coil that resonates it at the self-resonant frequency in the first column, trims the part "
+        "at tt with the coils as drawn, holds the trimmed code on the pins, and reads stability and gain. The row "
+        "at 1000 GHz stands for coils without self-resonance.",
+        "",
+        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and the "
+        f"other blocks on the schematic, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}, with the "
+        "package ground of 0.2 nH. You can renew the record with `make coils`.",
+        "",
+        *table(found, "Self-resonance of every coil (GHz)"),
+        "",
+        f"K stays above 1 and S21 at least 12 dB down to a self-resonance of {lowest:g} GHz, the lowest value "
+        "swept before the first that fails, so every coil must resonate above that.",
+    ]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="package ground or coil self-resonance sweep at tt")
+    parser.add_argument("sweep", choices=sorted(SWEEPS))
+    parser.add_argument("--write-only", action="store_true", help="write the page from the last run")
+    options = parser.parse_args()
+    sweep = SWEEPS[options.sweep]
+
+    if not options.write_only:
+        stamp = common.simulate([CONFIG, options.sweep, "--corner", "tt"], sweep["out"])
+        if stamp["exit"] != 0:
+            raise common.RecordError(f"signoff sim ended with exit code {stamp['exit']}; see {sweep['out']}/sim.log")
+    stamp = common.stamp_of(sweep["out"])
+    log = sweep["out"] / "spec" / options.sweep / "tt" / "command.log"
+    figures = common.printed(log)
+    if sweep["limit"] not in figures:
+        raise common.RecordError(f"{log} has no {sweep['limit']}")
+    page = ground_page if options.sweep == "ground" else coils_page
+    common.write(sweep["doc"], "records/package.py", page(stamp, figures))
+
+
+if __name__ == "__main__":
+    common.run(main)
