@@ -7,8 +7,8 @@ import ligain_sim as sim
 from ground import label, last_passing, sweep
 from trimmed import search
 
-# Self-resonance of every coil, from none (the cell as drawn) down to 8 GHz
-RESONANCE_GHZ = (1000.0, 40.0, 30.0, 20.0, 15.0, 12.0, 10.0, 8.0)
+# Self-resonance of every coil, from none (the cell as drawn) down to 4 GHz
+RESONANCE_GHZ = (1000.0, 40.0, 30.0, 20.0, 15.0, 12.0, 10.0, 8.0, 6.0, 5.0, 4.0)
 
 
 def wound(netlist, folder):
@@ -46,6 +46,7 @@ def body():
     if lowest is None:
         raise sim.BenchError("K or S21 fails already with coils that have no self-resonance in the sweep")
     printed["srf_lowest_ghz"] = lowest
+    printed["srf_lowest_is_sweep_end"] = 1 if lowest == RESONANCE_GHZ[-1] else 0
     return printed
 
 

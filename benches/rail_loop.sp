@@ -40,10 +40,13 @@ cw_ref ref vss 20f
 cw_pass pass_out vss 100f
 
 * loop break
-* The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC.
+* The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC. The drive
+* is held against vss, not board ground, because the amplifier and the replica ride on vss: a drive
+* on board ground moves the amplifier's input with the package ground's drop and adds a loop through
+* the ground that the circuit does not have.
 lbreak rail xin 1k
 cinject xin inject 1
-vinject inject 0 dc 0 ac 1
+vinject inject vss dc 0 ac 1
 .ends loop_fixture
 
 * digital pins from 50 ohm sources, normal mode, trim code 0
@@ -87,7 +90,7 @@ ccmp_high cmp_high 0 5f
 
 .control
 set num_threads=1
-save v(rail_low) v(xin_low) v(rail_high) v(xin_high)
+save v(rail_low) v(xin_low) v(rail_high) v(xin_high) v(xlow.vss) v(xhigh.vss)
 echo "rail_loop: loop gain at codes 0 and 31"
 ac dec 40 1k 1g
 
@@ -98,8 +101,8 @@ let phu_low = -180
 let ugf_high = 0
 let phu_high = -180
 
-* loop gain T = -rail/xin, code 0
-let loop_low = -v(rail_low)/v(xin_low)
+* loop gain T = -rail/xin against vss, code 0
+let loop_low = -(v(rail_low)-v(xlow.vss))/(v(xin_low)-v(xlow.vss))
 let db_low = db(loop_low)
 let ph_low = 180/pi*cph(loop_low)
 meas ac ugf_low when db_low=0 fall=1
@@ -114,7 +117,7 @@ echo "loop_phase_10k_deg_code0 = $&ph10k_low"
 echo "pm_deg_code0 = $&pm_low"
 
 * code 31
-let loop_high = -v(rail_high)/v(xin_high)
+let loop_high = -(v(rail_high)-v(xhigh.vss))/(v(xin_high)-v(xhigh.vss))
 let db_high = db(loop_high)
 let ph_high = 180/pi*cph(loop_high)
 meas ac ugf_high when db_high=0 fall=1

@@ -12,21 +12,26 @@ REJECT = (0, 31)
 SENSE_DROP_MV = 150
 
 
-def sample_number(where):
-    match = re.fullmatch(r"tt sample (\d+)", where)
-    return int(match.group(1)) if match else None
+TEMPERATURES = (-40, 27, 125)
+RUN = re.compile(r"tt(?:_temp_(-?\d+))?_sample_(\d+)(?:_temp_(-?\d+))?")
 
 
 def trimmed_samples(count):
-    """Each finished sample's figures, from the trimmed bench's own log."""
-    found = {}
-    for number in range(1, count + 1):
-        log = TRIMMED / "spec" / "trimmed" / f"tt_sample_{number}" / "command.log"
-        if not log.exists():
+    """Each finished sample's figures at each temperature, from the trimmed bench's own logs."""
+    found = {temp: {} for temp in TEMPERATURES}
+    folder = TRIMMED / "spec" / "trimmed"
+    for run in sorted(folder.glob("tt*_sample_*")) if folder.exists() else []:
+        match = RUN.fullmatch(run.name)
+        if not match:
+            continue
+        temp = int(match.group(1) or match.group(3) or 27)
+        number = int(match.group(2))
+        log = run / "command.log"
+        if temp not in found or number > count or not log.exists():
             continue
         figures = common.printed(log)
         if all(key in figures for key in ("trim_code", "current_ma", "untrimmed_error_pct")):
-            found[number] = figures
+            found[temp][number] = figures
     return found
 
 
@@ -45,8 +50,27 @@ def line(name, stats, unit, digits):
     return f"| {name} | {stats['count']} | " + " | ".join(f"{value:.{digits}f}" for value in cells) + f" | {unit} |"
 
 
+def drift_lines(by_temperature):
+    """Table lines of the trimmed current at each temperature, and of its move from 27 C in each sample."""
+    lines = ["| Temperature | Samples | Mean (mA) | Least (mA) | Greatest (mA) | Drift from 27 C, least | "
+             "Drift from 27 C, greatest |", "|---|---|---|---|---|---|---|"]
+    base = {number: figures["current_ma"] for number, figures in by_temperature[27].items()}
+    for temp in TEMPERATURES:
+        current = {number: figures["current_ma"] for number, figures in by_temperature[temp].items()}
+        if len(current) < 2:
+            lines.append(f"| {temp} C | {len(current)} | no spread | | | | |")
+            continue
+        stats = common.summary(list(current.values()))
+        drift = [100 * (current[number] / base[number] - 1) for number in current if number in base]
+        moved = f"{min(drift):+.2f}% | {max(drift):+.2f}%" if drift else "no pair | no pair"
+        lines.append(f"| {temp} C | {stats['count']} | {stats['mean']:.4f} | {stats['least']:.4f} | "
+                     f"{stats['greatest']:.4f} | {moved} |")
+    return lines
+
+
 def document(count):
-    samples = trimmed_samples(count)
+    by_temperature = trimmed_samples(count)
+    samples = by_temperature[27]
     offset = offset_samples(count)
     missing = sorted(set(range(1, count + 1)) - set(samples))
     missing_offset = sorted(set(range(1, count + 1)) - set(offset))
@@ -85,9 +109,10 @@ def document(count):
         *([common.stamp_of(TRIMMED)["note"], ""] if common.stamp_of(TRIMMED).get("note") else []),
         "The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the "
         "schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the "
-        "schematic, both at tt (1.8 V, 27 C). Sample N "
+        "schematic, both at tt (1.8 V). The trimmed bench searches at 27 C and measures at -40, 27 and 125 C; "
+        "the offset bench runs at 27 C. Sample N "
         "uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew "
-        "the record with `make mismatch`, which runs at most two samples at a time.",
+        "the record with `make mismatch`, which runs at most six samples at a time.",
         "",
         "## Current before and after trim",
         "",
@@ -98,6 +123,14 @@ def document(count):
         line("Chain current error after trim, against 6.0 mA", trimmed_error, "%", 2),
         "",
         f"The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. {current_text}",
+        "",
+        "## Current over temperature after the 27 C trim",
+        "",
+        "Each sample is trimmed at 27 C and 1.8 V, as a tester trims, and its chain current is then measured at "
+        "-40, 27 and 125 C. The search cancels each sample's mismatch at 27 C, and what is left at the ends of the "
+        "range is the drift with mismatch, which the error budget takes in place of the nominal part's drift.",
+        "",
+        *drift_lines(by_temperature),
         "",
         "## Codes found",
         "",
@@ -137,13 +170,14 @@ def main():
     parser.add_argument("--samples", type=int, default=50)
     parser.add_argument("--runs", choices=["both", "offset", "none"], default="both",
                         help="runs to make before the document is written from the last ones")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
+    parser.add_argument("--jobs", type=int, default=6, help="simulations at a time")
     options = parser.parse_args()
 
     if options.runs == "both":
         common.log(f"{options.samples} samples of the trimmed bench, {options.jobs} at a time")
         common.simulate(["signoff/ligain.toml", "trimmed", "--corner", "tt", "--samples", str(options.samples),
-                         "-j", str(options.jobs)], TRIMMED)
+                         "--at", "temp=" + ",".join(str(temp) for temp in TEMPERATURES), "-j", str(options.jobs)],
+                        TRIMMED)
     if options.runs in ("both", "offset"):
         common.log(f"{options.samples} samples of the comparator's offset")
         common.simulate(["records/ligain_mismatch.toml", "cmp_offset", "--corner", "tt", "--samples",

@@ -1,6 +1,7 @@
 # ligain package ground and coil self-resonance records
 
 import argparse
+import re
 
 import common
 
@@ -20,6 +21,7 @@ SWEEPS = {
     },
 }
 KEYS = ("k_min", "delta_max", "s21_db", "s11_db")
+S11_LIMIT_DB = -7.0
 
 
 def points(figures, prefix):
@@ -73,9 +75,37 @@ def ground_page(stamp, figures):
     ]) + "\n"
 
 
+def coil_values():
+    """Each coil of the RF chain and its inductance in nH, from the cell."""
+    text = (common.ROOT / "cells" / "ligain_rf.spice").read_text()
+    found = re.findall(r"^(x\w+)\s+\S+\s+\S+\s+ligain_ind\s+ind=([\d.]+)n", text, re.M)
+    if not found:
+        raise common.RecordError("cells/ligain_rf.spice holds no ligain_ind instance")
+    return [(name, float(value)) for name, value in found]
+
+
+COIL_ROLES = {"xlin": "input match, shunt to the gate bias", "xl1": "stage 1 load", "xl2": "stage 2 load and output match"}
+
+
 def coils_page(stamp, figures):
     found = points(figures, "srf")
     lowest = figures["srf_lowest_ghz"]
+    end = figures["srf_lowest_is_sweep_end"] == 1
+    verdict = (f"K stays above 1 and S21 at least 12 dB over the whole sweep, down to a self-resonance of {lowest:g} "
+               "GHz." if end else
+               f"K stays above 1 and S21 at least 12 dB down to a self-resonance of {lowest:g} GHz, the lowest value "
+               "swept before the first that fails, so every coil must resonate above that.")
+    matched = None
+    for swept, row in found.items():
+        if row["s11_db"] >= S11_LIMIT_DB:
+            break
+        matched = swept
+    if matched is None:
+        raise common.RecordError("S11 misses already with coils that have no self-resonance in the sweep")
+    verdict += (f" S11 stays below {S11_LIMIT_DB:g} dB down to {matched:g} GHz, so for the input match every coil "
+                f"must resonate at {matched:g} GHz or above.")
+    coils = ["| Coil | Role | Inductance (nH) | Q at 2.45 GHz |", "|---|---|---|---|"]
+    coils += [f"| {name} | {COIL_ROLES.get(name, '')} | {value:g} | 10 |" for name, value in coil_values()]
     return "\n".join([
         "# Coil self-resonance",
         "",
@@ -88,10 +118,14 @@ def coils_page(stamp, figures):
         f"other blocks on the schematic, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}, with the "
         "package ground of 0.2 nH. You can renew the record with `make coils`.",
         "",
+        *coils,
+        "",
+        "Each coil's series metal is the kit's met5 resistor at 1 ohm per nH (tt, 27 C), and a parallel resistor "
+        "brings its Q to 10 at 2.45 GHz.",
+        "",
         *table(found, "Self-resonance of every coil (GHz)"),
         "",
-        f"K stays above 1 and S21 at least 12 dB down to a self-resonance of {lowest:g} GHz, the lowest value "
-        "swept before the first that fails, so every coil must resonate above that.",
+        verdict,
     ]) + "\n"
 
 

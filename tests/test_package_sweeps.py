@@ -87,3 +87,10 @@ def test_record_reads_the_sweep_and_fails_on_a_gap():
         package.points(figures, "ground")
     with pytest.raises(common.RecordError):
         package.points({}, "ground")
+
+
+def test_coil_values_come_from_the_cell():
+    print("checking the coil table read from ligain_rf")
+    coils = dict(package.coil_values())
+    assert set(coils) == {"xlin", "xl1", "xl2"}
+    assert all(0 < value <= 10 for value in coils.values())

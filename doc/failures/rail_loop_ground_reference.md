@@ -1,0 +1,7 @@
+# Rail loop break against board ground
+
+With the package ground added to the rail_loop fixture (0.2 nH and 0.05 ohm from vss to board ground), rail_pm read 0 deg at tt and slow, and at the cold crossings, while the margin at the crossover stayed at 85 to 93 deg. The sign check had thrown the margin away, because the loop-gain phase at 10 kHz had moved from -81 deg to -131 to -145 deg.
+
+The loop break held xin against board ground through the 1 F injection capacitor. The error amplifier and the replica ride on vss, so every change of the chain current moved vss by its drop across the 0.05 ohm and appeared at the amplifier's input as a differential signal. That is a second loop through the ground resistance, which the circuit does not have, because the rail and vrep move together with vss. With the ground's resistance set to zero the phase returned to -81 deg.
+
+The injection source now returns to vss inside the fixture, and the loop gain is taken from the rail and xin against vss. The phase at 10 kHz is -61 to -81 deg again and the margin 82.7 to 91.4 deg at the three corners.
