@@ -46,4 +46,4 @@ cq1 q1 0 1p
 cq0 q0 0 1p
 cdone done 0 1p
 
-xdut vdd vss rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain
+xdut vdd vss rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain vlogic={vsup}

@@ -1,7 +1,7 @@
 * ligain_logic
 
 .subckt ligain_logic vdd vss clk enable test_en t4 t3 t2 t1 t0 cmp c4 c3 c2 c1 c0 tst en
-+ q4 q3 q2 q1 q0 done
++ q4 q3 q2 q1 q0 done vlogic={vdd}
 
 * input buffers
 xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
@@ -29,8 +29,10 @@ actrl [clk_d enable_d test_d t4_d t3_d t2_d t1_d t0_d cmp_d]
 adac [c4_d c3_d c2_d c1_d c0_d q4_d q3_d q2_d q1_d q0_d done_d]
 + [c4_a c3_a c2_a c1_a c0_a q4_a q3_a q2_a q1_a q0_a done_a] to_analog
 
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+* The bridges' levels follow vlogic, the supply of the kit cells around them, which a bench that trims at
+* 1.8 V sets apart from the corner's vdd.
+.model to_digital adc_bridge(in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=100p t_fall=100p)
 
 * code mux in kit cells
 * d_cosim holds its outputs at zero in a DC operating point, so the mux of ligain_ctrl is
