@@ -132,18 +132,7 @@ def enable_drop(settings, vdd):
             "enable_drop_done": logic(result["done_dropped"], supply)}
 
 
-def idle(settings, vdd):
-    """Supply current with enable low, from a transient, because a failed operating point would leave
-    the latches metastable without a word."""
-    values = dict(base(vdd, 31), clock=0, ton=1, te1=0)
-    lines = ["let supply_current = -1e6*i(vsupply)",
-             "meas tran idle_ua avg supply_current from=1.5u to=2u", 'echo "figure: idle_ua $&idle_ua"']
-    control = transient("2u", ["i(vsupply)"], lines)
-    result = sim.run(settings, "idle", deck(settings, values), control, ["idle_ua"])
-    return {"idle_ua": result["idle_ua"]}
-
-
-CASES = {"idle": idle, "abort": abort, "enable_drop": enable_drop, "iref_open": iref_open}
+CASES = {"abort": abort, "enable_drop": enable_drop, "iref_open": iref_open}
 
 
 def report(figures):

@@ -15,7 +15,6 @@ CASES = [
                                          "abort_searching_ma", "abort_current_ma", "abort_current_error_pct",
                                          "reference_code"]),
     ("enable dropped during a search", ["enable_drop_done", "restart_done", "restart_code", "restart_code_error"]),
-    ("enable low", ["idle_ua"]),
 ]
 
 
@@ -45,7 +44,6 @@ def document():
         "the trim pins (code 5). A whole search follows when test_en rises again, and gives the reference code. |",
         "| enable dropped for 0.5 us during a search | The search starts again once enable returns, and ends "
         "with done high and the reference code. |",
-        "| enable low | The supply current, taken from a transient, stays below 1 uA. |",
         "",
         f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and "
         "the other blocks on the schematic (transistors with estimated wire loads). signoff's status column "

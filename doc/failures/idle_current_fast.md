@@ -1,5 +1,33 @@
 # Supply current with enable low at fast
 
-The failure-mode bench takes the supply current with enable low from a 2 us transient, with test_en low and the clock stopped. The project's own row holds it below 1 uA at tt, where it is 0.047 uA, and slow gives 0.0005 uA. At fast (ff, 1.98 V, 125 C) it is 64.9 uA.
+The failure-mode bench took the supply current with enable low from a 2 us transient, with test_en low and the clock stopped. The project's own row held it below 1 uA at tt, where it is 0.047 uA, and slow gives 0.0005 uA. At fast (ff, 1.98 V, 125 C) it was 64.9 uA, and the branch that carried it was not known.
 
-The specification sets no limit on this current, and the bench saves only the supply current, so the branch that carries it was not identified in this run. The likely source is subthreshold leakage of the largest devices, mainly the 1000 um pass device with its gate at vdd and the logic's kit cells, which grows steeply with temperature on fast transistors. A run that saves the pass device's drain current would tell whether a branch is left on instead. The row stays at tt, and the failure-mode record shows the figure at fast.
+## Cause
+
+A run of the same case at fast with a 0 V source in every block's supply pin and the device currents saved (schematic, 63.8 uA in all) splits the current as follows.
+
+| Path | Current at fast |
+|---|---|
+| Pass device, gate at vdd, into the rail and through both stages | 60.9 uA |
+| DAC, mostly the five code-bit inverters (0.37 uA each) and the fixed part's cascode | 2.8 uA |
+| Comparator | 0.13 uA |
+| Logic | 0.04 uA |
+| Error amplifier | 0.004 uA |
+
+No bias branch is left on. The pass gate sits at vdd to within microvolts, so the pass device is off, and its 60.9 uA is the subthreshold leakage of 1000 um of pfet_01v8 at L = 0.15 um with 1.47 V across it, about 61 nA/um. The rail is not driven while off. It settles where that leakage equals the subthreshold current of the two stages and replicas, whose gates and drains both sit on the rail: 0.51 V at fast, 0.33 V at tt and 0.31 V at slow.
+
+The kit's L = 0.15 um bin is the cause. The same 1000 um alone, at ff and 125 C with 1.47 V across, leaks as follows, against the current that it passes at ss, -40 C and 1.62 V with its gate at 0.49 V and 0.37 V across (the operating point at code 31).
+
+| Pass device, 1000 um | Leakage at fast | Current at slow |
+|---|---|---|
+| pfet_01v8, L 0.15 um (as drawn) | 61 uA | 7.57 mA |
+| pfet_01v8, L 0.16 um | 13 uA | 6.25 mA |
+| pfet_01v8, L 0.17 um | 3.1 uA | 5.37 mA |
+| pfet_01v8, L 0.18 um | 0.60 uA | 4.14 mA |
+| pfet_01v8_hvt, L 0.15 um | 0.063 uA | 1.67 mA |
+
+A longer device must be wider by the ratio of the last column to keep the gate's headroom at slow, which adds gate capacitance at the error amplifier's output and area to the core, while the pass device already keeps only 0.425 V at one crossing corner (doc/crossings.md). No change of the pass device comes for free, so it is kept.
+
+## Fix
+
+The idle bench (benches/idle.py) now holds the current at every corner. The row idle_current keeps its 1 uA at tt and slow, and idle_leakage holds every corner to 80 uA, which the 65 uA at fast meets while a bias branch of 20 uA left on would not.
