@@ -6,7 +6,9 @@ finding below was worked as a concrete failing case, and the plan was changed fo
 each. Cases R1 to R9 come from the first review of the plan and C1 to C3 from a second one.
 Cases L1 to L10 come from a review of the landed circuit of the first step, with one more
 reader working through the later steps against the circuit as built, and H1 keeps the pass
-device's headroom at the slow corner. The last column names
+device's headroom at the slow corner. Cases D1 to D10 come from a review of the built
+specification, which found figures that held only under conditions a packaged part does
+not have. The last column names
 the run that covers the case, and a case whose check still misses stands in signoff/pending.
 
 .. list-table::
@@ -220,3 +222,86 @@ the run that covers the case, and a case whose check still misses stands in sign
        loop_ac, which stands in signoff/pending.
      - rail_loop, startup (rail_error_mv_code31, pass_vsd_v_code31 printed),
        doc/crossings.md
+   * - D1
+     - Every bench tied vss to an ideal ground. A package ground of 0.2 nH and
+       0.05 ohm in series with both stages' sources, the decoupling and the
+       gate-bias MIM cut S21 by 1.0 to 1.5 dB and S11 to -8.8 dB on the circuit
+       of the time, and moved the gain peak below the band.
+     - serious
+     - Every bench and the sizing search return vss to board ground through
+       0.2 nH and 0.05 ohm, with the ports, supply and reference on board ground.
+       The search resized the chain to 20 and 40 fingers and retuned the matches
+       with the ground in the network. The rail loop is broken against vss, so
+       that the ground's drop is not read as a loop of its own
+       (doc/failures/rail_loop_ground_reference.md). `make ground` sweeps the
+       ground from 0 to 1 nH.
+     - every row of signoff/ligain.toml; doc/ground.md
+   * - D2
+     - Both stages' sources returned through one met2 track of about 5 ohm, and
+       stage 2's current flowed under stage 1's sources. The C-only extraction
+       does not see it.
+     - serious
+     - Each stage has its own source strap and return to the vss pin. The core's
+       script computes the metal in series with each stage's sources, in the
+       shared return and on g1 from its own shapes and the kit's sheet
+       resistances, and a bench prints them at each resistor corner.
+     - core_metal rows in signoff/ligain_core.toml
+   * - D3
+     - The mismatch row ran at 27 C only, where the 27 C search cancels the
+       mismatch by construction.
+     - serious
+     - current and current_mismatch hold at -40, 27 and 125 C after the 27 C
+       search, and the 50-sample record runs at all three temperatures.
+     - current, current_mismatch; doc/mismatch.md
+   * - D4
+     - The model handed to integrators set the comparator's offset, the rail's
+       settling and the decision delay to zero.
+     - serious
+     - The model bench fits all three from block runs in its own process at the
+       corner and writes them into the parameters that integrators get. The
+       logic bench runs on fitted timing and must miss the code when the waits
+       are cut below the rail's settling.
+     - model; logic_bench
+   * - D5
+     - The datasheet gave iref no compliance, output resistance or accuracy,
+       although the chain follows it one for one after trim.
+     - serious
+     - A bench trims, then steps iref by 5% from a 1 Mohm source and prints the
+       chain's sensitivity and the pin's voltage. The datasheet states the
+       compliance and the output resistance needed.
+     - reference (iref_sensitivity)
+   * - D6
+     - One finger of each replica sat in an island between the stages, and the
+       stages' inner edges had no dummies.
+     - moderate
+     - Each stage's replica fingers sit among its own fingers with dummies at
+       both ends of each stage.
+     - layout of ligain_core; lvs
+   * - D7
+     - ligain_ind has no winding capacitance, and the datasheet gave no
+       self-resonance that the coils need.
+     - moderate
+     - `make coils` adds a winding capacitance across every coil and sweeps the
+       self-resonance from none down to 4 GHz. The datasheet states the coils'
+       values, Q and the self-resonance they need.
+     - doc/coils.md
+   * - D8
+     - The d_cosim bridges took the corner's vdd while the search ran at 1.8 V.
+     - moderate
+     - ligain_logic and ligain take the logic's supply as a parameter, which the
+       harness sets to the bench's supply.
+     - trimmed, function
+   * - D9
+     - dac_lsb read the mean step, not the largest.
+     - moderate
+     - The row reads the largest of the 31 steps.
+     - dac_lsb in signoff/ligain_core.toml
+   * - D10
+     - With enable low the supply current was 64.9 uA at fast, with no branch
+       found, and the datasheet said that trim_code survives enable low.
+     - moderate
+     - The current is the pass device's subthreshold leakage (61 uA of it), with
+       no branch left on. Two rows hold it: at most 1 uA at tt and slow, and at
+       most 80 uA at every corner, which a 20 uA branch left on would fail. The
+       datasheet says that enable low clears trim_code.
+     - idle (idle_current, idle_leakage)

@@ -80,8 +80,8 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 
 | Block | Contents |
 |---|---|
-| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (30 and 30 fingers) and a 3-finger diode-connected replica for each stage at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 321 and 797 um), which lifts it by its own stage's gate drop across the coils' metal. |
-| ligain_rf | Input series MIM and 7.65 nH shunt coil, 9.0 nH and 5.45 nH drain coils tuned by MIMs to the rail, shunt feedback of poly on both stages, and the output match made of stage 2's drain coil and tank MIM with a 23.5 um series MIM |
+| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (20 and 40 fingers) and a diode-connected replica of a tenth of each stage (2 and 4 fingers) at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 153 and 447 um), which lifts it by its own stage's gate drop across the coils' metal. |
+| ligain_rf | Input series MIM (18 um) and 6.95 nH shunt coil, 9.85 nH and 7.0 nH drain coils tuned by MIMs to the rail, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), and the output match made of stage 2's drain coil and tank MIM with a 41.2 um series MIM |
 | ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz |
 | ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
 | ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input |
@@ -91,7 +91,7 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 | ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz |
 | ligain_logic | rtl/ligain_ctrl.sv in d_cosim (Icarus), kit buffers on every pin, and the code mux repeated in kit cells so that an operating point sees the trim pins |
 
-The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network at the nine corner and temperature points on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak), sizes each replica's met4 lift, and checks the pick in transistors. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice and cells/ligain_rf.spice to it.
+The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak) at the nine corner and temperature points and at the two crossings of passives against transistors (ss with low R and C at 125 C, ff with high R and C at -40 C), with vss returned through the package ground, sizes each replica's met4 lift, and checks the pick in transistors at the same eleven points. The package ground costs the chain about 1.5 dB of gain at the band centre and moves the input match, so the search puts the larger device in stage 2 and tunes the matches with the ground in place. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice and cells/ligain_rf.spice to it.
 
 The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
 

@@ -9,13 +9,13 @@ ligain is a 2.45 GHz gain block for the receive chain of a wireless-sensor chip 
 | rfin | input | 50 ohm RF input, DC-blocked by the input series MIM |
 | rfout | output | 50 ohm RF output through the lumped output match, DC-blocked |
 | vdd, vss | supply | 1.62 to 1.98 V, and ground |
-| iref | input | 20 uA reference current, sunk into vss |
+| iref | input | 20 uA reference current, sunk into vss at 1.14 to 1.35 V; it keeps flowing while enable is low |
 | clk | input | Test clock, 10 MHz, needed only in test mode |
 | enable | input | High turns the rail and the chain on; low holds the logic in reset |
 | trim[4:0] | input | Static trim code, used when test_en is low |
 | test_en | input | A rising edge starts the trim search, and high drives the DAC from it |
-| trim_code[4:0] | output | Code found by the search, held until the next search |
-| done | output | High once the search has finished |
+| trim_code[4:0] | output | Code found by the last search, held while enable stays high; enable low clears it to 0 |
+| done | output | High once the search has finished, until test_en or enable falls |
 
 The digital pins are CMOS levels of vdd. The inductors of the matches and loads are lumped coils outside the drawn core, at most 10 nH each with a Q of 10 at 2.45 GHz.
 
@@ -39,7 +39,7 @@ Trim every part once, at 27 C and 1.8 V:
 4. Reject the part if trim_code is 0 or 31. These codes mean that the part's bias lies outside the trim range, or that iref is missing.
 5. Program trim_code into trim[4:0] and drop test_en.
 
-The search returns the code whose chain current lies nearest below the trip point of 6.06 mA, half an LSB above 6.0 mA. Dropping test_en during a search aborts it, clears done and returns the DAC to the trim pins, while trim_code keeps the last completed result. Dropping enable resets the logic, and the next rising edge of test_en starts a whole search.
+The search returns the code whose chain current lies nearest below the trip point of 6.06 mA, half an LSB above 6.0 mA. Dropping test_en during a search aborts it, clears done and returns the DAC to the trim pins, while trim_code keeps the last completed result. When enable falls, the logic resets at once, without the clock. done falls and trim_code returns to 00000, and both stay there until a search started after enable rises again has finished, so read trim_code before you drop enable.
 
 ## Performance
 

@@ -27,3 +27,7 @@ Three other single slips in ligain_rf were run the same way at slow, where the m
 ## Outcome
 
 F2 stays in signoff/ligain.toml as it was planned, and its miss stands in signoff/pending with the figures above. The drain coils exchanged is a second model fault (tests/faults/drain_coils_exchanged.patch, fault drain_coils_exchanged), which detunes both tanks and fails model_s21 at slow. It is the fault that shows a circuit slip moving a figure of the model past its limit.
+
+## Caught after the resize for the package ground
+
+The sizing search with the package ground and the crossed passives made the input MIM an 18 um square and the output MIM a 41.2 um one, 5.2 times apart in area. With them exchanged, the model's lowest S21 after trim falls to 10.55 dB at tt, 10.05 dB at slow and 9.72 dB at fast, below 12 dB, so F2 fails model_s21 at every corner (model bench at tt, slow and fast on commit 0f4f1a4 with the patch applied to a copy). The resize was made for the ground, not for the fault.
