@@ -83,3 +83,9 @@ touchstone: build
 
 datasheet-plots: build
 	$(PYTHON) records/datasheet.py
+
+# Fitted model parameters for integrators, one file a corner under rtl/
+.PHONY: model-params
+
+model-params: build
+	$(PYTHON) benches/model/renew_parameters.py

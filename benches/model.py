@@ -25,6 +25,19 @@ TRIM_SUPPLY = 1.8
 
 STAGES = ("l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch")
 
+# Timing runs: the MSB set and cleared in test mode, and the comparator alone stepped through 1 mV of
+# overdrive each way. Each time is the middle of its 1 ns edge.
+STEP_UP_S = 50.5e-9
+STEP_DOWN_S = 750.5e-9
+STEP_END_S = 1450e-9
+FALL_S = 100.5e-9
+RISE_S = 700.5e-9
+DECISION_END_S = 1000e-9
+FINAL_SPAN_S = 100e-9
+
+# The search's tolerance on the chain current, 0.1 mV of the rail at 7 per volt as in the loop_step bench
+SETTLE_TOLERANCE = 7e-4
+
 
 def analog_top():
     """The top level without its logic, as a subcircuit whose code, enable and test nets are pins."""
@@ -56,6 +69,34 @@ def instance(path, name):
     return re.sub(r"\s*[;$].*$", "", match[0].replace("\n+", " "), flags=re.M).split()
 
 
+def package_ground():
+    """The harness's own return of vss to board ground, and the value of its inductance."""
+    text = (ROOT / "benches" / "harness.spice").read_text()
+    lines = [line for line in text.splitlines() if re.match(r"[lr]gnd\s", line)]
+    inductance = re.search(r"\blground=(\S+)", text)
+    if len(lines) != 2 or inductance is None:
+        raise sim.BenchError("benches/harness.spice has no package ground (lgnd, rgnd and lground)")
+    return "\n".join([f".param lground={inductance[1]}", *lines])
+
+
+def step_source(bit):
+    """The MSB pin's step, set and cleared in the timing run; every other pin keeps its level."""
+    if bit != 4:
+        return f"rc{bit} c{bit}_s c{bit} 50"
+    points = (f"0 0 {STEP_UP_S - 0.5e-9:.6g} 0 {STEP_UP_S + 0.5e-9:.6g} {{vsup}} "
+              f"{STEP_DOWN_S - 0.5e-9:.6g} {{vsup}} {STEP_DOWN_S + 0.5e-9:.6g} 0")
+    return f"vstep4 c4_t c4_s pwl({points})\nrc4 c4_t c4 50"
+
+
+def comparator_steps():
+    """+30 mV, then 1 mV under the threshold, -30 mV, then 1 mV over it."""
+    levels = [(0, 0.03), (FALL_S, -0.001), (400.5e-9, -0.03), (RISE_S, 0.001)]
+    points = [f"0 {levels[0][1]}"]
+    for (_, before), (at, after) in zip(levels, levels[1:]):
+        points.append(f"{at - 0.5e-9:.6g} {before} {at + 0.5e-9:.6g} {after}")
+    return " ".join(points)
+
+
 def block_deck(settings):
     """Bias loop and chain with the code on pins, the gain device and the feedback resistors alone."""
     defined = sim.defined_subcircuits(settings["SIGNOFF_NETLIST"])
@@ -65,7 +106,7 @@ def block_deck(settings):
     device = instance("cells/ligain_gm.spice", "xm1")
     feedback = [instance("cells/ligain_rf.spice", name) for name in ("xrf1", "xrf2")]
     code_pins = "\n".join(
-        f"ec{bit} c{bit}_s 0 vbond 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\nrc{bit} c{bit}_s c{bit} 50"
+        f"ec{bit} c{bit}_s 0 vbond 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n{step_source(bit)}"
         for bit in range(5))
     return f"""* ligain model block runs
 .include {settings['SIGNOFF_HEADER']}
@@ -92,7 +133,8 @@ etst tst_s 0 vbond 0 {{test}}
 rtst tst_s tst 50
 ccmp cmp 0 5f
 
-xdut vdd 0 rfin rfout iref en c4 c3 c2 c1 c0 tst cmp ligain_analog
+{package_ground()}
+xdut vdd vss rfin rfout iref en c4 c3 c2 c1 c0 tst cmp ligain_analog
 {PORTS}
 * gain device alone, diode-connected as in the chain
 idevice 0 ddevice {{idevice}}
@@ -153,7 +195,64 @@ def block_control(vdd, device_currents):
             lines.extend([f"let value = 0.01/abs(i(vfeedback{index}))",
                           f'echo "figure: feedback{index}_{temperature}_ohm $&value"'.replace("-", "m")])
     lines.append("option temp=$tcorner")
+
+    # Rail level at the trip point, the comparator's common mode
+    point(16, 1, vdd, "$tcorner")
+    lines.extend(["op", "let value = v(xdut.rail)", 'echo "figure: rail_v $&value"'])
+
+    # MSB set and cleared in test mode
+    point(0, 1, vdd, "$tcorner")
+    lines.extend([f"save {' '.join(STAGES)}",
+                  f"tran 0.5n {STEP_END_S:.6g} 0 2n",
+                  f"let chain = 1000*(abs({STAGES[0]}) + abs({STAGES[1]}))",
+                  "set wr_singlescale", "set wr_vecnames",
+                  "wrdata step.txt chain"])
     return "\n".join(lines)
+
+
+def comparator_deck(settings, common):
+    """The comparator alone on its own supply, as in the cmp_offset and cmp_speed benches."""
+    return f"""* ligain model comparator runs
+.include {settings['SIGNOFF_HEADER']}
+.include {settings['SIGNOFF_NETLIST']}
+.param vsup={{vdd}}
+
+* supply through the bond wire
+vsupply vbond 0 {{vsup}}
+lbond vbond vbw 1n
+rbond vbw vdd 0.2
+
+* reference current and its diode
+* The diode stands in for the nbias reference of ligain_dac (nfet_01v8, w 20, l 10, 20 uA).
+iiref vdd nbias 20u
+riref vdd nbias 1g
+ciref vdd nbias 2p
+xmdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* enable from a 50 ohm source
+ven en_s 0 {{vsup}}
+ren en_s en 50
+
+* inn at the rail's level, inp stepped through the reference resistor as in the circuit
+vcommon inn 0 {common:.6g}
+vdiff step inn pwl({comparator_steps()})
+rdrive step inp 7575
+
+xcmp vdd 0 en inp inn out nbias ligain_cmp
+xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
+"""
+
+
+def comparator_control():
+    return f"""set wr_singlescale
+set wr_vecnames
+dc vdiff -4m 4m 10u
+wrdata offset.txt v(out) v(vdd)
+save v(out) v(vdd)
+tran 0.2n {DECISION_END_S:.6g}
+wrdata decision.txt v(out) v(vdd)
+echo "figure: written 1"
+"""
 
 
 def model_run(settings, parameters_path, supply):
@@ -188,6 +287,37 @@ echo "figure: s21 $&value"
     return sim.run(settings, tag, body, control, ["s21"])["s21"]
 
 
+def fit_timing(folder, values):
+    """Comparator offset and decision delay, and the chain current's settling, from the block runs."""
+    try:
+        offset = fit.read_columns(folder / "offset.txt", ["v-sweep", "v(out)", "v(vdd)"])
+        offset_v = fit.comparator_offset(offset["v-sweep"], offset["v(out)"], offset["v(vdd)"][0] / 2)
+        wave = fit.read_columns(folder / "decision.txt", ["time", "v(out)", "v(vdd)"])
+        half = wave["v(vdd)"][0] / 2
+        fall = fit.decision_delay(wave["time"], wave["v(out)"], FALL_S, half, rising=False)
+        rise = fit.decision_delay(wave["time"], wave["v(out)"], RISE_S, half, rising=True)
+        step = fit.read_columns(folder / "step.txt", ["time", "chain"])
+        up = fit.settling(step["time"], step["chain"], STEP_UP_S, STEP_DOWN_S - 0.5e-9, SETTLE_TOLERANCE,
+                          FINAL_SPAN_S)
+        down = fit.settling(step["time"], step["chain"], STEP_DOWN_S, STEP_END_S, SETTLE_TOLERANCE, FINAL_SPAN_S)
+        slope = fit.sense_slope(values)
+    except fit.FitError as error:
+        raise sim.BenchError(str(error)) from error
+
+    # The slower step and the slower decision set the model's timing.
+    timing = {"offset_ma": offset_v / slope, "settle_ns": 1e9 * max(up[1], down[1]),
+              "decision_ns": 1e9 * max(fall, rise)}
+    figures = {"cmp_offset_mv": 1000 * offset_v, "decision_fall_ns": 1e9 * fall, "decision_rise_ns": 1e9 * rise,
+               "settle_up_us": 1e6 * up[0], "settle_down_us": 1e6 * down[0]}
+    for name, number in figures.items():
+        sim.log(f"  {name} = {number:.4g}")
+    return timing, figures
+
+
+def corner_name(settings):
+    return Path(settings["SIGNOFF_DIR"]).name
+
+
 def body():
     settings = sim.environment()
     folder = Path(settings["SIGNOFF_DIR"])
@@ -196,14 +326,17 @@ def body():
     currents = [scale * reference_ma * 1e-3 for scale in DEVICE_SCALES]
 
     sim.log("block runs: bias loop and chain over code and temperature, gain device, feedback resistors")
-    values = sim.run(settings, "blocks", block_deck(settings), block_control(vdd, currents), [])
+    values = sim.run(settings, "blocks", block_deck(settings), block_control(vdd, currents), ["rail_v"])
+
+    sim.log(f"comparator alone with its inputs at the rail's {values['rail_v']:.4f} V: offset and decisions")
+    sim.run(settings, "comparator", comparator_deck(settings, values["rail_v"]), comparator_control(), ["written"])
 
     sim.log("fitting the model")
     parameters, residual = fit.parameters(values, FIT_CODES, FIT_TEMPERATURES, len(DEVICE_SCALES), reference_ma)
-    # The trim runs the settled model, since the search's timing is the logic bench's case.
-    parameters.update(offset_ma=0.0, settle_ns=0.0, decision_ns=0.0)
+    timing, timing_figures = fit_timing(folder, values)
+    parameters.update(timing)
     parameters_path = folder / "parameters.txt"
-    fit.write_parameters(parameters_path, parameters)
+    fit.write_parameters(parameters_path, parameters, title=f"ligain model parameters, {corner_name(settings)}")
     for name, number in parameters.items():
         sim.log(f"  {name} = {number:.6g}")
     sim.log(f"largest S21 residual over the grid: {residual:.3f} dB")
@@ -225,7 +358,7 @@ def body():
     lowest = min(sweep, key=lambda t: sweep[t][1])
     figures = {"s21_error_db": max(abs(e) for e in errors.values()), "s21_min_db": sweep[lowest][1],
                "s21_min_temp": lowest, "trim_code": code, "trim_current_ma": trim_current,
-               "fit_residual_db": residual}
+               "fit_residual_db": residual, **timing, **timing_figures}
     for temperature, error in errors.items():
         figures[f"error_{temperature}_db".replace("-", "m")] = error
     return figures

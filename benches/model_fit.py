@@ -1,6 +1,7 @@
 # Fit of the real-number model's parameters
 
 import math
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -60,6 +61,15 @@ def bias(values, codes, temperatures, trim_supply=1.8):
     slope = (supplies[1.98] - supplies[1.62]) / (0.36 * supplies[trim_supply])
     return {"unit_ma": unit, "fixed_units": low / unit, "drift_linear": linear, "drift_square": square,
             "supply_slope": slope, "trip_ma": trip}
+
+
+def sense_slope(values):
+    """Sense drop per mA of chain current, in volts, between codes 0 and 31 in test mode."""
+    low, high = chain_ma(values, "trim_0"), chain_ma(values, "trim_31")
+    rise = value(values, "trim_31_sense") - value(values, "trim_0_sense")
+    if not (high > low and rise > 0):
+        raise FitError("the sense drop does not rise with the chain current")
+    return rise / (high - low)
 
 
 def gm_law(currents_ma, temperatures, gm, reference_ma):
@@ -176,10 +186,125 @@ def parameters(values, codes, temperatures, device_count, reference_ma):
     return result, residual
 
 
-def write_parameters(path, parameters):
+def read_columns(path, names):
+    """Columns of a file that ngspice's wrdata writes with one scale and the vector names on top."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"missing data file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FitError(f"{path} holds too few rows")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise FitError(f"{path} has no column {' '.join(missing)}")
+    try:
+        table = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise FitError(f"garbled row in {path}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise FitError(f"{path} has rows of unequal length")
+    if not np.isfinite(table).all():
+        raise FitError(f"{path} holds values that are not finite")
+    return {name: table[:, header.index(name.lower())] for name in names}
+
+
+def crossing(scale, signal, level, rising, start=None):
+    """Where the signal first passes the level in the given direction after start, interpolated."""
+    scale = np.asarray(scale, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    begin = 0 if start is None else int(np.searchsorted(scale, start))
+    for index in range(max(begin, 1), len(scale)):
+        before, after = signal[index - 1], signal[index]
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            return float(scale[index - 1] + (scale[index] - scale[index - 1]) * before / (before - after))
+    return None
+
+
+def comparator_offset(difference, output, half):
+    """Input difference at which the output rises through half the supply, from a DC sweep."""
+    output = np.asarray(output, dtype=float)
+    if not output[0] < half < output[-1]:
+        raise FitError(f"the comparator's output does not rise through {half:.3g} V over the sweep")
+    return crossing(difference, output, half, rising=True)
+
+
+def decision_delay(time, output, step_time, half, rising):
+    """Time from an input step to the output's crossing of half the supply."""
+    found = crossing(time, output, half, rising, start=step_time)
+    if found is None:
+        raise FitError(f"the comparator made no {'rising' if rising else 'falling'} decision after {step_time:.4g} s")
+    return found - step_time
+
+
+def settling(time, signal, step_time, end, tolerance, final_span):
+    """Settling time of a step to a tolerance of its final value, and the time constant of the
+    first-order response that reaches the same tolerance at the same time."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = (time <= step_time) & (time >= step_time - final_span)
+    after = (time > end - final_span) & (time <= end)
+    if before.sum() < 1 or after.sum() < 2:
+        raise FitError(f"too few points around the step at {step_time:.4g} s")
+    start, final = float(np.mean(signal[before])), float(np.mean(signal[after]))
+    band = tolerance * abs(final)
+    if abs(final - start) < 10 * band:
+        raise FitError(f"no step at {step_time:.4g} s ({start:.6g} to {final:.6g})")
+
+    # Last sample outside the band, and the point where it enters the band for good
+    window = (time > step_time) & (time <= end)
+    times, error = time[window], np.abs(signal[window] - final) - band
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        raise FitError(f"the step at {step_time:.4g} s has no sample outside its band")
+    last = outside[-1]
+    if times[last] > end - final_span:
+        raise FitError(f"the step at {step_time:.4g} s has not settled by {end:.4g} s")
+    entered = times[last] + (times[last + 1] - times[last]) * error[last] / (error[last] - error[last + 1])
+    settle = float(entered - step_time)
+    return settle, settle / math.log(abs(final - start) / band)
+
+
+def write_parameters(path, parameters, title=None):
     with open(path, "w") as file:
+        if title:
+            file.write(f"# {title}\n")
         for name, number in parameters.items():
             file.write(f"{name} {number:.9g}\n")
+
+
+PARAMETER_NAMES = (
+    "unit_ma", "fixed_units", "drift_linear", "drift_square", "supply_slope", "trip_ma", "offset_ma", "settle_ns",
+    "decision_ns", "share1", "share2", "reference1_ma", "reference2_ma", "gm1_reference", "gm2_reference",
+    "gm_exponent", "gm_temperature_exponent", "feedback1_ohm", "feedback2_ohm", "feedback_linear", "feedback_square",
+    "load1_siemens", "load2_siemens", "load_linear", "match_db")
+
+
+def read_parameters(path):
+    """A parameter file of the model: a title line, then one name and value a line, every name once."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"missing parameter file {path}")
+    parameters = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 or words[0] not in PARAMETER_NAMES:
+            raise FitError(f"unparsed line in {path}: {line.strip()}")
+        if words[0] in parameters:
+            raise FitError(f"{words[0]} given twice in {path}")
+        try:
+            number = float(words[1])
+        except ValueError as error:
+            raise FitError(f"unparsed value in {path}: {line.strip()}") from error
+        if not math.isfinite(number):
+            raise FitError(f"{words[0]} is not finite in {path}")
+        parameters[words[0]] = number
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise FitError(f"{path} lacks {' '.join(missing)}")
+    return parameters
 
 
 def model_output(text):

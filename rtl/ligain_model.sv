@@ -98,17 +98,20 @@ module ligain_model (
     end
 
     // Read parameters as lines of name and value
+    // Lines that begin with # are titles and are skipped.
     task automatic load_parameters(input string path);
         integer file;
         integer count;
+        string  line;
         logic [8*32-1:0] name;
         real    value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "ligain_model: can't open %s", path);
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
+        while ($fgets(line, file) != 0) begin
+            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+            count = $sscanf(line, "%s %f", name, value);
             if (count == 2) set_parameter(name, value);
-            else if (count > 0) $fatal(1, "ligain_model: unparsed line in %s", path);
+            else if (count > 0) $fatal(1, "ligain_model: unparsed line in %s: %s", path, line);
         end
         $fclose(file);
     endtask
