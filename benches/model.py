@@ -301,12 +301,10 @@ def fit_timing(folder, values):
                           FINAL_SPAN_S)
         down = fit.settling(step["time"], step["chain"], STEP_DOWN_S, STEP_END_S, SETTLE_TOLERANCE, FINAL_SPAN_S)
         slope = fit.sense_slope(values)
+        timing = fit.timing(offset_v, slope, [up, down], [fall, rise])
     except fit.FitError as error:
         raise sim.BenchError(str(error)) from error
 
-    # The slower step and the slower decision set the model's timing.
-    timing = {"offset_ma": offset_v / slope, "settle_ns": 1e9 * max(up[1], down[1]),
-              "decision_ns": 1e9 * max(fall, rise)}
     figures = {"cmp_offset_mv": 1000 * offset_v, "decision_fall_ns": 1e9 * fall, "decision_rise_ns": 1e9 * rise,
                "settle_up_us": 1e6 * up[0], "settle_down_us": 1e6 * down[0]}
     for name, number in figures.items():
@@ -332,7 +330,10 @@ def body():
     sim.run(settings, "comparator", comparator_deck(settings, values["rail_v"]), comparator_control(), ["written"])
 
     sim.log("fitting the model")
-    parameters, residual = fit.parameters(values, FIT_CODES, FIT_TEMPERATURES, len(DEVICE_SCALES), reference_ma)
+    try:
+        parameters, residual = fit.parameters(values, FIT_CODES, FIT_TEMPERATURES, len(DEVICE_SCALES), reference_ma)
+    except fit.FitError as error:
+        raise sim.BenchError(str(error)) from error
     timing, timing_figures = fit_timing(folder, values)
     parameters.update(timing)
     parameters_path = folder / "parameters.txt"

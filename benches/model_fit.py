@@ -130,9 +130,14 @@ def loads(parameters, currents_ma, temperatures, s21_db):
     def residual(x):
         return Model(dict(parameters, **dict(zip(names, x)))).s21_db(currents, temperatures) - measured
 
+    # Once the package ground is in the chain the loads settle on their bounds, where the default
+    # trust-region method can crawl without converging, so the box method is tried after it.
     start = np.array([0.0, 0.005, 0.005, 0.0])
-    result = least_squares(residual, start, bounds=([-80, 0, 0, -0.02], [80, 1.0, 1.0, 0.02]))
-    if not result.success:
+    for method in ("trf", "dogbox"):
+        result = least_squares(residual, start, bounds=([-80, 0, 0, -0.02], [80, 1.0, 1.0, 0.02]), method=method)
+        if result.success:
+            break
+    else:
         raise FitError(f"the load fit did not converge: {result.message}")
     return dict(zip(names, (float(x) for x in result.x))), float(np.max(np.abs(result.fun)))
 
@@ -263,6 +268,19 @@ def settling(time, signal, step_time, end, tolerance, final_span):
     entered = times[last] + (times[last + 1] - times[last]) * error[last] / (error[last] - error[last + 1])
     settle = float(entered - step_time)
     return settle, settle / math.log(abs(final - start) / band)
+
+
+def timing(offset_v, volts_per_ma, steps, decisions):
+    """The model's offset as a current, and its timing from the slowest step and the slowest decision.
+    steps holds (settling time, time constant) pairs in seconds, decisions delays in seconds."""
+    if not steps or not decisions:
+        raise FitError("the timing needs at least one step and one decision")
+    if not volts_per_ma > 0:
+        raise FitError("the sense slope must be positive")
+    if min(decisions) <= 0 or min(tau for _, tau in steps) <= 0:
+        raise FitError("a decision delay or time constant is not positive")
+    return {"offset_ma": offset_v / volts_per_ma, "settle_ns": 1e9 * max(tau for _, tau in steps),
+            "decision_ns": 1e9 * max(decisions)}
 
 
 def write_parameters(path, parameters, title=None):

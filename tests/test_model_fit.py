@@ -158,7 +158,7 @@ def run_model(tmp_path, parameters, statements):
     if iverilog is None:
         pytest.fail("iverilog is not installed")
     path = tmp_path / "parameters.txt"
-    fit.write_parameters(path, parameters)
+    fit.write_parameters(path, parameters, title="ligain model parameters for a test")
     bench = tmp_path / "bench.sv"
     bench.write_text(f"""`timescale 1ns / 1ps
 module bench;
@@ -203,3 +203,164 @@ def test_systemverilog_model_stops_on_a_missing_parameter(tmp_path):
     output = run_model(tmp_path, {k: v for k, v in KNOWN.items() if k != "match_db"}, '$display("loaded");')
     assert "loaded" not in output
     assert "parameters missing" in output
+
+
+def exponential_steps(tau_up, tau_down, low=4.4, high=6.0):
+    """Chain current in mA set from low to high at 50.5 ns and back at 750.5 ns, first order."""
+    time = np.arange(0, 1450e-9, 0.5e-9)
+    current = np.full_like(time, low)
+    up = (time > 50.5e-9) & (time <= 750.5e-9)
+    current[up] = high + (low - high) * np.exp(-(time[up] - 50.5e-9) / tau_up)
+    end_of_up = high + (low - high) * np.exp(-700e-9 / tau_up)
+    down = time > 750.5e-9
+    current[down] = low + (end_of_up - low) * np.exp(-(time[down] - 750.5e-9) / tau_down)
+    return time, current
+
+
+def test_settling_known_time_constant():
+    print("settling of first-order steps with time constants of 40 and 25 ns")
+    time, current = exponential_steps(40e-9, 25e-9)
+    settle, tau = fit.settling(time, current, 50.5e-9, 750e-9, 7e-4, 100e-9)
+    assert tau == pytest.approx(40e-9, rel=0.01)
+    assert settle == pytest.approx(40e-9 * np.log(1.6 / (7e-4 * 6.0)), rel=0.01)
+    settle, tau = fit.settling(time, current, 750.5e-9, 1450e-9, 7e-4, 100e-9)
+    assert tau == pytest.approx(25e-9, rel=0.01)
+    assert settle == pytest.approx(25e-9 * np.log(1.6 / (7e-4 * 4.4)), rel=0.01)
+
+
+def test_settling_rejects_a_slow_or_missing_step():
+    print("a step that has not settled, or no step at all, must fail")
+    time, current = exponential_steps(200e-9, 25e-9)
+    with pytest.raises(fit.FitError, match="not settled"):
+        fit.settling(time, current, 50.5e-9, 750e-9, 7e-4, 100e-9)
+    with pytest.raises(fit.FitError, match="no step"):
+        fit.settling(time, np.full_like(time, 6.0), 50.5e-9, 750e-9, 7e-4, 100e-9)
+    with pytest.raises(fit.FitError, match="too few points"):
+        fit.settling(time[:50], current[:50], 50.5e-9, 750e-9, 7e-4, 100e-9)
+
+
+def comparator_transfer(offset, supply=1.8):
+    difference = np.arange(-4e-3, 4e-3 + 1e-9, 10e-6)
+    return difference, supply / 2 * (1 + np.tanh((difference - offset) / 50e-6))
+
+
+@pytest.mark.parametrize("offset", [0.1e-3, -0.25e-3])
+def test_comparator_offset_known_answer(offset):
+    print(f"comparator transfer with an offset of {offset * 1000} mV")
+    difference, output = comparator_transfer(offset)
+    assert fit.comparator_offset(difference, output, 0.9) == pytest.approx(offset, abs=2e-6)
+
+
+def test_comparator_offset_rejects_a_reversed_or_flat_transfer():
+    difference, output = comparator_transfer(0.1e-3)
+    with pytest.raises(fit.FitError):
+        fit.comparator_offset(difference, output[::-1], 0.9)
+    with pytest.raises(fit.FitError):
+        fit.comparator_offset(difference, np.full_like(output, 1.8), 0.9)
+
+
+def test_decision_delay_known_answer():
+    print("decisions 80 ns after a falling step and 90 ns after a rising one")
+    time = np.arange(0, 1000e-9, 0.2e-9)
+    output = np.where((time > 180.5e-9) & (time < 790.5e-9), 0.0, 1.8)
+    assert fit.decision_delay(time, output, 100.5e-9, 0.9, rising=False) == pytest.approx(80e-9, abs=0.3e-9)
+    assert fit.decision_delay(time, output, 700.5e-9, 0.9, rising=True) == pytest.approx(90e-9, abs=0.3e-9)
+    with pytest.raises(fit.FitError, match="no falling decision"):
+        fit.decision_delay(time, output, 800e-9, 0.9, rising=False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_timing_takes_the_slower_step_and_decision(order):
+    print("the model's timing is the slower of unequal steps and decisions, in either order")
+    steps = [(0.2e-6, 40e-9), (0.15e-6, 30e-9)][::order]
+    decisions = [80e-9, 90e-9][::order]
+    timing = fit.timing(0.1e-3, 0.025, steps, decisions)
+    assert timing["settle_ns"] == pytest.approx(40.0)
+    assert timing["decision_ns"] == pytest.approx(90.0)
+    assert timing["offset_ma"] == pytest.approx(0.004)
+
+
+def test_timing_rejects_missing_or_negative_data():
+    with pytest.raises(fit.FitError):
+        fit.timing(0.1e-3, 0.025, [], [80e-9])
+    with pytest.raises(fit.FitError):
+        fit.timing(0.1e-3, -0.025, [(0.2e-6, 40e-9)], [80e-9])
+    with pytest.raises(fit.FitError):
+        fit.timing(0.1e-3, 0.025, [(0.2e-6, 40e-9)], [-5e-9])
+
+
+def test_sense_slope_known_answer():
+    print("sense drop of 25 mV per mA")
+    assert fit.sense_slope(block_values()) == pytest.approx(0.025, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.sense_slope(block_values(sense_sign=-1.0))
+
+
+def test_read_columns(tmp_path):
+    print("reading a wrdata file, and failing on a missing, garbled or short one")
+    path = tmp_path / "step.txt"
+    path.write_text(" time chain \n 0 4.4 \n 1e-9 4.5 \n 2e-9 4.6 \n")
+    columns = fit.read_columns(path, ["time", "chain"])
+    assert list(columns["chain"]) == [4.4, 4.5, 4.6]
+    with pytest.raises(fit.FitError, match="no column"):
+        fit.read_columns(path, ["time", "v(out)"])
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.read_columns(tmp_path / "absent.txt", ["time"])
+    path.write_text(" time chain \n 0 4.4 \n 1e-9 nan \n 2e-9 4.6 \n")
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.read_columns(path, ["time", "chain"])
+    path.write_text(" time chain \n 0 4.4 \n 1e-9 four \n 2e-9 4.6 \n")
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_columns(path, ["time", "chain"])
+    path.write_text(" time chain \n 0 4.4 \n")
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.read_columns(path, ["time", "chain"])
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("a parameter file with its title line reads back every value")
+    path = tmp_path / "set.params"
+    fit.write_parameters(path, KNOWN, title="ligain model parameters at tt")
+    assert path.read_text().startswith("# ligain model parameters at tt\n")
+    assert fit.read_parameters(path) == pytest.approx(KNOWN)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("match_db -6\n", ""), "lacks match_db"),
+    (lambda text: text.replace("settle_ns 0\n", "settle_ns fast\n"), "unparsed value"),
+    (lambda text: text + "decision_ns 90\n", "twice"),
+    (lambda text: text + "gain_db 15\n", "unparsed line"),
+    (lambda text: text.replace("trip_ma 6.06\n", "trip_ma 6.06 mA\n"), "unparsed line"),
+])
+def test_parameter_file_garbled(tmp_path, change, message):
+    path = tmp_path / "set.params"
+    fit.write_parameters(path, KNOWN, title="ligain model parameters")
+    path.write_text(change(path.read_text()))
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_parameters(path)
+
+
+def test_parameter_file_missing(tmp_path):
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.read_parameters(tmp_path / "absent.params")
+
+
+@pytest.mark.parametrize("settle_ns, decision_ns", [(40.0, 90.0), (80.0, 45.0), (0.0, 0.0)])
+def test_systemverilog_model_timing(tmp_path, settle_ns, decision_ns):
+    print(f"the comparator decides {decision_ns} ns after a chain current that settles with {settle_ns} ns")
+    parameters = dict(KNOWN, settle_ns=settle_ns, decision_ns=decision_ns, offset_ma=0.004)
+    output = run_model(tmp_path, parameters, """begin : step
+        realtime start;
+        tst = 1;
+        #2000;
+        if (cmp !== 1'b0) $display("cmp high before the step");
+        code = 31;
+        start = $realtime;
+        @(posedge cmp);
+        $display("delay %.3f", $realtime - start);
+        end""")
+    delays = [float(line.split()[1]) for line in output.splitlines() if line.startswith("delay ")]
+    assert len(delays) == 1, output
+    low, high, trip = 4.4, 7.5, 6.06 + 0.004
+    crossing = settle_ns * np.log((high - low) / (high - trip)) if settle_ns else 0.0
+    assert delays[0] == pytest.approx(crossing + decision_ns, abs=2.5)

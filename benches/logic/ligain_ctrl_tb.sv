@@ -6,16 +6,12 @@ module ligain_ctrl_tb;
     localparam real CLOCK_NS      = 100.0;
     localparam int  SEARCH_CLOCKS = 100;
 
-    // Bias and timing of the design, set as the bench's stimulus and not fitted to any run
-    // settle_ns is the model's first-order time constant, not a settling time. The block bench
-    // loop_step brings the chain current within 0.07% of its final value after the MSB step in at
-    // most 0.24 us over the crossings, which is about six time constants of 40 ns. A run can set
-    // another value with +settle_ns=VALUE to probe the search's margin.
-    localparam real UNIT_MA     = 0.1;
-    localparam real FIXED_UNITS = 44.0;
-    localparam real TRIP_MA     = 6.06;
-    localparam real DECISION_NS = 90.0;
-    real settle_ns = 40.0;
+    // The model runs on a fitted parameter set of one corner, given as +parameters=FILE. Each part
+    // of the sweep rescales unit_ma only, so the fitted offset, settling and decision delay stay as
+    // fitted. A run can set another settling time constant with +settle_ns=VALUE to probe the
+    // search's margin.
+    string parameters;
+    real   settle_ns;
 
     logic       clk     = 1'b0;
     logic       enable  = 1'b0;
@@ -71,7 +67,7 @@ module ligain_ctrl_tb;
 
     // Scale the DAC unit so that the trip point lies half an LSB above the given code
     task automatic set_part(input int ideal);
-        model.set_parameter("unit_ma", TRIP_MA / (FIXED_UNITS + ideal + 0.5));
+        model.set_parameter("unit_ma", (model.trip_ma + model.offset_ma) / (model.fixed_units + ideal + 0.5));
     endtask
 
     // Find the largest code whose settled chain current lies at or below the trip point
@@ -137,22 +133,13 @@ module ligain_ctrl_tb;
         logic [4:0] completed;
         string      sweep_list;
 
-        void'($value$plusargs("settle_ns=%f", settle_ns));
-
-        // Set the bias, comparator and timing
-        // The search never reads the stage gains, so they are left unset and check_parameters
-        // is not called.
-        model.set_parameter("unit_ma", UNIT_MA);
-        model.set_parameter("fixed_units", FIXED_UNITS);
-        model.set_parameter("drift_linear", 0.0);
-        model.set_parameter("drift_square", 0.0);
-        model.set_parameter("supply_slope", 0.0);
-        model.set_parameter("trip_ma", TRIP_MA);
-        model.set_parameter("offset_ma", 0.0);
-        model.set_parameter("settle_ns", settle_ns);
-        model.set_parameter("decision_ns", DECISION_NS);
-        $display("model: unit %0.3f mA, %0.0f fixed units, trip %0.2f mA, settle_ns %0.0f, decision_ns %0.0f",
-                 UNIT_MA, FIXED_UNITS, TRIP_MA, settle_ns, DECISION_NS);
+        // Load the fitted set at 27 C and 1.8 V, where the search runs
+        if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "no +parameters=FILE");
+        model.load_parameters(parameters);
+        model.check_parameters();
+        if ($value$plusargs("settle_ns=%f", settle_ns)) model.set_parameter("settle_ns", settle_ns);
+        $display("model: %s, trip %0.4f mA, offset %0.4f mA, settle_ns %0.1f, decision_ns %0.1f",
+                 parameters, model.trip_ma, model.offset_ma, model.settle_ns, model.decision_ns);
 
         // Power up in normal mode
         cycles(3);
