@@ -73,7 +73,7 @@ def run_bench(folder, binary, figures, corner=None):
     if corner is not None:
         path = PARAMETER_SETS[corner]
         if not path.exists():
-            raise BenchError(f"missing {path.relative_to(ROOT)}: run make model-params")
+            raise BenchError(f"missing {path}: run make model-params")
         arguments.append(f"+parameters={path}")
     log(f"running {name}")
     try:

@@ -98,20 +98,22 @@ module ligain_model (
     end
 
     // Read parameters as lines of name and value
-    // Lines that begin with # are titles and are skipped.
+    // Lines that begin with # are titles and are skipped. A line with anything after its value stops
+    // the run, so that a value with a unit is not read as a bare number.
     task automatic load_parameters(input string path);
         integer file;
         integer count;
         string  line;
+        string  extra;
         logic [8*32-1:0] name;
         real    value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "ligain_model: can't open %s", path);
         while ($fgets(line, file) != 0) begin
-            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
-            count = $sscanf(line, "%s %f", name, value);
+            if (line.len() == 0 || line[0] == "#" || $sscanf(line, "%s", extra) != 1) continue;
+            count = $sscanf(line, "%s %f %s", name, value, extra);
             if (count == 2) set_parameter(name, value);
-            else if (count > 0) $fatal(1, "ligain_model: unparsed line in %s: %s", path, line);
+            else $fatal(1, "ligain_model: unparsed line in %s: %s", path, line);
         end
         $fclose(file);
     endtask

@@ -152,13 +152,15 @@ def test_model_output_garbled(text):
         fit.model_output(text)
 
 
-def run_model(tmp_path, parameters, statements):
+def run_model(tmp_path, parameters, statements, edit=None):
     """Load the parameters into the SystemVerilog model, run the statements, and return its output."""
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         pytest.fail("iverilog is not installed")
     path = tmp_path / "parameters.txt"
     fit.write_parameters(path, parameters, title="ligain model parameters for a test")
+    if edit:
+        path.write_text(edit(path.read_text()))
     bench = tmp_path / "bench.sv"
     bench.write_text(f"""`timescale 1ns / 1ps
 module bench;
@@ -364,3 +366,11 @@ def test_systemverilog_model_timing(tmp_path, settle_ns, decision_ns):
     low, high, trip = 4.4, 7.5, 6.06 + 0.004
     crossing = settle_ns * np.log((high - low) / (high - trip)) if settle_ns else 0.0
     assert delays[0] == pytest.approx(crossing + decision_ns, abs=2.5)
+
+
+@pytest.mark.parametrize("line", ["settle_ns 40 ns", "settle_ns fast"])
+def test_systemverilog_model_stops_on_a_garbled_line(tmp_path, line):
+    print(f"a parameter line '{line}' must stop the model")
+    output = run_model(tmp_path, KNOWN, '$display("loaded");', edit=lambda text: text.replace("settle_ns 0\n", line + "\n"))
+    assert "loaded" not in output
+    assert "unparsed line" in output
