@@ -337,7 +337,8 @@ def body():
     timing, timing_figures = fit_timing(folder, values)
     parameters.update(timing)
     parameters_path = folder / "parameters.txt"
-    fit.write_parameters(parameters_path, parameters, title=f"ligain model parameters, {corner_name(settings)}")
+    title = f"ligain model parameters at {corner_name(settings)}, fitted by benches/model.py"
+    fit.write_parameters(parameters_path, parameters, title=title)
     for name, number in parameters.items():
         sim.log(f"  {name} = {number:.6g}")
     sim.log(f"largest S21 residual over the grid: {residual:.3f} dB")
