@@ -244,9 +244,20 @@ xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
 
 def comparator_control():
+    # Every point of a DC sweep of the comparator takes gmin stepping, so a coarse sweep finds the
+    # threshold and a fine one reads it.
     return f"""set wr_singlescale
 set wr_vecnames
-dc vdiff -4m 4m 10u
+op
+let half = v(vdd) / 2
+set half = $&half
+dc vdiff -4m 4m 100u
+meas dc coarse when v(out)=$half rise=1
+let low = coarse - 150u
+let high = coarse + 150u
+set low = $&low
+set high = $&high
+dc vdiff $low $high 3u
 wrdata offset.txt v(out) v(vdd)
 save v(out) v(vdd)
 tran 0.2n {DECISION_END_S:.6g}
