@@ -30,4 +30,4 @@ F2 stays in signoff/ligain.toml as it was planned, and its miss stands in signof
 
 ## Caught after the resize for the package ground
 
-The sizing search with the package ground and the crossed passives made the input MIM an 18 um square and the output MIM a 41.2 um one, 5.2 times apart in area. With them exchanged, the model's lowest S21 after trim falls to 10.55 dB at tt, 10.05 dB at slow and 9.72 dB at fast, below 12 dB, so F2 fails model_s21 at every corner (model bench at tt, slow and fast on commit 43c3aad with the patch applied to a copy, before the model bench fitted its timing). The resize was made for the ground, not for the fault.
+The sizing search with the package ground and the crossed passives made the input MIM an 18 um square and the output MIM a 41.2 um one, 5.2 times apart in area. With them exchanged, the model's lowest S21 after trim falls to 10.55 dB at tt, 10.05 dB at slow and 9.72 dB at fast on the model bench before it fitted its timing (commit 43c3aad), and to 9.72 dB at tt, 10.02 dB at slow and 9.09 dB at fast on the bench that fits it (commit 467de06), below 12 dB at every corner in both, with the patch applied to a copy. The resize was made for the ground, not for the fault.
