@@ -122,4 +122,4 @@ The drawn core holds the gain transistors with their replicas, the pass device a
 
 ## Models for integration
 
-rtl/ligain_model.sv is a real-number SystemVerilog model of the part. It takes the DAC code and test mode, gives the comparator's decision, and gives the chain current and S21 at 2.45 GHz for any temperature and supply. Its parameters are read from a file of name and value lines. The model bench writes that file for each corner into its run folder (parameters.txt under build/signoff/ligain/spec/model/), and a missing parameter stops the simulation. rtl/ligain_ctrl.sv is the trim controller, which has been through the kit's stock OpenROAD flow on sky130_fd_sc_hd (161 cells, 1699 um2).
+rtl/ligain_model.sv is a real-number SystemVerilog model of the part. It takes the DAC code and test mode, gives the comparator's decision, and gives the chain current and S21 at 2.45 GHz for any temperature and supply. Its parameters are read from a file of name and value lines. The fitted sets for tt, slow and fast are rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, and a title line starting with # names the run that made each one. Each set holds the comparator's offset (0.0036 to 0.0049 mA of chain current, 0.09 to 0.14 mV at its input), the rail's settling (a time constant of 31 to 45 ns) and the decision delay (90 to 94 ns), so a test program that samples the comparator sooner than the rail settles misses codes on the model as it would on silicon. Load a set with `model.load_parameters(PATH)` and `model.check_parameters()`. An unparsed line or a missing parameter stops the simulation. rtl/ligain_ctrl.sv is the trim controller, which has been through the kit's stock OpenROAD flow on sky130_fd_sc_hd (161 cells, 1699 um2).
