@@ -24,7 +24,7 @@ xm7s4 out nbias ks vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 
 xm7e ks en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; enable switch
 
 * Miller compensation with nulling resistor
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; 4.2 pF puts the rail loop at 4 to 8 MHz over the corners
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=50.5 l=50.5 ; 5.0 pF puts the rail loop at 4.8 to 9.4 MHz over the corners and crossings with the 1200 um pass device
 xrz cz out sky130_fd_pr__res_generic_po w=1 l=40 ; moves the right-half-plane zero out of the band
 
 * power down, pass gate to vdd
