@@ -26,8 +26,8 @@ The kit's L = 0.15 um bin is the cause. The same 1000 um alone, at ff and 125 C 
 | pfet_01v8, L 0.18 um | 0.60 uA | 4.14 mA |
 | pfet_01v8_hvt, L 0.15 um | 0.063 uA | 1.67 mA |
 
-A longer device must be wider by the ratio of the last column to keep the gate's headroom at slow, which adds gate capacitance at the error amplifier's output and area to the core, while the pass device already keeps only 0.425 V at one crossing corner (doc/crossings.md). No change of the pass device comes for free, so it is kept.
+A longer device must be wider by the ratio of the last column to keep the gate's headroom at slow. The pass device is now twelve 100 um cells at L = 0.17 um (1200 um), whose gate sits at 0.47 V at slow and code 31 (startup bench). The extra gate capacitance and transconductance raised the rail loop's crossover to 10.4 to 11.5 MHz at the cold crossing with high supply, above the plan's 3 to 10 MHz, so the amplifier's Miller MIM grew from 4.2 to 5.0 pF, which gives 4.8 to 9.4 MHz and at least 79.7 deg over the corners and crossings (block bench loop_ac). L = 0.18 um at 1800 um was tried too and left 4.4 uA in all, because the DAC's inverters then dominate, for half again the gate capacitance.
 
 ## Fix
 
-The idle bench (benches/idle.py) now holds the current at every corner. The row idle_current keeps its 1 uA at tt and slow, and idle_leakage holds every corner to 80 uA, which the 65 uA at fast meets while a bias branch of 20 uA left on would not.
+The idle bench (benches/idle.py) holds the current at every corner. The row idle_current keeps its 1 uA at tt and slow, and idle_leakage holds every corner to 15 uA. With the longer pass device the supply current with enable low is 7.6 uA at fast, 0.004 uA at tt and 0.0005 uA at slow (idle bench, extracted core), so a bias branch of 20 uA left on fails the row at every corner. While off, the rail sits at 0.18 V at tt, 0.31 V at slow and 0.36 V at fast, where the pass device's leakage equals the subthreshold current of the stages and replicas.
