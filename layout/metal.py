@@ -1,0 +1,107 @@
+# Metal resistance of drawn paths
+
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+CORNER_FILES = {"typ": "parameters_res_nom.spice", "high": "parameters_res_high.spice", "low": "parameters_res_low.spice"}
+CARDS = {"li": "sky130_fd_pr__res_generic_l1", "met1": "sky130_fd_pr__res_generic_m1",
+         "met2": "sky130_fd_pr__res_generic_m2", "met3": "sky130_fd_pr__res_generic_m3",
+         "met4": "sky130_fd_pr__res_generic_m4", "met5": "sky130_fd_pr__res_generic_m5",
+         "mcon": "mrcl1", "via1": "mrcvia", "via2": "mrcvia2", "via3": "mrcvia3", "via4": "mrcvia4"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class KitError(Exception):
+    pass
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def units(corner="typ", temp=27.0, folder=MODELS):
+    """Ohms a square of each layer and ohms a cut of each via, at a resistor corner and temperature."""
+    if corner not in CORNER_FILES:
+        raise KitError(f"resistor corner {corner!r} is none of {', '.join(CORNER_FILES)}")
+    folder = Path(folder)
+    models = _read(folder / "models_resistors.spice")
+    values = _read(folder / CORNER_FILES[corner])
+    found = {}
+    for kind, card in CARDS.items():
+        line = re.search(rf"(?m)^\.model\s+{card}\s+r\s+(.*)$", models)
+        if not line:
+            raise KitError(f"{card}: no resistor card in {folder / 'models_resistors.spice'}")
+        fields = dict(re.findall(r"\b(tc1|tc2|rsh|res)\s*=\s*\{(\w+)\}", line[1]))
+        tref = re.search(rf"\btref\s*=\s*({NUMBER})", line[1])
+        if not tref or not {"tc1", "tc2"} <= fields.keys() or not {"rsh", "res"} & fields.keys():
+            raise KitError(f"{card}: its card lacks tc1, tc2, tref or rsh/res: {line[0].strip()}")
+
+        # The cut cards take res from the older rescap files; the corner files hold the same cuts as sw_ + name.
+        name = fields["rsh"] if "rsh" in fields else "sw_" + fields["res"]
+        base = re.search(rf"(?m)^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}",
+                         values)
+        if not base:
+            raise KitError(f"{card}: no value of {name} in {folder / CORNER_FILES[corner]}")
+
+        # corner_factor is 1 in every section of the kit's library, and the Monte Carlo terms are off
+        value = float(base[1]) + float(base[2])
+        coefficients = []
+        for key in ("tc1", "tc2"):
+            match = re.search(rf"(?m)^\.param\s+{fields[key]}\s*=\s*({NUMBER})\s*$", models)
+            if not match:
+                raise KitError(f"{card}: no value of {fields[key]} in {folder / 'models_resistors.spice'}")
+            coefficients.append(float(match[1]))
+        delta = temp - float(tref[1])
+        found[kind] = value * (1 + coefficients[0] * delta + coefficients[1] * delta ** 2)
+    return found
+
+
+def fed_length(sink, low, high):
+    """Length of a strip that is fed evenly from low to high and drained at sink, for its mean lift: metal beyond
+    the fed part counts whole, the fed part a third, and a sink inside it splits it in two."""
+    span = high - low
+    if span <= 0 or sink <= low:
+        return max(0, low - sink) + max(0, span) / 3
+    if sink >= high:
+        return sink - high + span / 3
+    return ((sink - low) ** 3 + (high - sink) ** 3) / (3 * span ** 2)
+
+
+def resistance(pieces, unit):
+    """Sum of weight x unit over a path's pieces: squares for a layer, the inverse of a cut count for a via."""
+    total = 0.0
+    for piece in pieces:
+        if piece.get("kind") not in unit or not isinstance(piece.get("weight"), (int, float)) or piece["weight"] < 0:
+            raise KitError(f"a path piece reads {piece}")
+        total += piece["weight"] * unit[piece["kind"]]
+    return total
+
+
+def shared(first, second):
+    """The pieces that two paths both pass through."""
+    names = {piece["name"] for piece in second}
+    return [piece for piece in first if piece["name"] in names]
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def load(record, gds):
+    """The paths that the layout script wrote beside the GDS file, checked against that file."""
+    try:
+        data = json.loads(Path(record).read_text())
+    except (OSError, ValueError) as error:
+        raise KitError(f"{record}: cannot be read ({error})") from None
+    if not Path(gds).exists() or data.get("gds") != digest(gds):
+        raise KitError(f"{record} was not written with {gds}; run make layout")
+    if not isinstance(data.get("paths"), dict):
+        raise KitError(f"{record}: no paths")
+    return data
