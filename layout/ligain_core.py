@@ -1,12 +1,15 @@
 # ligain_core layout
 
 import argparse
+import json
 import math
 import pathlib
 import re
 import statistics
 
 import klayout.db as db
+
+import metal
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -21,6 +24,7 @@ MET3_LABEL = (70, 5)
 # Sizes in nm, on the 5 nm grid
 CUT, CUT_SPACE, MCON_SPACE = 170, 170, 190
 END_REGION, INNER_REGION, BARE_REGION = 290, 280, 250
+WIDE_REGION = 620
 DIFF_SPACE = 270
 STRIP = 260
 CONTACT_Y = 300
@@ -30,10 +34,13 @@ TRUNK, TRUNK_SPACE = 400, 300
 TAP_HALF = 450
 M4_WIDTH, M4_PITCH = 400, 700
 CASCODE_FINGER = 16000
+STAGE_GAP = 3600
+GM_SHIFT = 2700
+PIN = (50, 450)
 
 # Straps of the nets that carry the chain, pass and supply currents
-TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 1600, "d1": 600, "d2": 600}
-TRUNK_WIDTH = {"vdd": 2000, "vss": 2000, "pass_out": 2000, "d1": 800, "d2": 800, "g1": 600}
+TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 1600, "d1": 600, "d2": 600, "g1": 800}
+TRUNK_WIDTH = {"vdd": 2000, "vss": 2000, "pass_out": 2000, "d1": 800, "d2": 800, "g1": 1000}
 
 
 def nm(value):
@@ -99,7 +106,7 @@ class Block:
     def __init__(self, drawing, name):
         self.cell = drawing.cell(name)
         self.up, self.down, self.drawn = [], [], {}
-        self.width = self.height = self.y = 0
+        self.width = self.height = self.x = self.y = 0
 
 
 class Row(Block):
@@ -167,7 +174,7 @@ def mos(drawing, row, x, island):
         if index in (0, len(regions) - 1):
             size = END_REGION
         else:
-            size = INNER_REGION if net else BARE_REGION
+            size = WIDE_REGION if net in island.get("wide", ()) else INNER_REGION if net else BARE_REGION
             if lone[index - 1] and lone[index]:
                 before, after = gates[index - 1][1], gates[index][1]
                 size = max(size, 540 - (before + after) // 2,
@@ -193,6 +200,8 @@ def mos(drawing, row, x, island):
     li_low, li_high = licon_y - 80, licon_y + (2 * licons - 1) * CUT + 80
     mcons = (li_high - li_low + MCON_SPACE) // (CUT + MCON_SPACE)
     mcon_y = snap(li_low + (li_high - li_low - mcons * CUT - (mcons - 1) * MCON_SPACE) / 2)
+    island["centres"], island["halves"] = [None] * len(regions), [None] * len(regions)
+    island["strap"] = mcon_y - 60
     for index, net in enumerate(regions):
         if not net:
             continue
@@ -203,14 +212,24 @@ def mos(drawing, row, x, island):
             centre = high - 145
         else:
             centre = (low + high) // 2
+
+        # a wide region takes two columns of contacts
+        double = high - low >= WIDE_REGION and 0 < index < len(regions) - 1
+        if double:
+            licon_columns, mcon_columns, li_half, half = (-170, 170), (-180, 180), 265, 295
+        else:
+            licon_columns, mcon_columns, li_half, half = (0,), (0,), 85, STRIP // 2
+        island["centres"][index], island["halves"][index] = centre, half
         for count in range(licons):
             y = licon_y + 2 * CUT * count
-            drawing.box(cell, LICON, centre - 85, y, centre + 85, y + CUT)
-        drawing.box(cell, LI, centre - 85, li_low, centre + 85, li_high)
+            for shift in licon_columns:
+                drawing.box(cell, LICON, centre + shift - 85, y, centre + shift + 85, y + CUT)
+        drawing.box(cell, LI, centre - li_half, li_low, centre + li_half, li_high)
         for count in range(mcons):
             y = mcon_y + (CUT + MCON_SPACE) * count
-            drawing.box(cell, MCON, centre - 85, y, centre + 85, y + CUT)
-        drawing.box(cell, MET1, centre - STRIP // 2, mcon_y - 60, centre + STRIP // 2, row.height)
+            for shift in mcon_columns:
+                drawing.box(cell, MCON, centre + shift - 85, y, centre + shift + 85, y + CUT)
+        drawing.box(cell, MET1, centre - half, mcon_y - 60, centre + half, row.height)
         row.up.append((centre, net))
 
     # draw gate fingers
@@ -248,7 +267,7 @@ def mos(drawing, row, x, island):
 
 def island(devices, fingers, width=None):
     """An island of (device, source on the left) fingers, each sharing a region with the next."""
-    gates, regions, counts, model = [], [], {}, None
+    gates, regions, counts, model, feeds = [], [], {}, None, []
     for name, source_left in fingers:
         kind, nets, sizes = devices[name]
         drain, gate, source = nets[:3]
@@ -263,8 +282,10 @@ def island(devices, fingers, width=None):
             regions.append(left)
         gates.append((gate, nm(sizes["l"])))
         regions.append(right)
+        feeds.append(len(regions) - (2 if source_left else 1))
         counts[name] = counts.get(name, 0) + 1
-    return {"model": model, "width": first, "gates": gates, "regions": regions, "fingers": counts}
+    return {"model": model, "width": first, "gates": gates, "regions": regions, "fingers": counts,
+            "names": [name for name, _ in fingers], "feeds": feeds}
 
 
 def bare_series(devices, chosen):
@@ -310,27 +331,78 @@ def pairs_of(names, counts):
 
 # rows of the core
 
-def gm_row(drawing, gm):
-    """Both stages between two dummies, each replica's pairs spread among its stage's pairs. Odd fingers
-    sit between the stages, two at a time around a shared source."""
-    with_dummy(gm, "xm1")
-    stages, odd = [], []
-    for main, replica in (("xm1", "xrep1"), ("xm2", "xrep2")):
-        counts = {name: int(gm[name][2].get("nf", 1)) for name in (main, replica)}
-        odd += [name for name, count in counts.items() if count % 2]
-        order = spread([main] * (counts[main] // 2), [replica] * (counts[replica] // 2))
-        stages.append([finger for name in order for finger in ((name, True), (name, False))])
-    first, second = [("dummy", True)] + stages[0], stages[1] + [("dummy", True)]
+def stage_islands(gm, main, replica):
+    """One stage left to right from its inner edge: its replica's pairs spread among its pairs, an odd finger
+    of each at the island's ends with its drain outward, and a dummy at both ends. A dummy beside a drain
+    stands on its own diffusion."""
+    with_dummy(gm, main)
+    counts = {name: int(gm[name][2].get("nf", 1)) for name in (main, replica)}
+    order = spread([main] * (counts[main] // 2), [replica] * (counts[replica] // 2))
+    fingers = [finger for name in order for finger in ((name, True), (name, False))]
+    odd = sorted((name for name, count in counts.items() if count % 2), key=lambda name: name != replica)
     if odd:
-        islands = [island(gm, first)]
-        islands += [island(gm, [(odd[at], False), (odd[at + 1], True)]) for at in range(0, len(odd) - 1, 2)]
-        islands += [island(gm, [(odd[-1], True)])] if len(odd) % 2 else []
-        islands.append(island(gm, second))
+        fingers.insert(0, (odd[0], False))
+    if len(odd) > 1:
+        fingers.append((odd[1], True))
+    islands = [[("dummy", True)]] if fingers[0][1] is False else []
+    if fingers[0][1] is not False:
+        fingers.insert(0, ("dummy", True))
+    if fingers[-1][1] is True:
+        islands += [fingers, [("dummy", True)]]
     else:
-        islands = [island(gm, first + second)]
-    row = Row(drawing, "gm_row", islands)
-    del gm["dummy"], row.drawn["dummy"]
-    return row
+        islands += [fingers + [("dummy", True)]]
+    made = [island(gm, chosen) for chosen in islands]
+    for chosen in made:
+        chosen["wide"] = {"vss"}
+    return made
+
+
+def mirrored(islands):
+    for chosen in islands:
+        for key in ("gates", "regions", "names"):
+            chosen[key].reverse()
+        last = len(chosen["regions"]) - 1
+        chosen["feeds"] = [last - region for region in reversed(chosen["feeds"])]
+    return islands[::-1]
+
+
+def gm_row(drawing, gm):
+    """Stage 1 mirrored on the left and stage 2 on the right, a gap between them for the trunks that cross
+    the row. Each stage's sources rise through their own m2 plate; the dummies' gates are tied to their own
+    regions in m1."""
+    block = Block(drawing, "gm_row")
+    plans = [mirrored(stage_islands(gm, "xm1", "xrep1")), stage_islands(gm, "xm2", "xrep2")]
+    block.height = DIFF_Y + max(chosen["width"] for plan in plans for chosen in plan) + 200
+    block.stages, x = [], 0
+    for number, plan in enumerate(plans):
+        left = x
+        for chosen in plan:
+            chosen["left"] = x
+            x = mos(drawing, block, x, chosen) + DIFF_SPACE
+        block.stages.append({"left": left, "right": x - DIFF_SPACE, "islands": plan})
+        x += STAGE_GAP - DIFF_SPACE if number == 0 else 0
+    block.width = x - DIFF_SPACE
+    del gm["dummy"], block.drawn["dummy"]
+
+    # tie each dummy's gate pad to the straps of its two regions
+    sources = sorted(x for x, net in block.up if net == "vss")
+    strap = plans[0][0]["strap"]
+    for pad, net in block.down:
+        if net == "vss":
+            left, right = max(x for x in sources if x < pad), min(x for x in sources if x > pad)
+            drawing.box(block.cell, MET1, left - STRIP // 2, CONTACT_Y - 145, right + STRIP // 2, strap + 100)
+
+    # sources up through their plate, which the core joins from above
+    for stage in block.stages:
+        for chosen in stage["islands"]:
+            for net, x, half in zip(chosen["regions"], chosen["centres"], chosen["halves"]):
+                if net == "vss":
+                    drawing.cuts(block.cell, VIA1, x - half + 60, strap + 85, x + half - 60, block.height - 85, 150, 170)
+        stage["plate"] = (stage["left"], strap, stage["right"], block.height)
+        drawing.box(block.cell, MET2, *stage["plate"])
+    block.up = [(x, net) for x, net in block.up if net != "vss"]
+    block.down = [(x, net) for x, net in block.down if net != "vss"]
+    return block
 
 
 def pass_row(drawing, cell):
@@ -523,7 +595,7 @@ class Core:
             else:
                 y = self.channel(item, item.down, y, "down")
                 item.y = y
-                self.top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(0, y)))
+                self.top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(item.x, y)))
                 y = self.channel(item, item.up, y + item.height, "up")
         self.height = y
 
@@ -533,7 +605,7 @@ class Core:
             return y
         places = {}
         for x, net in terminals:
-            places.setdefault(net, []).append(x)
+            places.setdefault(net, []).append(x + block.x)
         nets = sorted(places, key=lambda net: (net in ("vdd", "vss"), statistics.mean(places[net])))
         if side == "down":
             nets.reverse()
@@ -593,9 +665,9 @@ class Core:
             drawing.cuts(top, VIA2, x - w // 2 + 65, y - 135, x + w // 2 - 65, y + 135, 200, 200)
 
 
-def place_trunks(core, ports, fixed, extra):
+def place_trunks(core, ports, fixed, extra, blocked):
     """One m3 trunk for each net with more than one track, a tap rail, a port or a resistor end, at the
-    free place nearest the median of its terminals."""
+    free place nearest the median of its terminals, clear of the blocked m3."""
     spans, wanted = {}, {}
     for net, tracks in core.tracks.items():
         for track in tracks:
@@ -611,7 +683,8 @@ def place_trunks(core, ports, fixed, extra):
 
     def free(x, w, low, high):
         return all(other["low"] - 400 >= high or low >= other["high"] + 400
-                   or abs(other["x"] - x) >= (other["w"] + w) // 2 + TRUNK_SPACE for other in trunks.values())
+                   or abs(other["x"] - x) >= (other["w"] + w) // 2 + TRUNK_SPACE
+                   for other in [*trunks.values(), *blocked])
 
     for net in chosen:
         w = TRUNK_WIDTH.get(net, TRUNK)
@@ -625,6 +698,80 @@ def place_trunks(core, ports, fixed, extra):
                      and free(goal + sign * step, w, low, high))
         trunks[net] = {"x": x, "w": w, "low": low, "high": high}
     return trunks
+
+
+def count(drawing, cell, layer, x1, y1, x2, y2):
+    """Cuts of a layer within a box of a cell, its children included."""
+    shapes = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*layer)))
+    return (shapes & db.Region(db.Box(x1, y1, x2, y2))).count()
+
+
+def metal_paths(drawing, core, gm_block, trunks, plates, pin):
+    """Pieces of metal and cuts from each stage's sources to the vss pin, and from the g1 port to stage 1's
+    gate contacts, as weights on the kit's ohms a square and ohms a cut.
+
+    Path model: a stage sees the mean lift of its sources weighted by their currents. Each source region
+    carries the share of the stage's current that its fingers feed, through its mcons and via1s in parallel;
+    li and the m1 strap carry it only across the cuts, which lie along the same strap, so they count as
+    nothing, and so does the m2 plate, which its via2s cover evenly. A region's cuts count as their share
+    squared over their number. The m3 plate is fed evenly over its via2 rows and counts its metal down to
+    the pin whole and the fed rows a third. g1 is read the same way: the trunk from the label, the via2s of
+    its joint, the track fed to its pads (a third of their span, the rest whole), and each pad's via1, m1 drop
+    and mcon in parallel. Drawn widths are used, and the licons belong to the devices."""
+    cell, y0 = gm_block.cell, gm_block.y
+    paths, fingers = {}, {}
+    for number, (stage, plate) in enumerate(zip(gm_block.stages, plates), 1):
+        name = f"stage{number}"
+        feeds = {}
+        for chosen in stage["islands"]:
+            for finger, region in zip(chosen["names"], chosen["feeds"]):
+                if finger != "dummy":
+                    key = chosen["centres"][region], chosen["halves"][region]
+                    feeds[key] = feeds.get(key, 0) + 1
+        total = sum(feeds.values())
+        fingers[name] = sum(chosen["fingers"].get(f"xm{number}", 0) for chosen in stage["islands"])
+        pieces = {"mcon": 0.0, "via1": 0.0}
+        for (x, half), share in feeds.items():
+            for kind, layer in (("mcon", MCON), ("via1", VIA1)):
+                cuts = count(drawing, cell, layer, x - half, stage["plate"][1], x + half, gm_block.height)
+                if not cuts:
+                    raise SystemExit(f"{name}: no {kind} on the source at {x / 1000} um")
+                pieces[kind] += (share / total) ** 2 / cuts
+        paths[name] = [{"name": f"{name} source {kind}", "kind": kind, "weight": weight}
+                       for kind, weight in pieces.items()]
+        x1, y1, x2, y2 = plate
+        band = db.Region(core.top.shapes(drawing.layout.layer(*VIA2))) & db.Region(db.Box(x1, y1, x2, y2))
+        if band.is_empty():
+            raise SystemExit(f"{name}: no via2 on its plate")
+        low, high = band.bbox().bottom, band.bbox().top
+        paths[name] += [{"name": f"via2 {plate}", "kind": "via2", "weight": 1 / band.count()},
+                        {"name": f"met3 {plate}", "kind": "met3",
+                         "weight": metal.fed_length(pin[3], low, high) / (x2 - x1)}]
+    paths["shared"] = metal.shared(paths["stage1"], paths["stage2"])
+
+    # g1 from its label to stage 1's gate contacts
+    tracks = core.tracks["g1"]
+    if len(tracks) != 1:
+        raise SystemExit(f"g1: {len(tracks)} tracks where one was drawn")
+    track, trunk = tracks[0], trunks["g1"]
+    y, h, x, w = track["y"], track["h"], trunk["x"], trunk["w"]
+    joint = count(drawing, core.top, VIA2, x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    pads = sorted(track["xs"])
+    share = 1 / len(pads)
+    pieces = {"via1": 0.0, "met1": 0.0, "mcon": 0.0}
+    for pad in pads:
+        for kind, layer, place, where in (("via1", VIA1, core.top, y), ("mcon", MCON, cell, CONTACT_Y)):
+            cuts = count(drawing, place, layer, pad - (gm_block.x if place is cell else 0) - 100, where - 100,
+                         pad - (gm_block.x if place is cell else 0) + 100, where + 100)
+            if not cuts:
+                raise SystemExit(f"g1: no {kind} at the pad at {pad / 1000} um")
+            pieces[kind] += share ** 2 / cuts
+        pieces["met1"] += share ** 2 * (y0 + CONTACT_Y - y) / STRIP
+    paths["g1"] = [{"name": "g1 trunk", "kind": "met3", "weight": abs((trunk["low"] + trunk["high"]) / 2 - y) / w},
+                   {"name": "g1 joint", "kind": "via2", "weight": 1 / joint},
+                   {"name": "g1 track", "kind": "met2", "weight": metal.fed_length(x, pads[0], pads[-1]) / h}]
+    paths["g1"] += [{"name": f"g1 pads {kind}", "kind": kind, "weight": weight} for kind, weight in pieces.items()]
+    return paths, fingers
 
 
 def main():
@@ -650,7 +797,8 @@ def main():
     arrays = array_rows(drawing, dac)
     passing = pass_row(drawing, passes)
     rows = [gm_block, mirror, logic_n, logic_p, cascode, *arrays, passing]
-    width = max(row.width for row in rows)
+    gm_block.x = GM_SHIFT
+    width = max(row.x + row.width for row in rows)
     resistor = poly_resistor(drawing, "xrbias", dac["xrbias"], width - 3000)
     blocks = rows + [resistor]
     print("ligain_core: " + ", ".join(f"{block.cell.name} {block.width / 1000:.1f} um" for block in blocks))
@@ -695,8 +843,19 @@ def main():
     fixed = {"vss": left + 1500, "vdd": right - 1500}
     for number, net in enumerate(sorted(extra)):
         fixed[net] = 500 + number * (TRUNK + TRUNK_SPACE)
-    trunks = place_trunks(core, set(ports), fixed, extra)
+    plates = [(gm_block.x + stage["left"], PIN[0], gm_block.x + stage["right"], gm_block.y + gm_block.height - 420)
+              for stage in gm_block.stages]
+    pin = (fixed["vss"] - TRUNK_WIDTH["vss"] // 2, PIN[0], plates[-1][2], PIN[1])
+    # m3 over 3 um wide keeps 0.4 um from other m3, so the plates and the pin are blocked with 0.1 um more
+    blocked = [{"x": (x1 + x2) / 2, "w": x2 - x1 + 200, "low": y1, "high": y2} for x1, y1, x2, y2 in plates + [pin]]
+    trunks = place_trunks(core, set(ports), fixed, extra, blocked)
     core.draw(trunks)
+
+    # return each stage through its own m3 plate straight down to the vss pin along the bottom edge
+    for (x1, y1, x2, y2), stage in zip(plates, gm_block.stages):
+        drawing.box(core.top, MET3, x1, y1, x2, y2)
+        drawing.cuts(core.top, VIA2, x1 + 85, gm_block.y + stage["plate"][1] + 85, x2 - 85, y2 - 65, 200, 200)
+    drawing.box(core.top, MET3, *pin)
 
     # strap the resistor ends to their trunks
     for (x, y), net in ends:
@@ -712,12 +871,24 @@ def main():
         if port not in trunks:
             raise SystemExit(f"port {port} has no trunk")
         trunk = trunks[port]
-        drawing.label(core.top, MET3_LABEL, port, trunk["x"], (trunk["low"] + trunk["high"]) // 2)
+        spot = (trunk["x"], (trunk["low"] + trunk["high"]) // 2)
+        if port == "vss":
+            spot = ((plates[0][2] + plates[1][0]) // 2, (pin[1] + pin[3]) // 2)
+        drawing.label(core.top, MET3_LABEL, port, *spot)
 
-    # write the GDS
+    # metal of the stages' returns and of g1
+    paths, fingers = metal_paths(drawing, core, gm_block, trunks, plates, pin)
+    for corner in metal.CORNER_FILES:
+        unit = metal.units(corner)
+        print(f"ligain_core: metal at res {corner}, 27 C: "
+              + ", ".join(f"{name} {metal.resistance(pieces, unit):.3f} ohm" for name, pieces in paths.items()))
+
+    # write the GDS and the paths beside it
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
+    record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths}
+    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
     box = core.top.dbbox()
     print(f"ligain_core: {box.width():.1f} x {box.height():.1f} um, {len(trunks)} trunks, wrote {out}")
 

@@ -1,0 +1,52 @@
+# Metal in the gain stages' returns and the g1 route
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import metal  # noqa: E402
+
+LAYOUT = ROOT / "build/layout"
+
+
+def stage_fingers(netlist):
+    """Fingers of stage 1 (g1 to d1) and stage 2 (d1 to d2) in the extracted core."""
+    body = re.search(r"(?ms)^\.subckt ligain_core\b.*?^\.ends", netlist)
+    if not body:
+        raise metal.KitError("the netlist holds no ligain_core")
+    found = {"stage1": 0, "stage2": 0}
+    for drain, gate, source in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s",
+                                          body[0], re.I):
+        ends = {drain, source}
+        if gate == "g1" and ends == {"d1", "vss"}:
+            found["stage1"] += 1
+        elif gate == "d1" and ends == {"d2", "vss"}:
+            found["stage2"] += 1
+    return found
+
+
+def main():
+    corner, temp = os.environ["SIGNOFF_RES"], float(os.environ["SIGNOFF_TEMP"])
+    print(f"core_metal: paths of {LAYOUT / 'ligain_core.gds'} at res {corner}, {temp:g} C")
+    record = metal.load(LAYOUT / "ligain_core_metal.json", LAYOUT / "ligain_core.gds")
+
+    # check the path model's fingers against the extraction
+    extracted = stage_fingers(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if extracted != record.get("fingers"):
+        raise metal.KitError(f"the paths count {record.get('fingers')} fingers, the extraction {extracted}")
+
+    unit = metal.units(corner, temp)
+    for name in ("stage1", "stage2", "shared", "g1"):
+        if name not in record["paths"]:
+            raise metal.KitError(f"no path {name} in the record")
+        print(f"{name}_ohm = {metal.resistance(record['paths'][name], unit):.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except metal.KitError as error:
+        sys.exit(f"core_metal: {error}")
