@@ -43,7 +43,7 @@ xcore vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d
 
 .control
 set num_threads=1
-echo "core_dac: DAC disabled, then codes 0, 16 and 31"
+echo "core_dac: DAC disabled, then every code from 0 to 31"
 alterparam enable = 0
 reset
 op
@@ -51,27 +51,16 @@ let i_off = i(vrep)
 set i_off = $&i_off
 alterparam enable = 1
 
-alterparam code = 0
-reset
-op
-let i_low = (i(vrep) - $i_off)*1e6
-echo "idac_code0_ua = $&i_low"
-set i_low = $&i_low
-
-alterparam code = 16
-reset
-op
-let i_mid = (i(vrep) - $i_off)*1e6
-echo "idac_code16_ua = $&i_mid"
-set i_mid = $&i_mid
-
-alterparam code = 31
-reset
-op
-let i_high = (i(vrep) - $i_off)*1e6
-echo "idac_code31_ua = $&i_high"
-
-let lsb_pct = 100*(i_high - $i_low)/31/$i_mid
-echo "lsb_pct = $&lsb_pct"
+* step through every code; the post script reads the currents
+set code = 0
+repeat 32
+  alterparam code = $code
+  reset
+  op
+  let i_code = (i(vrep) - $i_off)*1e6
+  echo "dac_code $code $&i_code"
+  let next = $code + 1
+  set code = $&next
+end
 .endc
 .end
