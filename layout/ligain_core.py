@@ -344,13 +344,17 @@ def stage_islands(gm, main, replica):
         fingers.insert(0, (odd[0], False))
     if len(odd) > 1:
         fingers.append((odd[1], True))
-    islands = [[("dummy", True)]] if fingers[0][1] is False else []
-    if fingers[0][1] is not False:
+
+    # close both ends with a dummy, on its own diffusion where the end is a drain
+    islands = []
+    if fingers[0][1]:
         fingers.insert(0, ("dummy", True))
-    if fingers[-1][1] is True:
+    else:
+        islands.append([("dummy", True)])
+    if fingers[-1][1]:
         islands += [fingers, [("dummy", True)]]
     else:
-        islands += [fingers + [("dummy", True)]]
+        islands.append(fingers + [("dummy", True)])
     made = [island(gm, chosen) for chosen in islands]
     for chosen in made:
         chosen["wide"] = {"vss"}
@@ -397,7 +401,8 @@ def gm_row(drawing, gm):
         for chosen in stage["islands"]:
             for net, x, half in zip(chosen["regions"], chosen["centres"], chosen["halves"]):
                 if net == "vss":
-                    drawing.cuts(block.cell, VIA1, x - half + 60, strap + 85, x + half - 60, block.height - 85, 150, 170)
+                    drawing.cuts(block.cell, VIA1, x - half + 60, strap + 85, x + half - 60, block.height - 85,
+                                 150, 170)
         stage["plate"] = (stage["left"], strap, stage["right"], block.height)
         drawing.box(block.cell, MET2, *stage["plate"])
     block.up = [(x, net) for x, net in block.up if net != "vss"]
@@ -760,12 +765,13 @@ def metal_paths(drawing, core, gm_block, trunks, plates, pin):
     share = 1 / len(pads)
     pieces = {"via1": 0.0, "met1": 0.0, "mcon": 0.0}
     for pad in pads:
-        for kind, layer, place, where in (("via1", VIA1, core.top, y), ("mcon", MCON, cell, CONTACT_Y)):
-            cuts = count(drawing, place, layer, pad - (gm_block.x if place is cell else 0) - 100, where - 100,
-                         pad - (gm_block.x if place is cell else 0) + 100, where + 100)
-            if not cuts:
+        inner = pad - gm_block.x
+        cuts = {"via1": count(drawing, core.top, VIA1, pad - 100, y - 100, pad + 100, y + 100),
+                "mcon": count(drawing, cell, MCON, inner - 100, CONTACT_Y - 100, inner + 100, CONTACT_Y + 100)}
+        for kind, number in cuts.items():
+            if not number:
                 raise SystemExit(f"g1: no {kind} at the pad at {pad / 1000} um")
-            pieces[kind] += share ** 2 / cuts
+            pieces[kind] += share ** 2 / number
         pieces["met1"] += share ** 2 * (y0 + CONTACT_Y - y) / STRIP
     paths["g1"] = [{"name": "g1 trunk", "kind": "met3", "weight": abs((trunk["low"] + trunk["high"]) / 2 - y) / w},
                    {"name": "g1 joint", "kind": "via2", "weight": 1 / joint},
@@ -797,6 +803,7 @@ def main():
     arrays = array_rows(drawing, dac)
     passing = pass_row(drawing, passes)
     rows = [gm_block, mirror, logic_n, logic_p, cascode, *arrays, passing]
+    # shift the gain row clear of the replica lifts' trunks at the left edge
     gm_block.x = GM_SHIFT
     width = max(row.x + row.width for row in rows)
     resistor = poly_resistor(drawing, "xrbias", dac["xrbias"], width - 3000)

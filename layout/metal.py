@@ -7,7 +7,8 @@ import re
 from pathlib import Path
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
-CORNER_FILES = {"typ": "parameters_res_nom.spice", "high": "parameters_res_high.spice", "low": "parameters_res_low.spice"}
+CORNER_FILES = {"typ": "parameters_res_nom.spice", "high": "parameters_res_high.spice",
+                "low": "parameters_res_low.spice"}
 CARDS = {"li": "sky130_fd_pr__res_generic_l1", "met1": "sky130_fd_pr__res_generic_m1",
          "met2": "sky130_fd_pr__res_generic_m2", "met3": "sky130_fd_pr__res_generic_m3",
          "met4": "sky130_fd_pr__res_generic_m4", "met5": "sky130_fd_pr__res_generic_m5",
