@@ -84,8 +84,8 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 | ligain_rf | Input series MIM (18 um) and 6.95 nH shunt coil, 9.85 nH and 7.0 nH drain coils tuned by MIMs to the rail, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), and the output match made of stage 2's drain coil and tank MIM with a 41.2 um series MIM |
 | ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz |
 | ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
-| ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input |
-| ligain_pass | 1000 um of pfet_01v8 at L = 0.15 um, ten cells of 10 fingers |
+| ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input, and a 5.0 pF Miller MIM |
+| ligain_pass | 1200 um of pfet_01v8 at L = 0.17 um, twelve cells of 10 fingers. The channel is longer than the minimum because at 0.15 um the device alone leaks 61 uA at ff and 125 C with enable low |
 | ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303 |
 | ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off, and a weak keeper of under 1 uA that holds it low while it has no bias, so that a missing reference ends the search on code 31 |
 | ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz |
@@ -99,7 +99,7 @@ The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2
 
 The trim logic has a self-checking Icarus testbench (benches/logic/) around ligain_ctrl and the model. It sweeps parts whose ideal code walks from 1 to 30, sticks the comparator high and low, drops test_en at each bit and in the start wait, drops enable during a search, and checks the trim pins in normal mode. It runs on each of the three fitted parameter sets, so the comparator's offset and delay and the rail's settling are those of the circuit. A copy of the controller with SETTLE_CYCLES of 3, set in a testbench of its own, must then miss codes on each set, which shows that the bench can see a search that outruns the rail. A second testbench holds enable low from time zero and counts unknown outputs with the clock running and stopped. The reset flops take a copy of enable from an always_comb, which runs once at time zero, so an enable that starts low resets them in simulation too. ligain_ctrl goes through OpenROAD-flow-scripts on sky130hd by flow/run.py (`make flow`), with a 10 MHz clock and a 5% derate, and is timed at ss_n40C_1v60 and ff_n40C_1v95 in the flow and at ss_100C_1v60 and ff_100C_1v95 after it. The kit has no 1.98 V or 125 C view, so the derate stands in for the last 30 mV and 25 C. The routed block holds 161 cells in 1699 um2. The flow's own LVS step is not run, because it fails as installed on sky130hd.
 
-The core is drawn by layout/ligain_core.py, a klayout.db script that reads every size from the cells, into build/layout/ligain_core.gds (`make layout`). Each replica's fingers are spread among its own stage's fingers in one row at the same orientation, with dummies at both ends. The met4 lifts are meanders under the met4 resistor marker. The pass device is ten islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror. The core measures 69.7 by 203.1 um. doc/ligain_core.png is drawn from the GDS by layout/plot.py (`make layout-png`).
+The core is drawn by layout/ligain_core.py, a klayout.db script that reads every size from the cells, into build/layout/ligain_core.gds (`make layout`). Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror. The core measures 69.7 by 201.6 um. doc/ligain_core.png is drawn from the GDS by layout/plot.py (`make layout-png`).
 
 ![ligain_core](doc/ligain_core.png)
 
@@ -148,7 +148,8 @@ You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, 
 | `make touchstone` | Trims the part at each corner and writes Touchstone files from 0.5 to 5 GHz into build/touchstone/ |
 | `make datasheet-plots` | Renews the datasheet's figures (doc/datasheet_figures.md) and plots (doc/plots/) |
 | `make flow` | Runs ligain_ctrl through the OpenROAD flow into build/flow/ and prints its slack and violations |
-| `make crossings`, `make mismatch`, `make failure-modes` | Renew the records in doc/ that are too long for CI |
+| `make crossings`, `make mismatch`, `make failure-modes`, `make ground`, `make coils` | Renew the records in doc/ that are too long for CI |
+| `make model-params` | Renews the model's fitted parameter sets in rtl/ from the model bench at tt, slow and fast |
 
 CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml and ligain_core.toml), and prints signoff/pending. The sizing script, the tests and ligain_core.toml run beside ligain.toml, and their output follows its own.
 
