@@ -245,7 +245,8 @@ the run that covers the case, and a case whose check still misses stands in sign
        script computes the metal in series with each stage's sources, in the
        shared return and on g1 from its own shapes and the kit's sheet
        resistances, and a bench prints them at each resistor corner.
-     - core_metal rows in signoff/ligain_core.toml
+     - stage1_metal, stage2_metal and shared_return (bench core_metal) in
+       signoff/ligain_core.toml
    * - D3
      - The mismatch row ran at 27 C only, where the 27 C search cancels the
        mismatch by construction.

@@ -100,6 +100,46 @@ The input sits near 76 ohm, so its reflection is -11.7 to -13.5 dB at 2.45 GHz, 
 
 `make touchstone` writes Touchstone files of the trimmed part from 0.5 to 5 GHz at each corner into build/touchstone/, for your own system simulation. They are not kept in the repository.
 
+## Package ground
+
+Every figure in this datasheet holds with vss returned to board ground through 0.2 nH and 0.05 ohm, several downbonds to an exposed paddle, and with the RF ports, the supply and the reference on board ground. The ground inductance sits in series with both stages' sources and the decoupling, so it sets the gain, the input match and the stability. The ground record (doc/ground.md, `make ground`) trims the part at tt and then sweeps the ground inductance.
+
+| Ground inductance | Lowest K | S21 at 2.45 GHz | Worst S11 in band |
+|---|---|---|---|
+GROUND_ROWS
+
+K stays above 1 and S21 at least 12 dB up to GROUND_LIMIT nH. Keep the package's ground below that, and near 0.2 nH, because the input match is tuned with the ground in place and S11 rises toward -7 dB as the ground inductance falls to zero.
+
+## Coils
+
+The coils are lumped models with a Q of 10 at 2.45 GHz, and their series metal is the kit's met5 resistor at 1 ohm per nH.
+
+| Coil | Role | Inductance |
+|---|---|---|
+| xlin | input match, shunt to the gate bias | 6.95 nH |
+| xl1 | stage 1 load | 9.85 nH |
+| xl2 | stage 2 load and the shunt arm of the output match | 7.0 nH |
+
+The coil record (doc/coils.md, `make coils`) adds a winding capacitance across every coil and lowers the self-resonance. COILS_TEXT
+
+## Reference current
+
+After trim the chain current follows iref one for one, because the DAC and the trip point both scale with it. The trim takes out the reference's error at 27 C, and its drift after trim, its output resistance and its compliance are yours. The reference bench trims at code 16 on the pins, feeds iref from a 1 Mohm source, and steps it by 5% (reference bench, REFERENCE_RUN).
+
+| Figure | tt | Worst over the corners and -40 to 125 C | Requirement |
+|---|---|---|---|
+REFERENCE_ROWS
+
+The source must deliver 20 uA into the iref pin at up to 1.35 V with a 1.62 V supply. An output resistance of at least 0.36 Mohm keeps the added chain current error within 0.5%, because the pin moves by up to 36 mV from the trim point over supply and temperature. The pin keeps taking the reference current while enable is low, since the reference diode has no switch, so turn the reference off too if you need the least off current.
+
+## Off state
+
+With enable low the error amplifier pulls the pass gate to vdd, the DAC, the comparator and the amplifier lose their bias, and the logic resets. The supply current is then the subthreshold leakage of the off devices, mostly the 1200 um pass device and the DAC's code inverters.
+
+IDLE_ROWS
+
+The rail is not driven while off. It floats to where the pass device's leakage equals the subthreshold current of the gain stages and replicas, whose gates and drains both sit on the rail, which is 0.18 V at tt, 0.31 V at slow and 0.36 V at fast (idle bench, IDLE_RUN). The pass device is drawn at L = 0.17 um, not the minimum, to keep this leakage low at fast and 125 C (doc/failures/idle_current_fast.md).
+
 ## Curves
 
 The curves come from the datasheet record (`make datasheet-plots`, commit 970b9db), with the core extracted.
