@@ -31,3 +31,5 @@ F2 stays in signoff/ligain.toml as it was planned, and its miss stands in signof
 ## Caught after the resize for the package ground
 
 The sizing search with the package ground and the crossed passives made the input MIM an 18 um square and the output MIM a 41.2 um one, 5.2 times apart in area. With them exchanged, the model's lowest S21 after trim falls to 10.55 dB at tt, 10.05 dB at slow and 9.72 dB at fast on the model bench before it fitted its timing (commit 43c3aad), and to 9.72 dB at tt, 10.02 dB at slow and 9.09 dB at fast on the bench that fits it (commit 467de06), below 12 dB at every corner in both, with the patch applied to a copy. The resize was made for the ground, not for the fault.
+
+The same resize brought the two drain coils to 9.85 and 7.0 nH, 1.4 times apart. With them exchanged the model's lowest S21 after trim falls only to 14.28 dB at tt, 13.60 dB at slow and 14.72 dB at fast, so that second fault is no longer caught by model_s21 (CI run of commit dd74746). It stays in the configuration and stands in signoff/pending.
