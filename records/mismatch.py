@@ -13,7 +13,7 @@ SENSE_DROP_MV = 150
 
 
 TEMPERATURES = (-40, 27, 125)
-RUN = re.compile(r"tt(?:_temp_(-?\d+))?_sample_(\d+)(?:_temp_(-?\d+))?")
+RUN = re.compile(r"tt(?:_temp_(-?[\d.]+))?_sample_(\d+)(?:_temp_(-?[\d.]+))?")
 
 
 def trimmed_samples(count):
@@ -24,7 +24,7 @@ def trimmed_samples(count):
         match = RUN.fullmatch(run.name)
         if not match:
             continue
-        temp = int(match.group(1) or match.group(3) or 27)
+        temp = round(float(match.group(1) or match.group(3) or 27))
         number = int(match.group(2))
         log = run / "command.log"
         if temp not in found or number > count or not log.exists():

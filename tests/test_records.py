@@ -125,3 +125,19 @@ def test_figure_in_deck_log():
         common.figure_in(CASES / "garbled" / "run.log", "offset_mv")
     with pytest.raises(common.RecordError):
         common.figure_in(CASES / "run" / "run.log", "offset_high_cm_mv")
+
+
+def test_mismatch_run_names_and_drift():
+    print("checking the mismatch record's run names and its drift from 27 C")
+    import mismatch
+    assert mismatch.RUN.fullmatch("tt_temp_-40.0_sample_12").groups()[:2] == ("-40.0", "12")
+    assert mismatch.RUN.fullmatch("tt_sample_3").group(2) == "3"
+    assert mismatch.RUN.fullmatch("tt_temp_125.0") is None
+    samples = {27: {1: {"current_ma": 6.0}, 2: {"current_ma": 5.9}},
+               -40: {1: {"current_ma": 6.06}, 2: {"current_ma": 5.9}},
+               125: {1: {"current_ma": 5.94}, 2: {"current_ma": 5.959}}}
+    lines = mismatch.drift_lines(samples)
+    cold = next(line for line in lines if line.startswith("| -40 C"))
+    hot = next(line for line in lines if line.startswith("| 125 C"))
+    assert "+0.00% | +1.00%" in cold
+    assert "-1.00% | +1.00%" in hot

@@ -106,9 +106,13 @@ Every figure in this datasheet holds with vss returned to board ground through 0
 
 | Ground inductance | Lowest K | S21 at 2.45 GHz | Worst S11 in band |
 |---|---|---|---|
-GROUND_ROWS
+| 0 nH | 5.08 | 17.62 dB | -7.31 dB |
+| 0.2 nH (the package of every bench) | 2.05 | 16.21 dB | -12.25 dB |
+| 0.5 nH | 1.52 | 15.09 dB | -16.94 dB |
+| 0.7 nH | 1.16 | 14.65 dB | -17.94 dB |
+| 1 nH | 0.85 | 14.20 dB | -17.54 dB |
 
-K stays above 1 and S21 at least 12 dB up to GROUND_LIMIT nH. Keep the package's ground below that, and near 0.2 nH, because the input match is tuned with the ground in place and S11 rises toward -7 dB as the ground inductance falls to zero.
+K stays above 1 and S21 at least 12 dB up to 0.7 nH, the largest value swept before K falls below 1 at 1 nH (ground record at tt, commit 44d6b23). Keep the package's ground below that, and near 0.2 nH, because the input match is tuned with the ground in place and S11 rises toward -7 dB as the ground inductance falls to zero.
 
 ## Coils
 
@@ -120,15 +124,19 @@ The coils are lumped models with a Q of 10 at 2.45 GHz, and their series metal i
 | xl1 | stage 1 load | 9.85 nH |
 | xl2 | stage 2 load and the shunt arm of the output match | 7.0 nH |
 
-The coil record (doc/coils.md, `make coils`) adds a winding capacitance across every coil and lowers the self-resonance. COILS_TEXT
+The coil record (doc/coils.md, `make coils`) adds a winding capacitance across every coil and lowers the self-resonance from none to 4 GHz (coil record at tt, commit 44d6b23). K stays above 1 and S21 at least 12 dB over the whole sweep, down to 4 GHz, where K is 1.14 and S21 15.03 dB. The input match is the first to suffer: S11 stays below -7 dB down to a self-resonance of 6 GHz (-8.55 dB) and reaches -6.96 dB at 5 GHz. Every coil must therefore resonate at 6 GHz or above.
 
 ## Reference current
 
-After trim the chain current follows iref one for one, because the DAC and the trip point both scale with it. The trim takes out the reference's error at 27 C, and its drift after trim, its output resistance and its compliance are yours. The reference bench trims at code 16 on the pins, feeds iref from a 1 Mohm source, and steps it by 5% (reference bench, REFERENCE_RUN).
+After trim the chain current follows iref one for one, because the DAC and the trip point both scale with it. The trim takes out the reference's error at 27 C, and its drift after trim, its output resistance and its compliance are yours. The reference bench trims at code 16 on the pins, feeds iref from a 1 Mohm source, and steps it by 5% (reference bench at the three corners and at -40 and 125 C, run of commit 44d6b23).
 
 | Figure | tt | Worst over the corners and -40 to 125 C | Requirement |
 |---|---|---|---|
-REFERENCE_ROWS
+| Chain current's sensitivity to the pin current | 0.988 | 0.972 (slow, 125 C) | 0.9 to 1.1 (own row) |
+| Chain current's sensitivity to the source's current, 1 Mohm source | 0.962 | 0.941 (slow, 125 C) | |
+| iref pin voltage | 1.222 V | 1.136 V (fast, -40 C) to 1.347 V (slow, 125 C) | source compliance |
+| Pin voltage shift from the trim point (1.8 V, 27 C) | 0 mV | +36.1 mV (slow, 125 C) | |
+| Chain settling after the 5% step, within 10% | 0.35 us | 0.40 us (fast) | |
 
 The source must deliver 20 uA into the iref pin at up to 1.35 V with a 1.62 V supply. An output resistance of at least 0.36 Mohm keeps the added chain current error within 0.5%, because the pin moves by up to 36 mV from the trim point over supply and temperature. The pin keeps taking the reference current while enable is low, since the reference diode has no switch, so turn the reference off too if you need the least off current.
 
@@ -136,9 +144,15 @@ The source must deliver 20 uA into the iref pin at up to 1.35 V with a 1.62 V su
 
 With enable low the error amplifier pulls the pass gate to vdd, the DAC, the comparator and the amplifier lose their bias, and the logic resets. The supply current is then the subthreshold leakage of the off devices, mostly the 1200 um pass device and the DAC's code inverters.
 
-IDLE_ROWS
+| Corner | Supply current, enable low | Rail while off | Limit (own rows) |
+|---|---|---|---|
+| tt | 0.004 uA | 0.18 V | at most 1 uA, and 15 uA |
+| slow | 0.0005 uA | 0.31 V | at most 1 uA, and 15 uA |
+| fast | 7.57 uA | 0.36 V | at most 15 uA |
 
-The rail is not driven while off. It floats to where the pass device's leakage equals the subthreshold current of the gain stages and replicas, whose gates and drains both sit on the rail, which is 0.18 V at tt, 0.31 V at slow and 0.36 V at fast (idle bench, IDLE_RUN). The pass device is drawn at L = 0.17 um, not the minimum, to keep this leakage low at fast and 125 C (doc/failures/idle_current_fast.md).
+The figures come from the idle bench, a 2 us transient with the clock stopped and the trim pins at 31, in the CI run of commit dd74746, with the core extracted. The 15 uA bound leaves room for the leakage at fast and less than one 20 uA bias branch, so a branch left on fails it at every corner.
+
+The rail is not driven while off. It floats to where the pass device's leakage equals the subthreshold current of the gain stages and replicas, whose gates and drains both sit on the rail, which is 0.18 V at tt, 0.31 V at slow and 0.36 V at fast (idle bench, CI run of commit dd74746). The pass device is drawn at L = 0.17 um, not the minimum, to keep this leakage low at fast and 125 C (doc/failures/idle_current_fast.md).
 
 ## Curves
 

@@ -3,16 +3,16 @@
 
 The part's vss returns to the board through the package. Every bench models that return as 0.2 nH and 0.05 ohm (several downbonds to an exposed paddle), with the RF ports, the supply and the reference on board ground. This record trims the part at tt with that ground, then holds the trimmed code on the pins and sweeps the ground inductance with the resistance kept at 0.05 ohm, so that you can see how much ground your package may have.
 
-The figures come from `signoff sim records/ligain_datasheet.toml ground --corner tt --out build/records/ground` on commit dc42e79 (2026-12-22), 2.4 minutes of wall time, with the core (ligain_core) as Magic extracts it and the other blocks on the schematic, at tt (1.8 V, 27 C), trim code 16. K and |delta| are taken from 0.1 to 10 GHz in 50 MHz steps. You can renew the record with `make ground`.
+The figures come from `signoff sim records/ligain_datasheet.toml ground --corner tt --out build/records/ground` on commit 44d6b23 (2026-12-23), 2.6 minutes of wall time, with the core (ligain_core) as Magic extracts it and the other blocks on the schematic, at tt (1.8 V, 27 C), trim code 16. K and |delta| are taken from 0.1 to 10 GHz in 50 MHz steps. You can renew the record with `make ground`.
 
 | Ground inductance (nH) | Lowest K | Highest \|delta\| | S21 at 2.45 GHz (dB) | Worst S11, 2.4 to 2.5 GHz (dB) |
 |---|---|---|---|---|
-| 0 | 4.963 | 0.9952 | 17.64 | -7.30 |
-| 0.1 | 2.613 | 0.9952 | 16.82 | -9.96 |
-| 0.2 | 2.038 | 0.9952 | 16.22 | -12.27 |
-| 0.3 | 1.781 | 0.9952 | 15.75 | -14.24 |
-| 0.5 | 1.436 | 0.9952 | 15.09 | -16.95 |
-| 0.7 | 1.074 | 0.9952 | 14.64 | -17.90 |
-| 1 | 0.768 | 0.9952 | 14.19 | -17.45 |
+| 0 | 5.082 | 0.9952 | 17.62 | -7.31 |
+| 0.1 | 2.637 | 0.9952 | 16.81 | -9.95 |
+| 0.2 | 2.053 | 0.9952 | 16.21 | -12.25 |
+| 0.3 | 1.795 | 0.9952 | 15.75 | -14.21 |
+| 0.5 | 1.523 | 0.9952 | 15.09 | -16.94 |
+| 0.7 | 1.162 | 0.9953 | 14.65 | -17.94 |
+| 1 | 0.848 | 0.9953 | 14.20 | -17.54 |
 
 K stays above 1 and S21 at least 12 dB up to 0.7 nH of package ground, the largest value swept before the first that fails.
