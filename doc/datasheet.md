@@ -43,35 +43,36 @@ The search returns the code whose chain current lies nearest below the trip poin
 
 ## Performance
 
-Every figure below names its run and its source. "Extracted core" means the whole circuit with ligain_core as Magic extracts it, with its wiring capacitance, and the other blocks as transistor schematics with estimated wire loads. "Model" means the real-number model fitted at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The part is trimmed at 27 C and 1.8 V and measured at the corner's supply and temperature, and the rows with temperatures are run at -40, 27 and 125 C at every corner. The CI run is that of commit 72b1c4d, and the datasheet record is that of commit 970b9db (doc/datasheet_figures.md).
+Every figure below names its run and its source. "Extracted core" means the whole circuit with ligain_core as Magic extracts it, with its wiring capacitance, and the other blocks as transistor schematics with estimated wire loads. "Model" means the real-number model fitted at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The part is trimmed at 27 C and 1.8 V and measured at the corner's supply and temperature, and the rows with temperatures are run at -40, 27 and 125 C at every corner. Every bench returns vss to board ground through the package ground of 0.2 nH and 0.05 ohm (see Package ground). The CI run is that of commit dd74746, and the datasheet record is that of commit 44d6b23 (doc/datasheet_figures.md).
 
 | Parameter | Condition | tt | Worst over the corners | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| S21 at 2.45 GHz | after trim, -40 to 125 C | 14.34 to 16.68 dB | 14.10 dB (slow, 125 C) | at least 12 dB | extracted core | CI |
-| S21 spread | every corner and temperature | | 3.30 dB (14.10 to 17.39 dB) | at most 4 dB | extracted core | CI |
-| S21 after trim | -40 to 125 C in 5 C steps | 14.23 dB (125 C) | 13.99 dB (slow, 125 C) | at least 12 dB | model | CI |
-| Model against transistors | S21 at the trimmed code, -10 and 85 C | 0.07 dB | 0.11 dB (fast) | within 1 dB | model and extracted core | CI |
-| S11 | 2.4 to 2.5 GHz | -11.97 dB | -11.31 dB (slow) | below -7 dB | extracted core | CI |
-| S22 | 2.4 to 2.5 GHz | -16.04 dB | -14.20 dB (slow) | below -10 dB (own limit) | extracted core | CI |
-| Rollett K | 0.1 to 10 GHz, codes 0, 16, 31, -40 and 125 C | 3.01 | 2.99 (fast, -40 C) | above 1 | extracted core | CI |
-| Rollett \|delta\| | same | | 0.9983 (fast, 125 C) | below 1 | extracted core | CI |
-| Chain current after trim | | 5.97 mA (code 16) | 5.97 to 6.05 mA | 5.64 to 6.36 mA | extracted core | CI |
-| Chain current after trim | 8 mismatch samples at tt | 5.94 to 6.03 mA | | 5.64 to 6.36 mA | extracted core | CI |
-| Chain current, supply drift | 1.8 V to the corner's supply, 27 C | 0% | -0.29% (slow) | within 1.7% (own limit) | extracted core | CI |
-| Chain current, temperature drift | 27 C to -40 and 125 C, 1.8 V | | +0.60% (fast, 125 C) | within 1.5% (own limit) | extracted core | CI |
-| Chain current | codes 0 and 31 | 4.38 and 7.45 mA | 4.39 and 7.47 mA (slow), 4.45 and 7.55 mA (fast) | | extracted core | datasheet record |
-| Rail loop phase margin | codes 0 and 31 | | 81.4 deg (fast) | at least 50 deg | extracted core | CI |
-| Rail settling to 1% after enable | codes 0 and 31 | | 0.41 us (fast) | at most 2 us | extracted core | CI |
-| Power | 1.8 V, 27 C, code 31, test mode off | 15.10 mW | | at most 24 mW | extracted core | CI |
-| Self-trimmed gain of a -40 dBm tone | whole circuit with the logic | 15.43 dB | 14.19 dB (fast) | at least 12 dB | extracted core | CI |
-| Output 1 dB compression | read 6 ns into each power step | -4.38 dBm | | above -5 dBm (stretch) | extracted core | CI |
-| Noise figure | code 16, estimated from .noise | 4.28 dB | | below 6 dB (stretch) | extracted core | CI |
-| Supply current, enable low | transient | 0.047 uA | 64.9 uA (fast, outside CI) | below 1 uA at tt (own limit) | extracted core | CI; doc/failure_modes.md |
+| S21 at 2.45 GHz | after trim, -40 to 125 C | 14.95 to 17.46 dB | 14.11 dB (slow, 125 C) | at least 12 dB | extracted core | CI |
+| S21 spread | every corner and temperature | | 3.46 dB (14.11 to 17.57 dB) | at most 4 dB | extracted core | CI |
+| S21 after trim | -40 to 125 C in 5 C steps | 14.84 dB (125 C) | 14.01 dB (slow, 125 C) | at least 12 dB | model | CI |
+| Model against transistors | S21 at the trimmed code, -10 and 85 C | 0.12 dB | 0.13 dB (fast) | within 1 dB | model and extracted core | CI |
+| S11 | 2.4 to 2.5 GHz | -12.25 dB | -10.55 dB (slow) | below -7 dB | extracted core | CI |
+| S22 | 2.4 to 2.5 GHz | -14.23 dB | -14.08 dB (fast) | below -10 dB (own limit) | extracted core | CI |
+| Rollett K | 0.1 to 10 GHz, codes 0, 16, 31, -40 and 125 C | 1.69 | 1.64 (fast, -40 C) | above 1 | extracted core | CI |
+| Rollett \|delta\| | same | 0.9958 | 0.9966 (fast, -40 C) | below 1 | extracted core | CI |
+| Chain current after trim | -40 to 125 C | 5.96 to 5.97 mA (code 16) | 5.93 to 6.04 mA | 5.64 to 6.36 mA | extracted core | CI |
+| Chain current after trim | 8 mismatch samples at tt, -40, 27 and 125 C | 5.95 to 6.08 mA | | 5.64 to 6.36 mA | extracted core | CI |
+| Chain current, supply drift | 1.8 V to the corner's supply, 27 C | 0% | -0.28% (slow) | within 1.7% (own limit) | extracted core | CI |
+| Chain current, temperature drift | 27 C to -40 and 125 C, 1.8 V | | +0.57% (fast, 125 C) | within 1.5% (own limit) | extracted core | CI |
+| Chain current | codes 0 and 31 | 4.38 and 7.44 mA | 4.38 and 7.44 mA (slow), 4.45 and 7.54 mA (fast) | | extracted core | datasheet record |
+| Chain current's sensitivity to iref | after trim, 5% step | 0.988 | 0.972 (slow, 125 C) | 0.9 to 1.1 (own limit) | extracted core | CI; reference bench |
+| Rail loop phase margin | codes 0 and 31 | 84.5 deg | 80.5 deg (fast) | at least 50 deg | extracted core | CI |
+| Rail settling to 1% after enable | codes 0 and 31 | 0.32 us | 0.39 us (fast) | at most 2 us | extracted core | CI |
+| Power | 1.8 V, 27 C, code 31, test mode off | 15.05 mW | | at most 24 mW | extracted core | CI |
+| Self-trimmed gain of a -40 dBm tone | whole circuit with the logic | 16.18 dB | 15.38 dB (fast) | at least 12 dB | extracted core | CI |
+| Output 1 dB compression | read 6 ns into each power step | -3.99 dBm | | above -5 dBm (stretch) | extracted core | CI |
+| Noise figure | code 16, estimated from .noise | 3.75 dB | | below 6 dB (stretch) | extracted core | CI |
+| Supply current, enable low | transient, clock stopped | 0.004 uA | 7.57 uA (fast) | 1 uA at tt and slow, 15 uA everywhere (own limits) | extracted core | CI |
 | Search time | test_en to done, 10 MHz | 5.45 us | | | extracted core | CI |
 | Logic setup slack | 10 MHz, 5% derate | | 56.20 ns | at least 0 ns | routed logic | CI |
 | Logic hold slack | same | | 0.095 ns | at least 0 ns | routed logic | CI |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The compression point is read before the bias loop has followed the drive (doc/failures/p1db_dwell.md). The supply current with enable low meets its limit at tt but reads 64.9 uA at fast and 125 C, which stands in signoff/pending.
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The compression point is read before the bias loop has followed the drive (doc/failures/p1db_dwell.md). With enable low the supply current is the subthreshold leakage of the off devices (see Off state).
 
 ## Offsets and trim
 
@@ -88,15 +89,15 @@ The codes found span 12 to 21, and no sample ends on the reject codes 0 or 31. O
 
 ## Matching
 
-Both ports are matched to 50 ohm in the band at every corner. The input match is a series MIM and a shunt coil to the rail, and the output match is stage 2's drain coil and tank MIM with a series MIM. The table gives each port's impedance at 2.45 GHz with the other port in 50 ohm (datasheet record, commit 970b9db).
+Both ports are matched to 50 ohm in the band at every corner, with the package ground in place. The input match is a series MIM and a shunt coil to the rail, and the output match is stage 2's drain coil and tank MIM with a series MIM. The table gives each port's impedance at 2.45 GHz with the other port in 50 ohm (datasheet record, commit 44d6b23).
 
 | Corner | S11, 2.4 to 2.5 GHz | Input impedance | S22, 2.4 to 2.5 GHz | Output impedance |
 |---|---|---|---|---|
-| tt | -11.97 dB | 76.7 + j13.5 ohm | -16.04 dB | 60.3 + j11.8 ohm |
-| slow | -11.31 dB | 76.2 + j20.3 ohm | -14.20 dB | 61.7 + j17.2 ohm |
-| fast | -12.72 dB | 76.3 + j4.5 ohm | -19.00 dB | 58.1 + j5.3 ohm |
+| tt | -12.25 dB | 37.2 + j14.8 ohm | -14.23 dB | 73.3 - j4.5 ohm |
+| slow | -10.55 dB | 39.6 + j22.9 ohm | -14.35 dB | 72.5 - j4.2 ohm |
+| fast | -14.11 dB | 35.2 + j3.3 ohm | -14.08 dB | 74.0 - j4.5 ohm |
 
-The input sits near 76 ohm, so its reflection is -11.7 to -13.5 dB at 2.45 GHz, inside the -7 dB of the specification but with less margin than the output. You need no external match on a 50 ohm line. If the part drives or is driven by another impedance, add that match outside ligain. The match is tuned a little low (S11 is best near 2.0 to 2.2 GHz), so keep the series inductance of the bond wires and package on rfin small, because it moves the input further from 50 ohm at 2.45 GHz.
+The input sits near 35 to 40 ohm with a little series inductance, which the package ground adds, and the output near 73 ohm. You need no external match on a 50 ohm line. If the part drives or is driven by another impedance, add that match outside ligain. The input match is tuned with the 0.2 nH ground in place, so a package with much less ground inductance moves S11 toward -7 dB (see Package ground), and extra series inductance of the bond wires on rfin moves the input further from 50 ohm at 2.45 GHz.
 
 `make touchstone` writes Touchstone files of the trimmed part from 0.5 to 5 GHz at each corner into build/touchstone/, for your own system simulation. They are not kept in the repository.
 
@@ -156,7 +157,7 @@ The rail is not driven while off. It floats to where the pass device's leakage e
 
 ## Curves
 
-The curves come from the datasheet record (`make datasheet-plots`, commit 970b9db), with the core extracted.
+The curves come from the datasheet record (`make datasheet-plots`, commit 44d6b23), with the core extracted and the package ground in place.
 
 ![S21 and S11 against frequency at the three corners](plots/s_parameters.png)
 
@@ -170,7 +171,7 @@ S21 after a 27 C trim against temperature comes from the real-number model, beca
 
 ## Layout
 
-The drawn core holds the gain transistors with their replicas, the pass device and the DAC, and measures 69.7 by 203.1 um. It passes DRC in KLayout and Magic and LVS against its schematic (signoff/ligain_core.toml, CI run of commit 72b1c4d). The coils, the MIMs of the matches, the error amplifier, the comparator, the sense resistors, the decoupling and the logic sit outside it.
+The drawn core holds the gain transistors with their replicas, the pass device and the DAC, and measures 69.7 by 201.6 um. It passes DRC in KLayout and Magic and LVS against its schematic (signoff/ligain_core.toml, CI run of commit dd74746). Each gain stage returns its sources through its own plates to the vss pin, a met3 bar along the core's bottom edge, with 0.24 ohm or less of metal and cuts in series with stage 1's sources and 0.12 ohm with stage 2's at the high resistor corner. Join that bar to the package ground along its whole length under both stages, so that the stages share no return metal outside the core either. The coils, the MIMs of the matches, the error amplifier, the comparator, the sense resistors, the decoupling and the logic sit outside the core.
 
 ![ligain_core layout](ligain_core.png)
 
