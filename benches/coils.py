@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 import ligain_sim as sim
-from ground import label, last_passing, sweep
+from ground import report
 from trimmed import search
 
 # Self-resonance of every coil, from none (the cell as drawn) down to 4 GHz
@@ -31,23 +31,10 @@ def body():
     code, _ = search(settings)
     sim.log(f"search found code {code}")
 
-    settings = dict(settings, SIGNOFF_NETLIST=wound(settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"]))
-    results = sweep(settings, vdd, code, RESONANCE_GHZ, lambda value: f"\n.param coil_srf={value}g\n")
-    printed = {"trim_code": code}
-    for value in RESONANCE_GHZ:
-        result = results[value]
-        sim.log(f"self-resonance {value:g} GHz: K {result['k_min']:.3f}, |delta| {result['delta_max']:.4f}, "
-                f"S21 {result['s21_db']:.2f} dB, S11 {result['s11_db']:.2f} dB")
-        for key, number in result.items():
-            printed[f"srf_{label(value)}_{key}"] = number
-
     # The sweep runs down in frequency, so the last value that passes is the lowest self-resonance that holds
-    lowest = last_passing(RESONANCE_GHZ, results)
-    if lowest is None:
-        raise sim.BenchError("K or S21 fails already with coils that have no self-resonance in the sweep")
-    printed["srf_lowest_ghz"] = lowest
-    printed["srf_lowest_is_sweep_end"] = 1 if lowest == RESONANCE_GHZ[-1] else 0
-    return printed
+    settings = dict(settings, SIGNOFF_NETLIST=wound(settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"]))
+    return report(settings, vdd, code, RESONANCE_GHZ, lambda value: f"\n.param coil_srf={value}g\n", "srf", "ghz",
+                  "lowest")
 
 
 if __name__ == "__main__":

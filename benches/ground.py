@@ -64,6 +64,25 @@ def sweep(settings, vdd, code, values, extra):
         return dict(pool.map(one, values))
 
 
+def report(settings, vdd, code, values, extra, prefix, unit, limit):
+    """Sweep, log and print every value's figures, and the last value before the first that fails as the
+    limit, with a flag that says whether the sweep ended before anything failed."""
+    results = sweep(settings, vdd, code, values, extra)
+    printed = {"trim_code": code}
+    for value in values:
+        result = results[value]
+        sim.log(f"{prefix} {value:g} {unit}: K {result['k_min']:.3f}, |delta| {result['delta_max']:.4f}, "
+                f"S21 {result['s21_db']:.2f} dB, S11 {result['s11_db']:.2f} dB")
+        for key, number in result.items():
+            printed[f"{prefix}_{label(value)}_{key}"] = number
+    last = last_passing(values, results)
+    if last is None:
+        raise sim.BenchError(f"K or S21 fails already at the first {prefix} value, {values[0]:g} {unit}")
+    printed[f"{prefix}_{limit}_{unit}"] = last
+    printed[f"{prefix}_{limit}_is_sweep_end"] = 1 if last == values[-1] else 0
+    return printed
+
+
 def body():
     settings = sim.environment()
     vdd = float(settings["SIGNOFF_VDD"])
@@ -72,20 +91,8 @@ def body():
     code, _ = search(settings)
     sim.log(f"search found code {code}")
 
-    results = sweep(settings, vdd, code, GROUND_NH, lambda value: f"\n.param lground={value}n\n")
-    printed = {"trim_code": code}
-    for value in GROUND_NH:
-        result = results[value]
-        sim.log(f"ground {value:g} nH: K {result['k_min']:.3f}, |delta| {result['delta_max']:.4f}, "
-                f"S21 {result['s21_db']:.2f} dB, S11 {result['s11_db']:.2f} dB")
-        for key, number in result.items():
-            printed[f"ground_{label(value)}_{key}"] = number
-    passing = last_passing(GROUND_NH, results)
-    if passing is None:
-        raise sim.BenchError("K or S21 fails already at the smallest ground inductance")
-    printed["ground_limit_nh"] = passing
-    printed["ground_limit_is_sweep_end"] = 1 if passing == GROUND_NH[-1] else 0
-    return printed
+    return report(settings, vdd, code, GROUND_NH, lambda value: f"\n.param lground={value}n\n", "ground", "nh",
+                  "limit")
 
 
 if __name__ == "__main__":

@@ -94,3 +94,18 @@ def test_coil_values_come_from_the_cell():
     coils = dict(package.coil_values())
     assert set(coils) == {"xlin", "xl1", "xl2"}
     assert all(0 < value <= 10 for value in coils.values())
+
+
+def test_report_names_what_the_record_reads(monkeypatch):
+    print("checking the sweep report's names against the record's reading")
+    good = {"k_min": 2.0, "delta_max": 0.99, "s21_db": 15.0, "s11_db": -12.0}
+    results = {0.0: dict(good), 0.5: dict(good), 1.0: dict(good, k_min=0.8)}
+    monkeypatch.setattr(ground, "sweep", lambda *arguments: results)
+    printed = ground.report({}, 1.8, 16, (0.0, 0.5, 1.0), None, "ground", "nh", "limit")
+    assert printed["ground_limit_nh"] == 0.5 and printed["ground_limit_is_sweep_end"] == 0
+    assert list(package.points(printed, "ground")) == [0.0, 0.5, 1.0]
+    printed = ground.report({}, 1.8, 16, (0.0, 0.5), None, "srf", "ghz", "lowest")
+    assert printed["srf_lowest_ghz"] == 0.5 and printed["srf_lowest_is_sweep_end"] == 1
+    results[0.0]["s21_db"] = 11.0
+    with pytest.raises(sim.BenchError):
+        ground.report({}, 1.8, 16, (0.0, 0.5), None, "ground", "nh", "limit")
