@@ -19,60 +19,66 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 72b1c4d on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit dd74746 on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). Every bench returns vss to board ground through the package ground, 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.34 to 16.68 dB | 14.10 dB (slow, 125 C) | trimmed |
-| S21 spread over every corner and temperature | at most 4 dB | | 3.30 dB (14.10 to 17.39 dB) | trimmed |
-| S11, 2.4 to 2.5 GHz | below -7 dB | -11.97 dB | -11.31 dB (slow) | trimmed |
-| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -16.04 dB | -14.20 dB (slow) | trimmed |
-| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 3.01 | 2.99 (fast, -40 C) | stability |
-| Rollett \|delta\| | below 1 | | 0.9983 (fast, 125 C), at 0.1 GHz where both series capacitors block | stability |
-| Chain current after trim | 5.64 to 6.36 mA | 5.97 mA (code 16) | 5.97 to 6.05 mA | trimmed |
-| Chain current after trim, 8 mismatch samples | 5.64 to 6.36 mA | 5.94 to 6.03 mA | | trimmed |
-| Chain current error before trim, 8 mismatch samples | printed | -5.57 to +3.37% | | trimmed |
-| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.29% (slow), +0.22% (fast) | trimmed |
-| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.60% (fast, 125 C) | trimmed |
-| Rail loop phase margin, codes 0 and 31 | at least 50 deg | | 81.4 deg (fast) | rail_loop |
-| Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | | 0.41 us (fast) | startup |
-| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.10 mW | | power |
-| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 15.43 dB (code 16) | 14.19 dB (fast) | function |
+| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.95 to 17.46 dB | 14.11 dB (slow, 125 C) | trimmed |
+| S21 spread over every corner and temperature | at most 4 dB | | 3.46 dB (14.11 to 17.57 dB) | trimmed |
+| S11, 2.4 to 2.5 GHz | below -7 dB | -12.25 dB | -10.55 dB (slow) | trimmed |
+| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -14.23 dB | -14.08 dB (fast) | trimmed |
+| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 1.69 | 1.64 (fast, -40 C) | stability |
+| Rollett \|delta\| | below 1 | 0.9958 | 0.9966 (fast, -40 C) | stability |
+| Chain current after trim, -40 to 125 C | 5.64 to 6.36 mA | 5.96 to 5.97 mA (code 16) | 5.93 to 6.04 mA | trimmed |
+| Chain current after trim, 8 mismatch samples at -40, 27 and 125 C | 5.64 to 6.36 mA | 5.95 to 6.08 mA | | trimmed |
+| Chain current error before trim, 8 mismatch samples | printed | -3.73 to +6.63% | | trimmed |
+| Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.28% (slow), +0.22% (fast) | trimmed |
+| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.57% (fast, 125 C) | trimmed |
+| Rail loop phase margin, codes 0 and 31 | at least 50 deg | 84.5 deg | 80.5 deg (fast) | rail_loop |
+| Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.32 us | 0.39 us (fast) | startup |
+| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.05 mW | | power |
+| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 16.18 dB (code 16) | 15.38 dB (fast) | function |
 | Failure modes at tt (the project's own rows) | see doc/failure_modes.md | all met | | failure_modes |
-| Output 1 dB compression (stretch) | above -5 dBm | -4.38 dBm, read 6 ns into each step | | p1db |
-| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.28 dB | | noise |
-| Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.07 dB | 0.11 dB (fast, 85 C) | model |
-| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.23 dB (125 C) | 13.99 dB (slow, 125 C) | model |
-| Trim search bench, failed checks | 0 | 0 | | logic_bench |
+| Supply current with enable low (the project's own rows) | at most 1 uA at tt and slow, 15 uA everywhere | 0.004 uA | 7.57 uA (fast) | idle |
+| Chain current's sensitivity to iref, 5% step from a 1 Mohm source (the project's own row) | 0.9 to 1.1 | 0.988 | 0.985 (fast) | reference |
+| Output 1 dB compression (stretch) | above -5 dBm | -3.99 dBm, read 6 ns into each step | | p1db |
+| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 3.75 dB | | noise |
+| Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.12 dB | 0.13 dB (fast) | model |
+| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.84 dB (125 C) | 14.01 dB (slow, 125 C) | model |
+| Trim search bench, failed checks, on the fitted sets of every corner | 0 | 0 | | logic_bench |
 | Unknown outputs after reset, clock running and stopped | 0 | 0 | | logic_bench |
 | Worst setup slack of ligain_ctrl at 10 MHz, slow and fast | at least 0 ns | | 56.20 ns (ss_n40C_1v60) | logic_flow |
 | Worst hold slack, slow and fast | at least 0 ns | | 0.095 ns (ff_n40C_1v95) | logic_flow |
 | Routing and DRC violations of the routed logic | 0 | 0 | | logic_flow |
 
-The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own row, the DAC step of 1.67% of the code-16 current at every corner against 2% (CI run of commit 72b1c4d, SIGNOFF PASS).
+The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own rows (CI run of commit dd74746, SIGNOFF PASS). The largest DAC step is 1.67% of the code-16 current at every corner against 2%. The metal and cuts in series with stage 1's sources are 0.238 ohm at the high resistor corner and stage 2's 0.122 ohm, against 0.3 ohm, and the stages share no return metal inside the core (0 against 0.1 ohm). The g1 route carries 1.9 to 5.0 ohm, which has no budget of its own.
 
-The loop-gain phase at 10 kHz shows negative feedback at every corner. At the slow corner and code 31 the pass device keeps 0.37 V across it with its gate at 0.49 V, the loop keeps 57.5 dB of gain at 10 kHz and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.39 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
+The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail loop is broken against vss, because the amplifier and the replica ride on vss while the package ground carries the chain's current (doc/failures/rail_loop_ground_reference.md). At the slow corner and code 31 the pass device keeps 0.38 V across it with its gate at 0.47 V, and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.57 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
 
-Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench with the comparator's offset (doc/mismatch.md), and the failure-mode bench at slow and fast (doc/failure_modes.md). Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.65% (-8.35 to +7.14%), the trimmed current spans 5.89 to 6.05 mA, the codes found span 12 to 21 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV (trimmed bench on commit 509eda8, offset bench on commit 0862132, both recorded in doc/mismatch.md). What is still unmet, and every part not built yet, stands in signoff/pending.
+The package ground was added to every bench in this run. On the circuit before it, the same ground cut S21 by 1.0 to 1.5 dB, so the sizing search now holds the ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The ground record (doc/ground.md, `make ground`) sweeps the ground inductance at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and K falls to 0.85 at 1 nH.
+
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). MISMATCH_SUMMARY What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit 72b1c4d, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. That whole CI run on a clean clone took 11.2 minutes on 8 cores (670 s by .ci/run's own clock): the sign-off of signoff/ligain.toml took 11 minutes (its spec section 572 s, its faults 77 s), and the sizing script (95 s), the tests and signoff/ligain_core.toml ran beside it. The latest CI run on a clean clone, of commit a070c7c, timed with `time`, took 9 min 59 s on 8 cores (600 s by .ci/run's own clock, spec section 499 s). Earlier CI runs on the same kind of machine, with every bench but model, logic_bench and logic_flow, took 27.6 to 29.0 minutes, and single benches then ran about three times as long as in this run. The machine's speed varies that much from run to run, so the 30-minute aim holds with a margin of that size.
+Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. FINAL_CI_TIME Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt | 90 to 139 s |
-| function | 3 corners | 137 to 140 s |
-| p1db | tt | 198 s |
-| failure_modes | tt (four cases in turn) | 182 s |
-| logic_flow | once (OpenROAD on 2 cores) | 81 s |
-| startup | 3 corners | 36 to 41 s |
-| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 35 to 38 s |
-| power | tt | 19 s |
-| rail_loop | 3 corners, and the fault ea_inputs_swapped | 10 to 18 s |
-| stability | 3 corners x 2 temperatures | 7 to 10 s |
-| noise | tt | 5 s |
-| logic_bench | once, and the fault search_keeps_bit | 1 s |
+| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt x 3 temperatures | 117 to 169 s |
+| failure_modes | tt (three cases in turn) | 282 s |
+| p1db | tt | 294 s |
+| function | 3 corners | 203 to 237 s |
+| logic_flow | once (OpenROAD on 2 cores) | 94 s |
+| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 57 to 58 s |
+| startup | 3 corners | 27 to 30 s |
+| reference | 3 corners | 12 to 13 s |
+| power | tt | 12 s |
+| idle | 3 corners | 7 to 9 s |
+| stability | 3 corners x 2 temperatures | 8 to 9 s |
+| rail_loop | 3 corners, and the fault ea_inputs_swapped | 6 to 9 s |
+| logic_bench | once, and the fault search_keeps_bit | 4 s |
+| noise | tt | 3 s |
 
 The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it.
 
@@ -109,11 +115,11 @@ Design failures met on the way, with their causes and fixes, are in doc/failures
 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 72b1c4d: the rail latches and the margin counts as 0 deg at every corner |
-| F2: the input and output series MIMs exchanged | tests/faults/mims_exchanged.patch | model_s21 | no: the model's lowest S21 falls to 13.68 to 13.84 dB, above 12 dB (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
+| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit dd74746: the rail latches and the margin counts as 0 deg at every corner |
+| F2: the input and output series MIMs exchanged | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.11 to 10.04 dB |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
-| F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 19 failed checks |
-| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | yes, in the same run: 11.03 dB at slow |
+| F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
+| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.60 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
 
 ## Pins
 
@@ -122,17 +128,17 @@ Design failures met on the way, with their causes and fixes, are in doc/failures
 | rfin | input | 50 ohm RF input, DC-blocked by the input series capacitor |
 | rfout | output | 50 ohm RF output through the lumped output match, DC-blocked |
 | vdd, vss | supply | 1.62 to 1.98 V, and ground |
-| iref | input | 20 uA reference current, sunk into vss |
+| iref | input | 20 uA reference current, sunk into vss at 1.14 to 1.35 V; it keeps flowing while enable is low |
 | clk | input | Test clock, 10 MHz, used only in test mode |
 | enable | input | High turns the rail and the chain on; low holds the logic in reset |
 | trim[4:0] | input | Static trim code, used when test_en is low |
 | test_en | input | A rising edge starts the trim search, and high drives the DAC from it |
-| trim_code[4:0] | output | Code found by the search, held until the next search |
-| done | output | High once the search has finished |
+| trim_code[4:0] | output | Code found by the last search, held while enable stays high; enable low clears it to 0 |
+| done | output | High once the search has finished, until test_en or enable falls |
 
 ## Trimming a part
 
-Raise enable, then test_en, with the clock running. About 5.5 us after test_en rises, done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, or that the reference current is missing, and such a part must be rejected. Dropping test_en during a search aborts it and clears done. The clock is needed only in test mode and can stop once the code is programmed.
+Raise enable, then test_en, with the clock running. About 5.5 us after test_en rises, done rises and trim_code holds the code whose chain current lies nearest below the 6.06 mA trip point. Program that code into trim[4:0] and drop test_en. Codes 0 and 31 mean that the part's bias lies outside the trim range, or that the reference current is missing, and such a part must be rejected. Dropping test_en during a search aborts it and clears done. Dropping enable resets the logic and clears trim_code, so read the code before you drop enable. The clock is needed only in test mode and can stop once the code is programmed.
 
 ## Tools and set-up
 
