@@ -57,11 +57,22 @@ The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail 
 
 The package ground was added to every bench in this run. On the circuit before it, the same ground cut S21 by 1.0 to 1.5 dB, so the sizing search now holds the ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The ground record (doc/ground.md, `make ground`) sweeps the ground inductance at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and K falls to 0.85 at 1 nH.
 
-Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). MISMATCH_SUMMARY What is still unmet, and every part not built yet, stands in signoff/pending.
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.23% (-7.02 to +6.63%), the codes found span 12 to 20 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV. Each sample is trimmed at 27 C and measured at -40, 27 and 125 C, and the trimmed current spans 5.90 to 6.11 mA over all of them. What the 27 C search leaves at the ends of the range, the drift with mismatch, is -0.93 to +1.13% (trimmed bench on commit 44d6b23, offset bench on commit 2d5214d, both recorded in doc/mismatch.md). The current budget then reads as follows.
+
+| Source | Error | From |
+|---|---|---|
+| Quantisation: the trip point sits half an LSB above 6.0 mA, and the largest step is 1.67% | 0.83% | dac_lsb |
+| Rsense to Rref ratio, unit mismatch, 3 sigma | 0.9% | the plan's budget, inside the measured spread |
+| 20 uA copy for the reference branch, 3 sigma | 1.2% | the plan's budget, inside the measured spread |
+| Comparator offset, 3 x 0.373 mV on the 150 mV drop | 0.75% | mismatch record |
+| Drift from the 27 C trim to -40 and 125 C, with mismatch, worst of 50 samples | 1.13% | mismatch record |
+| Total, quantisation and drift added, the random parts in RSS | 3.6% | against 6% |
+
+What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. FINAL_CI_TIME Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
+Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|

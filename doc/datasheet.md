@@ -76,16 +76,28 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Offsets and trim
 
-Mismatch moves the untrimmed chain current, and the trim takes that out. Over 50 fixed-seed samples at tt (doc/mismatch.md, trimmed bench on commit 509eda8, offset bench on commit 0862132):
+Mismatch moves the untrimmed chain current, and the trim takes that out at 27 C. Over 50 fixed-seed samples at tt, each trimmed at 27 C and measured at -40, 27 and 125 C (doc/mismatch.md, trimmed bench on commit 44d6b23, offset bench on commit 2d5214d):
 
 | Figure | Mean | Sigma | Range |
 |---|---|---|---|
-| Chain current error before trim, code 16 | -0.18% | 3.65% | -8.35 to +7.14% |
-| Chain current after trim | 5.981 mA | 0.035 mA | 5.89 to 6.05 mA |
-| Chain current error after trim, against 6.0 mA | -0.31% | 0.58% | -1.76 to +0.77% |
-| Comparator input offset | | 0.373 mV | -0.87 to +0.98 mV |
+| Chain current error before trim, code 16 | +0.03% | 3.23% | -7.02 to +6.63% |
+| Chain current after trim, 27 C | 6.002 mA | 0.038 mA | 5.93 to 6.08 mA |
+| Chain current after trim, -40 C | 6.016 mA | | 5.91 to 6.11 mA |
+| Chain current after trim, 125 C | 5.994 mA | | 5.90 to 6.10 mA |
+| Move of each sample's current from 27 C to -40 C | | | -0.71 to +1.13% |
+| Move of each sample's current from 27 C to 125 C | | | -0.93 to +0.71% |
+| Comparator input offset | +0.097 mV | 0.373 mV | -0.87 to +0.98 mV |
 
-The codes found span 12 to 21, and no sample ends on the reject codes 0 or 31. One LSB is 1.66% of the code-16 current, and the comparator's offset sigma is 0.25% of its 150 mV input.
+The codes found span 12 to 20, and no sample ends on the reject codes 0 or 31. Over every sample and temperature the trimmed current stays within -1.7 and +1.8% of 6.0 mA. The error budget below takes the measured drift with mismatch in place of the nominal part's drift.
+
+| Source | Error | From |
+|---|---|---|
+| Quantisation: the trip point sits half an LSB above 6.0 mA, and the largest step is 1.67% | 0.83% | dac_lsb |
+| Rsense to Rref ratio, unit mismatch, 3 sigma | 0.9% | the plan's budget, inside the measured spread |
+| 20 uA copy for the reference branch, 3 sigma | 1.2% | the plan's budget, inside the measured spread |
+| Comparator offset, 3 x 0.373 mV on the 150 mV drop | 0.75% | mismatch record |
+| Drift from the 27 C trim to -40 and 125 C, with mismatch, worst of 50 samples | 1.13% | mismatch record |
+| Total, quantisation and drift added, the random parts in RSS | 3.6% | against 6% |
 
 ## Matching
 

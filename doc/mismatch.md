@@ -5,37 +5,46 @@ The trim search takes out the chain current's untrimmed error, which mismatch in
 
 ## Runs
 
-- Trimmed bench: `signoff sim signoff/ligain.toml trimmed --corner tt --samples 50 -j 4 --out build/records/mismatch_trimmed` on commit 509eda8 (2026-12-22), 51.4 minutes of wall time.
-- Comparator offset: `signoff sim records/ligain_mismatch.toml cmp_offset --corner tt --samples 50 -j 4 --out build/records/mismatch_cmp_offset` on commit 0862132 (2026-12-22), 8.9 minutes of wall time.
+- Trimmed bench: `signoff sim signoff/ligain.toml trimmed --corner tt --samples 50 --at temp=-40,27,125 -j 5 --out build/records/mismatch_trimmed` on commit 44d6b23 (2026-12-23), 76.4 minutes of wall time.
+- Comparator offset: `signoff sim records/ligain_mismatch.toml cmp_offset --corner tt --samples 50 -j 5 --out build/records/mismatch_cmp_offset` on commit 2d5214d (2026-12-23), 3.8 minutes of wall time.
 
-The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the schematic, both at tt (1.8 V, 27 C). Sample N uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew the record with `make mismatch`, which runs at most two samples at a time.
+The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the schematic, both at tt (1.8 V). The trimmed bench searches at 27 C and measures at -40, 27 and 125 C; the offset bench runs at 27 C. Sample N uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew the record with `make mismatch`, which runs at most six samples at a time.
 
 ## Current before and after trim
 
 | Figure | Samples | Mean | Sigma | Least | Greatest | Unit |
 |---|---|---|---|---|---|---|
-| Chain current error before trim (code 16) | 50 | -0.18 | 3.65 | -8.35 | 7.14 | % |
-| Chain current after trim | 50 | 5.9812 | 0.0348 | 5.8945 | 6.0463 | mA |
-| Chain current error after trim, against 6.0 mA | 50 | -0.31 | 0.58 | -1.76 | 0.77 | % |
+| Chain current error before trim (code 16) | 50 | 0.03 | 3.23 | -7.02 | 6.63 | % |
+| Chain current after trim | 50 | 6.0018 | 0.0383 | 5.9272 | 6.0797 | mA |
+| Chain current error after trim, against 6.0 mA | 50 | 0.03 | 0.64 | -1.21 | 1.33 | % |
 
-The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff reports the row as "met on the schematic", with its worst sample at 5.8945 mA (tt sample 17); its status says "on the schematic" whenever any block is.
+The specification's limit is 6.0 mA within 6% (5.64 to 6.36 mA) for every sample. signoff reports the row as "met on the schematic", with its worst sample at 6.1051 mA (tt temp=-40.0 sample 43); its status says "on the schematic" whenever any block is.
+
+## Current over temperature after the 27 C trim
+
+Each sample is trimmed at 27 C and 1.8 V, as a tester trims, and its chain current is then measured at -40, 27 and 125 C. The search cancels each sample's mismatch at 27 C, and what is left at the ends of the range is the drift with mismatch, which the error budget takes in place of the nominal part's drift.
+
+| Temperature | Samples | Mean (mA) | Least (mA) | Greatest (mA) | Drift from 27 C, least | Drift from 27 C, greatest |
+|---|---|---|---|---|---|---|
+| -40 C | 50 | 6.0158 | 5.9143 | 6.1051 | -0.71% | +1.13% |
+| 27 C | 50 | 6.0018 | 5.9272 | 6.0797 | +0.00% | +0.00% |
+| 125 C | 50 | 5.9936 | 5.8997 | 6.0962 | -0.93% | +0.71% |
 
 ## Codes found
 
 | Code | Samples |
 |---|---|
-| 12 | 4 |
-| 13 | 3 |
-| 14 | 7 |
-| 15 | 7 |
-| 16 | 7 |
-| 17 | 11 |
-| 18 | 4 |
-| 19 | 4 |
-| 20 | 2 |
-| 21 | 1 |
+| 12 | 2 |
+| 13 | 4 |
+| 14 | 5 |
+| 15 | 8 |
+| 16 | 9 |
+| 17 | 12 |
+| 18 | 6 |
+| 19 | 1 |
+| 20 | 3 |
 
-Codes 0 and 31 mean that the part's bias lies outside the trim range, and the tester rejects the part. No sample ended on a reject code, and the codes found span 12 to 21.
+Codes 0 and 31 mean that the part's bias lies outside the trim range, and the tester rejects the part. No sample ended on a reject code, and the codes found span 12 to 20.
 
 ## Comparator offset
 
