@@ -72,7 +72,7 @@ What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
+Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. The last CI run on a clean clone, of commit 6241c45, took 21.3 minutes, timed with `time` (1276 s by .ci/run's own clock, spec section 1131 s), with the same verdicts. Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
