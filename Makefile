@@ -44,18 +44,21 @@ check: test
 clean:
 	rm -rf build
 
-# drawn core and its picture
+# drawn blocks and their pictures
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN = ligain_core ligain_decap
 
 .PHONY: layout layout-png
 
-layout: build/layout/ligain_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/ligain_core.gds: layout/ligain_core.py $(wildcard cells/*.spice)
-	$(LAYOUT_PYTHON) layout/ligain_core.py --out $@
+build/layout/%.gds: layout/%.py layout/devices.py $(wildcard cells/*.spice)
+	$(LAYOUT_PYTHON) layout/$*.py --out $@
 
-layout-png: layout
-	$(LAYOUT_PYTHON) layout/plot.py build/layout/ligain_core.gds doc/ligain_core.png
+layout-png: $(DRAWN:%=doc/%.png)
+
+doc/%.png: layout/%.py layout/devices.py layout/plot.py $(wildcard cells/*.spice)
+	$(LAYOUT_PYTHON) layout/$*.py --out build/layout/$*.gds --png $@
 
 # Records outside CI, each renewing its page in doc/
 .PHONY: crossings mismatch failure-modes ground coils

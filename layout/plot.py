@@ -1,4 +1,4 @@
-# Generates doc/ligain_core.png, a picture of the drawn core, from its GDS file
+# Picture of a drawn block from its GDS file
 
 import os
 import pathlib
@@ -10,11 +10,11 @@ import klayout.lay as lay
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # layers shown, lowest first; implants, markers and cuts are left out so the picture stays legible
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (71, 13)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (71, 13),
+         (89, 44)}
 
 
-def main():
-    gds, png = sys.argv[1], sys.argv[2]
+def picture(gds, png, height=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.load_layout(gds, True)
@@ -32,7 +32,6 @@ def main():
 
     view.max_hier()
     box = layout.top_cell().dbbox().enlarged(1, 1)
-    height = 1200
     width = max(200, int(height * box.width() / box.height()))
     print(f"plot: {box.width():.1f} x {box.height():.1f} um into {width} x {height} pixels")
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
@@ -40,4 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    picture(sys.argv[1], sys.argv[2])
