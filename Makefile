@@ -46,7 +46,7 @@ clean:
 
 # drawn blocks and their pictures
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN = ligain_core ligain_decap
+DRAWN = $(patsubst layout/%.py,%,$(wildcard layout/ligain_*.py))
 
 .PHONY: layout layout-png
 
