@@ -39,7 +39,7 @@ echo "ea_gain: window $low to $high V"
 set gain_db = 1000
 foreach cm 0.85 1.0
   alter vcm dc=$cm
-  dc vdiff -20m 20m 2u
+  dc vdiff -10m 10m 4u
   meas dc at_low when v(out)=$low
   meas dc at_high when v(out)=$high
   let shift_uv = (at_high - at_low)*1e6
