@@ -66,6 +66,19 @@ def read_cell(name, folder, instance, nets):
     return devices
 
 
+def read_block(name, folder):
+    """Ports and devices of a block drawn on its own, with its inner nets under their own names."""
+    text = (pathlib.Path(folder) / f"{name}.spice").read_text()
+    head = re.search(rf"^\.subckt {name}\s+(.*)$", text, re.M)
+    if not head:
+        raise SystemExit(f"{name}: no subcircuit in {folder}")
+    ports = [word for word in head.group(1).split() if "=" not in word]
+    devices = read_cell(name, pathlib.Path(folder), "", ports)
+    for device, (kind, nets, sizes) in devices.items():
+        devices[device] = (kind, [net.lstrip("/") for net in nets], sizes)
+    return ports, devices
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -453,6 +466,26 @@ def poly_bar(drawing, cell, x, y, w, l, vertical=False):
     if vertical:
         straps = [(x + (y1 - y), y + (x1 - x), x + (y2 - y), y + (x2 - x)) for x1, y1, x2, y2 in straps]
     return straps
+
+
+def tap_strip(drawing, cell, x1, x2, y):
+    """A contacted p tap strip centred on y from x1 to x2 under an m1 rail, with via1 and m2 over it
+    and via2 up to an m3 strip of the same size. Returns the m3 box."""
+    drawing.box(cell, TAP, x1, y - 205, x2, y + 205)
+    drawing.box(cell, PSDM, x1 - 125, y - 330, x2 + 125, y + 330)
+    for size, space, margin, layer in ((CUT, CUT_SPACE, 120, LICON), (CUT, MCON_SPACE, 200, MCON)):
+        count = (x2 - x1 - 2 * margin + space) // (size + space)
+        start = x1 + (x2 - x1 - count * size - (count - 1) * space) // 2
+        for number in range(count):
+            x = start + number * (size + space)
+            drawing.box(cell, layer, x, y - 85, x + size, y + 85)
+    drawing.box(cell, LI, x1 + 40, y - 85, x2 - 40, y + 85)
+    drawing.box(cell, MET1, x1 + 100, y - 145, x2 - 100, y + 145)
+    drawing.cuts(cell, VIA1, x1 + 200, y - 75, x2 - 200, y + 75, 150, 170)
+    drawing.box(cell, MET2, x1 + 100, y - 200, x2 - 100, y + 200)
+    drawing.cuts(cell, VIA2, x1 + 200, y - 100, x2 - 200, y + 100, 200, 200)
+    drawing.box(cell, MET3, x1 + 100, y - 200, x2 - 100, y + 200)
+    return (x1 + 100, y - 200, x2 - 100, y + 200)
 
 
 # assembly

@@ -74,9 +74,10 @@ def main():
     rows = max(row for _, row, _ in seats.values()) + 1
     right_edge = (columns - 1) * pitch_x + width
 
-    # join the bottom plates into one met3 sheet with a strip below for the pin
+    # join the bottom plates into one met3 sheet with a strip below for the pin, the substrate tapped under it
     drawing.box(top, MET3, -CAPM_METAL3, -CAPM_METAL3 - PIN_STRIP, right_edge + CAPM_METAL3,
                 (rows - 1) * pitch_y + length + CAPM_METAL3)
+    tap_strip(drawing, top, -CAPM_METAL3, right_edge + CAPM_METAL3, -CAPM_METAL3 - PIN_STRIP // 2)
 
     # damping resistor beside the two top rows, its ends lifted to the sheets of the nets on either side
     name, (kind, nets, sizes) = next(iter(resistors.items()))
