@@ -13,7 +13,8 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 # Parents come from cells/; every block below them must come from the netlist that signoff writes.
 PARENTS = ["ligain_rf", "ligain"]
-BLOCKS = ["ligain_core", "ligain_ea", "ligain_cmp", "ligain_sense", "ligain_ind", "ligain_decap", "ligain_logic"]
+BLOCKS = ["ligain_core", "ligain_ea", "ligain_cmp", "ligain_sense", "ligain_ind", "ligain_rfnet", "ligain_decap",
+          "ligain_logic"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -104,7 +104,7 @@ def block_deck(settings):
     if missing:
         raise sim.BenchError(f"{settings['SIGNOFF_NETLIST']} lacks {' '.join(missing)}: list them in the bench's cell")
     device = instance("cells/ligain_gm.spice", "xm1")
-    feedback = [instance("cells/ligain_rf.spice", name) for name in ("xrf1", "xrf2")]
+    feedback = [instance("cells/ligain_rfnet.spice", name) for name in ("xrf1", "xrf2")]
     code_pins = "\n".join(
         f"ec{bit} c{bit}_s 0 vbond 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n{step_source(bit)}"
         for bit in range(5))

@@ -88,8 +88,8 @@ def test_coil_metal():
 
 
 def test_passives(chosen):
-    print("checking ligain_rf against the pick")
-    cells = instances("ligain_rf")
+    print("checking ligain_rf and its drawn network against the pick")
+    cells = {**instances("ligain_rf"), **instances("ligain_rfnet")}
 
     def side(name):
         _, model, parameters = cells[name]
@@ -124,7 +124,7 @@ def test_passives(chosen):
 
 def test_topology():
     print("checking the chain's connections")
-    rf = instances("ligain_rf")
+    rf = {**instances("ligain_rf"), **instances("ligain_rfnet")}
     gm = instances("ligain_gm")
     assert rf["xl1"][0] == ["rail", "d1"] and rf["xl2"][0] == ["rail", "d2"]
     assert rf["xrf1"][0] == ["d1", "g1"] and rf["xrf2"][0] == ["d2", "d1"]
