@@ -79,10 +79,36 @@ def resistance(pieces, unit):
     """Sum of weight x unit over a path's pieces: squares for a layer, the inverse of a cut count for a via."""
     total = 0.0
     for piece in pieces:
-        if piece.get("kind") not in unit or not isinstance(piece.get("weight"), (int, float)) or piece["weight"] < 0:
+        kind = piece.get("kind")
+        layers = kind if isinstance(kind, list) else [kind]
+        if (not layers or not all(isinstance(layer, str) and layer in unit for layer in layers)
+                or not isinstance(piece.get("weight"), (int, float)) or piece["weight"] < 0):
             raise KitError(f"a path piece reads {piece}")
-        total += piece["weight"] * unit[piece["kind"]]
+        total += piece["weight"] / sum(1 / unit[layer] for layer in layers)
     return total
+
+
+def bus_weights(drains, feed, tap, width):
+    """Squares of a bus that feeds equal shares to the drains (x positions) from feed, for the mean lift of the
+    drains and for the lift at tap: a segment counts its squares times the share beyond it squared toward the
+    mean, and times that share toward the tap when it lies between feed and tap."""
+    drains = sorted(drains)
+    numbers = [*drains, feed, tap, width]
+    if not drains or not all(isinstance(value, (int, float)) and value == value for value in numbers):
+        raise KitError(f"a bus reads drains {drains}, feed {feed}, tap {tap}, width {width}")
+    if width <= 0 or not drains[0] <= feed <= drains[-1] or not drains[0] <= tap <= drains[-1]:
+        raise KitError(f"a bus of width {width} from {drains[0]} to {drains[-1]} has its feed at {feed} "
+                       f"and its tap at {tap}")
+    total = len(drains)
+    points = sorted({*drains, feed, tap})
+    mean = lift = 0.0
+    for low, high in zip(points, points[1:]):
+        share = (sum(x <= low for x in drains) if high <= feed else sum(x >= high for x in drains)) / total
+        squares = (high - low) / width
+        mean += squares * share ** 2
+        if min(feed, tap) <= low and high <= max(feed, tap):
+            lift += squares * share
+    return mean, lift
 
 
 def shared(first, second):

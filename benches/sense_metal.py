@@ -1,0 +1,61 @@
+# Metal inside the sense comparison
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import metal  # noqa: E402
+
+LAYOUT = ROOT / "build/layout"
+
+
+def bank_units(netlist):
+    """Poly units of the extracted ligain_sense between pass_out and rail (the bank) and elsewhere (the chain)."""
+    body = re.search(r"(?ms)^\.subckt ligain_sense\b.*?^\.ends", netlist)
+    if not body:
+        raise metal.KitError("the netlist holds no ligain_sense")
+    found = {"bank": 0, "chain": 0}
+    for ends in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_po\s", body[0], re.I):
+        found["bank" if set(ends) == {"pass_out", "rail"} else "chain"] += 1
+    return found
+
+
+def comparison(record, unit):
+    """Signed metal of the comparison, referred to the bank: both buses' mean lift less their taps' lift, less
+    the chain's metal divided by the ratio."""
+    paths = record["paths"]
+    for name in ("top_mean", "top_tap", "bottom_mean", "bottom_tap", "reference"):
+        if name not in paths:
+            raise metal.KitError(f"no path {name} in the record")
+    if not isinstance(record.get("ratio"), (int, float)) or record["ratio"] <= 0:
+        raise metal.KitError(f"the record's ratio reads {record.get('ratio')}")
+    parts = {side: metal.resistance(paths[f"{side}_mean"], unit) - metal.resistance(paths[f"{side}_tap"], unit)
+             for side in ("top", "bottom")}
+    parts["reference"] = -metal.resistance(paths["reference"], unit) / record["ratio"]
+    return parts
+
+
+def main():
+    corner, temp = os.environ["SIGNOFF_RES"], float(os.environ["SIGNOFF_TEMP"])
+    print(f"sense_metal: paths of {LAYOUT / 'ligain_sense.gds'} at res {corner}, {temp:g} C")
+    record = metal.load(LAYOUT / "ligain_sense_metal.json", LAYOUT / "ligain_sense.gds")
+
+    # check the path model's units against the extraction
+    extracted = bank_units(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if extracted != record.get("units"):
+        raise metal.KitError(f"the paths count {record.get('units')} units, the extraction {extracted}")
+
+    parts = comparison(record, metal.units(corner, temp))
+    for name, value in parts.items():
+        print(f"{name}_ohm = {value:.6f}")
+    print(f"metal_ohm = {sum(parts.values()):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except metal.KitError as error:
+        sys.exit(f"sense_metal: {error}")
