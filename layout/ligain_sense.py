@@ -60,8 +60,8 @@ def bus(drawing, cell, x1, y1, x2, y2):
 
 
 def head_pad(drawing, cell, x, width, strap, outward, up):
-    """An m1 pad from a head's strap, PAD long, with 55 via1 cuts near its far end, outward (to a bus) or
-    inward (over the body, to a link). Every unit takes one at each head. Returns the via1 box."""
+    """An m1 pad from a head's strap, PAD long, with via1 cuts near its far end, outward (to a bus) or inward
+    (over the body, to a link). Every unit takes one at each head. Returns the pad."""
     x1, y1, x2, y2 = strap
     toward = up == outward
     if toward:
@@ -72,7 +72,7 @@ def head_pad(drawing, cell, x, width, strap, outward, up):
         cuts = (x + 220, y2 - 2380, x + width - 220, y2 - 880)
     drawing.box(cell, MET1, *pad)
     drawing.cuts(cell, VIA1, *cuts, 150, 170)
-    return cuts
+    return pad
 
 
 def main():
@@ -126,11 +126,11 @@ def main():
             raise SystemExit(f"{name}: not drawn at its size")
 
     # pads: the bank's heads and the chain's top reach outward to the buses, the chain's other heads inward
-    drops = []
+    drops, pads = [], []
     for name in bank:
         x, (low, high) = straps[name]
-        head_pad(drawing, top, x, width, high, True, True)
-        head_pad(drawing, top, x, width, low, True, False)
+        pads.append(head_pad(drawing, top, x, width, high, True, True))
+        pads.append(head_pad(drawing, top, x, width, low, True, False))
         drops.append(x + width // 2)
     inner = {}
     for number, (name, after) in enumerate(chain):
@@ -139,9 +139,12 @@ def main():
         heads = {True: before, False: after} if number % 2 == 0 else {True: after, False: before}
         for up, net in heads.items():
             outward = net == top_net
-            head_pad(drawing, top, x, width, high if up else low, outward, up)
+            pads.append(head_pad(drawing, top, x, width, high if up else low, outward, up))
             if not outward:
                 inner.setdefault(net, []).append((x, up))
+    cuts = {count(drawing, top, VIA1, *pad) for pad in pads}
+    if len(cuts) != 1:
+        raise SystemExit(f"ligain_sense: the heads' pads hold {sorted(cuts)} via1 cuts, where the ratio needs one count")
 
     # links between chain units over the bodies, and the output's pad lifted to m3 for its pin
     link_squares, reference = 0.0, []
@@ -195,12 +198,13 @@ def main():
     drawing.pin(top, MET4, bottom_net, tap, bottom_bus[1] - TAB // 2 + STUB // 2)
 
     # Path model: every bank unit carries the same share of the chain current, since 2525 ohm dwarfs the
-    # metal. Each unit meets its bus or link through the same pad and 55 via1 cuts at both heads, so those
-    # belong to the unit and keep the ratio. A bus's three layers count in parallel, joined every micron. The
+    # metal. Each unit meets its bus or link through the same pad and via1 cuts at both heads, so those belong
+    # to the unit and keep the ratio. A bus's three layers count in parallel, joined every micron. The
     # comparison reads each bus at its tap against the mean of the bank's heads on it: a bus segment counts
     # its squares times the share beyond it squared toward the mean, less its squares times that share when it
-    # lies between feed and tap. The chain's links and its pin's via2 carry 20 uA and count divided by the
-    # ratio. The bus lift moves the bank's shares by under 1%, which this first-order model leaves out.
+    # lies between feed and tap. The bottom bus mirrors the top. The chain's links and its pin's via2 carry
+    # 20 uA and count divided by the ratio. The buses' own drop, under 2 mV each, moves the shares by about
+    # 2%, and the chain's 20 uA on the top bus is 0.3% of its current; this first-order model leaves both out.
     paths = {}
     for side in ("top", "bottom"):
         mean, lift = metal.bus_weights(drops, feed, tap, BUS)
