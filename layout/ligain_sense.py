@@ -5,6 +5,8 @@ import itertools
 import json
 import pathlib
 
+import klayout.db as db
+
 import metal
 from devices import *
 
@@ -120,7 +122,12 @@ def main():
             drawing.box(top, POLY, x, -700, x + width, length + 700)
             continue
         straps[name] = (x, poly_bar(drawing, top, x, 0, width, length, vertical=True))
-        drawn[name] = (width, length)
+
+    # check each marked body against the schematic
+    marker = db.Region(top.shapes(drawing.layout.layer(*POLY_RES)))
+    for name, (x, _) in straps.items():
+        body = (marker & db.Region(db.Box(x - 100, -1000, x + width + 100, length + 1000))).bbox()
+        drawn[name] = (body.width(), body.height())
     for name, (kind, nets, sizes) in devices.items():
         if drawn.get(name) != (nm(sizes["w"]), nm(sizes["l"])):
             raise SystemExit(f"{name}: not drawn at its size")
