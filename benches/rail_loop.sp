@@ -29,7 +29,7 @@ xcore vdd vss iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1
 xrf rfin rfout rail g1 d1 d2 vss ligain_rf
 xea vdd vss en xin vrep pass_gate nbias ligain_ea
 xcmp vdd vss tst ref rail cmp nbias ligain_cmp
-xsense pass_out rail ref ligain_sense
+xsense pass_out rail ref vss ligain_sense
 xdecap vdd rail vss ligain_decap
 
 * estimated wire loads

@@ -13,7 +13,7 @@ xcore vdd vss iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1
 xrf rfin rfout rail g1 d1 d2 vss ligain_rf
 xea vdd vss en rail vrep pass_gate nbias ligain_ea
 xcmp vdd vss tst ref rail cmp nbias ligain_cmp
-xsense pass_out rail ref ligain_sense
+xsense pass_out rail ref vss ligain_sense
 xdecap vdd rail vss ligain_decap
 xlogic vdd vss clk enable test_en trim4 trim3 trim2 trim1 trim0 cmp
 + c4 c3 c2 c1 c0 tst en trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 done ligain_logic vlogic={vlogic}

@@ -2,7 +2,7 @@
 
 * Every unit is 2525 ohm of res_generic_po (w 4, l 206.6), sized so that the ratio
 * mismatch stays under 0.9% at 3 sigma. Each sense unit carries 77 uA at code 31.
-.subckt ligain_sense pass_out rail ref
+.subckt ligain_sense pass_out rail ref vss
 
 * sense resistor, 101 units in parallel (25.0 ohm)
 xs0 pass_out rail sky130_fd_pr__res_generic_po w=4 l=206.6

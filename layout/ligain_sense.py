@@ -84,7 +84,7 @@ def main():
     parser.add_argument("--png", help="also draw a picture of the layout here")
     args = parser.parse_args()
     ports, devices = read_block("ligain_sense", args.cells)
-    top_net, bottom_net, out_net = ports[:3]
+    top_net, bottom_net, out_net, ground = ports
 
     # split the units into the bank and the reference chain
     kinds = {kind for kind, _, _ in devices.values()}
@@ -203,6 +203,10 @@ def main():
     drawing.pin(top, MET4, bottom_net, feed, bottom_bus[1] - TAB // 4)
     drawing.box(top, MET4, tap - STUB // 2, bottom_bus[1] - TAB // 2, tap + STUB // 2, bottom_bus[1])
     drawing.pin(top, MET4, bottom_net, tap, bottom_bus[1] - TAB // 2 + STUB // 2)
+
+    # tap the substrate to vss below the bottom tabs
+    strip = tap_strip(drawing, top, x_low, x_high, bottom_bus[1] - TAB // 2 - 1500)
+    drawing.pin(top, MET3, ground, (strip[0] + strip[2]) // 2, (strip[1] + strip[3]) // 2)
 
     # Path model: every bank unit carries the same share of the chain current, since 2525 ohm dwarfs the
     # metal. Each unit meets its bus or link through the same pad and via1 cuts at both heads, so those belong

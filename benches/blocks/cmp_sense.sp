@@ -10,7 +10,7 @@ vpass pass_out 0 1.05
 ichain rail 0 6.06m
 icopy ref 0 20u
 
-xsense pass_out rail ref ligain_sense
+xsense pass_out rail ref 0 ligain_sense
 
 .control
 echo cmp_sense: operating point

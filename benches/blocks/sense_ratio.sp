@@ -4,7 +4,7 @@ ligain_sense ratio of the reference chain to the bank
 vpass pass_out 0 1.05
 ichain rail 0 6.06m
 icopy ref 0 20u
-xdut pass_out rail ref ligain_sense
+xdut pass_out rail ref 0 ligain_sense
 
 .control
 op

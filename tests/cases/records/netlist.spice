@@ -9,6 +9,8 @@
 .ends
 .subckt ligain_ind a
 .ends
+.subckt ligain_rfnet a
+.ends
 .subckt ligain_decap a
 .ends
 .subckt ligain_logic a
