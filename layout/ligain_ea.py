@@ -2,7 +2,6 @@
 
 import argparse
 import pathlib
-import re
 
 from devices import *
 
@@ -104,11 +103,8 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.cells)
 
-    # read the schematic, inner nets by their own names
-    text = (folder / "ligain_ea.spice").read_text()
-    ports = re.search(r"^\.subckt ligain_ea (.*)$", text, re.M).group(1).split()
-    ea = read_cell("ligain_ea", folder, "ea", ports)
-    ea = {name: (kind, [net.removeprefix("ea/") for net in nets], sizes) for name, (kind, nets, sizes) in ea.items()}
+    # read the schematic
+    ports, ea = read_block("ligain_ea", folder)
     print(f"ligain_ea: {len(ea)} devices in the schematic")
 
     # find the devices by their place in the circuit
