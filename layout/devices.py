@@ -54,7 +54,7 @@ def read_cell(name, folder, instance, nets):
     outer = dict(zip(lines[0].split()[2:], nets))
     devices = {}
     for line in lines[1:-1]:
-        line = line.split(";")[0].strip()
+        line = re.split(r"[;$]", line)[0].strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()
