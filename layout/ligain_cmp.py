@@ -59,7 +59,7 @@ def pair_row(drawing, devices):
     return drop_dummies(Row(drawing, "pair_row", [closed(devices, "xma", paired(order), PAIR_FINGER)]))
 
 
-def tail_row(drawing, devices):
+def tail_islands(devices):
     """The ten tail units and their diode in one island: the preamplifier's eight around the second stage's
     two, and the diode at the end with its drain outward, beside a dummy on its own diffusion."""
     units = [name for name, (kind, nets, sizes) in devices.items()
@@ -76,28 +76,28 @@ def tail_row(drawing, devices):
     with_dummy(devices, tail1[0])
     islands = [island(devices, [("dummy", True)] + fingers), island(devices, [("dummy", True)])]
     del devices["dummy"]
-    return drop_dummies(Row(drawing, "tail_row", islands))
+    return islands
 
 
-def stage_row(drawing, devices):
+def stage_islands(devices):
     """The second stage's pair in 10 um fingers, CDDC, and the nmos mirror in 2.5 um fingers, ABBA, each
     between dummies."""
     count = fingers_of(devices, "xmc", STAGE_FINGER) // 2
     stage = closed(devices, "xmc", paired(centroid("xmc", "xmd", 2 * count)), STAGE_FINGER)
     count = fingers_of(devices, "xmnx", MIRROR_FINGER) // 2
     mirror = closed(devices, "xmnx", paired(centroid("xmnx", "xmno", 2 * count)), MIRROR_FINGER)
-    return drop_dummies(Row(drawing, "stage_row", [stage, mirror]))
+    return [stage, mirror]
 
 
-def bias_row(drawing, devices):
+def bias_islands(devices):
     """The nbias unit and its switch, the bias off switch and the enable inverter's nmos."""
     islands = [island(devices, [("xmref", True), ("xmref", False)], nm(devices["xmref"][2]["w"]) // 2),
                island(devices, [("xmrefsw", False)]), island(devices, [("xmboff", False)]),
                island(devices, [("xmenn", False)])]
-    return Row(drawing, "bias_row", islands)
+    return islands
 
 
-def load_row(drawing, devices):
+def load_islands(devices):
     """The second stage's loads and mirrors in 5 um fingers. Each half of the row holds a pair of every
     device and the second half mirrors the first, so all four share one centre; a dummy closes each end.
     The bias diode and its copy stand beside them in the same low-Vt implant."""
@@ -105,14 +105,13 @@ def load_row(drawing, devices):
     half = ["xmpa1", "xmpb", "xmpa", "xmpb1"] * (count // 2)
     loads = closed(devices, "xmpa", paired(half + half[::-1]), LOAD_FINGER)
     bias = island(devices, [("xmpdiode", False), ("xmpcopy", True)])
-    return drop_dummies(Row(drawing, "load_row", [loads, bias]))
+    return [loads, bias]
 
 
-def logic_row(drawing, devices):
+def logic_islands(devices):
     """The enable inverter's pmos, the hold device and the keeper's four long devices in series."""
     keeper = bare_series(devices, island(devices, [(f"xmk{number}", False) for number in range(4)]))
-    islands = [island(devices, [("xmenp", False)]), island(devices, [("xmhold", False)]), keeper]
-    return Row(drawing, "logic_row", islands)
+    return [keeper, island(devices, [("xmhold", False)]), island(devices, [("xmenp", False)])]
 
 
 def load_bank(drawing, devices):
@@ -231,13 +230,11 @@ def main():
     drawing = Drawing()
     bank = load_bank(drawing, devices)
     pair = pair_row(drawing, devices)
-    tail = tail_row(drawing, devices)
-    stage = stage_row(drawing, devices)
-    bias = bias_row(drawing, devices)
+    nmos = drop_dummies(Row(drawing, "nmos_row", bias_islands(devices) + tail_islands(devices)
+                            + stage_islands(devices)))
     inverter = inverter_block(drawing, devices)
-    loads = load_row(drawing, devices)
-    logic = logic_row(drawing, devices)
-    blocks = [bank, pair, tail, stage, bias, inverter, loads, logic]
+    pmos = drop_dummies(Row(drawing, "pmos_row", load_islands(devices) + logic_islands(devices)))
+    blocks = [bank, pair, nmos, inverter, pmos]
     width = max(block.width for block in blocks)
     for block in blocks:
         block.x = snap((width - block.width) / 2)
@@ -259,9 +256,7 @@ def main():
     # stack the rows, nmos below the well
     left, right = -3000, width + 3000
     top = Stack(drawing, "ligain_cmp", left, right)
-    top.stack([("p", "vss"), bank, ("p", "vss"), pair, ("p", "vss"), tail, ("p", "vss"), stage, ("p", "vss"),
-               bias, ("p", "vss"), inverter, ("p", "vss"), "well", ("n", "vdd"), loads, ("n", "vdd"), logic,
-               ("n", "vdd")])
+    top.stack([("p", "vss"), bank, ("p", "vss"), pair, ("p", "vss"), nmos, ("p", "vss"), inverter, ("p", "vss"), "well", ("n", "vdd"), pmos, ("n", "vdd")])
 
     # place the trunks, the supplies at the edges
     fixed = {"vss": left + 1500, "vdd": right - 1500}
