@@ -35,11 +35,11 @@ let vhalf = v(vdd) / 2
 set vhalf = $&vhalf
 dc vdiff -5m 5m 100u
 meas dc coarse when v(out)=$vhalf
-let low = coarse - 200u
-let high = coarse + 200u
+let low = coarse - 150u
+let high = coarse + 150u
 set low = $&low
 set high = $&high
-dc vdiff $low $high 2u
+dc vdiff $low $high 5u
 meas dc trip when v(out)=$vhalf
 let offset_mv = trip * 1000
 print offset_mv
