@@ -190,8 +190,9 @@ def document(stamp, model_stamp):
         "then measures the part at the corner's own supply and temperature. It writes the S-parameters from 0.5 "
         "to 5 GHz in 10 MHz steps, sweeps the chain current over every code with the code on the trim pins, and "
         "starts the rail from enable at the code found. The model bench fits the real-number model at the "
-        "corner, trims it and sweeps its S21 from -40 to 125 C in 5 C steps. Both run the core (ligain_core) as "
-        "Magic extracts it and the other blocks on the schematic, with nominal devices and no mismatch.",
+        "corner, trims it and sweeps its S21 from -40 to 125 C in 5 C steps. Both run every drawn "
+        "block (all but the coils) as Magic extracts it and the coils as lumped models, with nominal devices and "
+        "no mismatch.",
         "",
         f"- Touchstone bench: {common.run_name(stamp)}.",
         f"- Model bench: {common.run_name(model_stamp)}.",

@@ -45,9 +45,9 @@ def document():
         "| enable dropped for 0.5 us during a search | The search starts again once enable returns, and ends "
         "with done high and the reference code. |",
         "",
-        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and "
-        "the other blocks on the schematic (transistors with estimated wire loads). signoff's status column "
-        "says \"on the schematic\" whenever any block is. You can renew them with `make failure-modes`.",
+        f"The figures come from {common.run_name(stamp)}, with every drawn block (all but the "
+        "coils) as Magic extracts it and the coils as lumped models. signoff's status column says \"on the "
+        "schematic\" whenever any cell is a schematic, as the coils are. You can renew them with `make failure-modes`.",
         "",
         "## Rows",
         "",

@@ -107,9 +107,8 @@ def document(count):
         f"- Comparator offset: {common.run_name(common.stamp_of(OFFSET))}.",
         "",
         *([common.stamp_of(TRIMMED)["note"], ""] if common.stamp_of(TRIMMED).get("note") else []),
-        "The trimmed bench runs the core (ligain_core) as Magic extracts it and the other blocks on the "
-        "schematic (transistors with estimated wire loads), and the offset bench runs the comparator on the "
-        "schematic, both at tt (1.8 V). The trimmed bench searches at 27 C and measures at -40, 27 and 125 C; "
+        "The trimmed bench runs every drawn block (all but the coils) as Magic extracts it and the coils as "
+        "lumped models, and the offset bench runs the comparator as Magic extracts it, both at tt (1.8 V). The trimmed bench searches at 27 C and measures at -40, 27 and 125 C; "
         "the offset bench runs at 27 C. Sample N "
         "uses seed N in both, and samples 1 to 8 are those of the locked row current_mismatch. You can renew "
         "the record with `make mismatch`, which runs at most six samples at a time.",

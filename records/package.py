@@ -65,8 +65,8 @@ def ground_page(stamp, figures):
         "and sweeps the ground inductance with the resistance kept at 0.05 ohm, so that you can see how much "
         "ground your package may have.",
         "",
-        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and the "
-        f"other blocks on the schematic, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}. K and "
+        f"The figures come from {common.run_name(stamp)}, with every drawn block (all but the "
+        f"coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}. K and "
         "|delta| are taken from 0.1 to 10 GHz in 50 MHz steps. You can renew the record with `make ground`.",
         "",
         *table(found, "Ground inductance (nH)"),
@@ -114,8 +114,8 @@ def coils_page(stamp, figures):
         "at tt with the coils as drawn, holds the trimmed code on the pins, and reads stability and gain. The row "
         "at 1000 GHz stands for coils without self-resonance.",
         "",
-        f"The figures come from {common.run_name(stamp)}, with the core (ligain_core) as Magic extracts it and the "
-        f"other blocks on the schematic, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}, with the "
+        f"The figures come from {common.run_name(stamp)}, with every drawn block (all but the "
+        f"coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}, with the "
         "package ground of 0.2 nH. You can renew the record with `make coils`.",
         "",
         *coils,

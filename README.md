@@ -95,20 +95,21 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 
 ## Design
 
-| Block | Contents |
-|---|---|
-| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (20 and 40 fingers) and a diode-connected replica of a tenth of each stage (2 and 4 fingers) at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 153 and 447 um), which lifts it by its own stage's gate drop across the coils' metal. |
-| ligain_rf | Input series MIM (18 um) and 6.95 nH shunt coil, 9.85 nH and 7.0 nH drain coils tuned by MIMs to the rail, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), and the output match made of stage 2's drain coil and tank MIM with a 41.2 um series MIM |
-| ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz |
-| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch |
-| ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input, and a 5.0 pF Miller MIM |
-| ligain_pass | 1200 um of pfet_01v8 at L = 0.17 um, twelve cells of 10 fingers. The channel is longer than the minimum because at 0.15 um the device alone leaks 61 uA at ff and 125 C with enable low |
-| ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303 |
-| ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off, and a weak keeper of under 1 uA that holds it low while it has no bias, so that a missing reference ends the search on code 31 |
-| ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz |
-| ligain_logic | rtl/ligain_ctrl.sv in d_cosim (Icarus), kit buffers on every pin, and the code mux repeated in kit cells so that an operating point sees the trim pins |
+| Block | Contents | Drawn, checked and extracted |
+|---|---|---|
+| ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (20 and 40 fingers) and a diode-connected replica of a tenth of each stage (2 and 4 fingers) at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 153 and 447 um), which lifts it by its own stage's gate drop across the coils' metal. | in ligain_core (layout/ligain_core.py, signoff/ligain_core.toml) |
+| ligain_rf | The RF chain's network (ligain_rfnet) with the three coils around it: 6.95 nH at the input, 9.85 nH and 7.0 nH on the drains | parent only; the coils stay lumped models |
+| ligain_rfnet | Input series MIM (18 um), drain MIMs to the rail (12.3 and 11.1 um), the gate-bias filter of poly and a 70.6 um MIM, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), and the 41.2 um output series MIM of the output match | yes (layout/ligain_rfnet.py, signoff/ligain_rfnet.toml) |
+| ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz | no, a lumped model as the specification has it |
+| ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch | in ligain_core |
+| ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input, and a 5.0 pF Miller MIM | yes (layout/ligain_ea.py, signoff/ligain_ea.toml) |
+| ligain_pass | 1200 um of pfet_01v8 at L = 0.17 um, twelve cells of 10 fingers. The channel is longer than the minimum because at 0.15 um the device alone leaks 61 uA at ff and 125 C with enable low | in ligain_core |
+| ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303, and a vss pin that only taps the substrate | yes (layout/ligain_sense.py, signoff/ligain_sense.toml) |
+| ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off, and a weak keeper of under 1 uA that holds it low while it has no bias, so that a missing reference ends the search on code 31 | yes (layout/ligain_cmp.py, signoff/ligain_cmp.toml) |
+| ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz | yes (layout/ligain_decap.py, signoff/ligain_decap.toml) |
+| ligain_logic | rtl/ligain_ctrl.sv in d_cosim (Icarus), kit buffers on every pin, and the code mux repeated in kit cells so that an operating point sees the trim pins | ligain_ctrl is placed and routed by the OpenROAD flow (logic_flow); the pin buffers are kit cells |
 
-The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak) at the nine corner and temperature points and at the two crossings of passives against transistors (ss with low R and C at 125 C, ff with high R and C at -40 C), with vss returned through the package ground, sizes each replica's met4 lift, and checks the pick in transistors at the same eleven points. The package ground costs the chain about 1.5 dB of gain at the band centre and moves the input match, so the search puts the larger device in stage 2 and tunes the matches with the ground in place. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice and cells/ligain_rf.spice to it.
+The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak) at the nine corner and temperature points and at the two crossings of passives against transistors (ss with low R and C at 125 C, ff with high R and C at -40 C), with vss returned through the package ground, sizes each replica's met4 lift, and checks the pick in transistors at the same eleven points. The package ground costs the chain about 1.5 dB of gain at the band centre and moves the input match, so the search puts the larger device in stage 2 and tunes the matches with the ground in place. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice, cells/ligain_rf.spice and cells/ligain_rfnet.spice to it.
 
 The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
 
@@ -116,9 +117,30 @@ The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2
 
 The trim logic has a self-checking Icarus testbench (benches/logic/) around ligain_ctrl and the model. It sweeps parts whose ideal code walks from 1 to 30, sticks the comparator high and low, drops test_en at each bit and in the start wait, drops enable during a search, and checks the trim pins in normal mode. It runs on each of the three fitted parameter sets, so the comparator's offset and delay and the rail's settling are those of the circuit. A copy of the controller with SETTLE_CYCLES of 3, set in a testbench of its own, must then miss codes on each set, which shows that the bench can see a search that outruns the rail. A second testbench holds enable low from time zero and counts unknown outputs with the clock running and stopped. The reset flops take a copy of enable from an always_comb, which runs once at time zero, so an enable that starts low resets them in simulation too. ligain_ctrl goes through OpenROAD-flow-scripts on sky130hd by flow/run.py (`make flow`), with a 10 MHz clock and a 5% derate, and is timed at ss_n40C_1v60 and ff_n40C_1v95 in the flow and at ss_100C_1v60 and ff_100C_1v95 after it. The kit has no 1.98 V or 125 C view, so the derate stands in for the last 30 mV and 25 C. The routed block holds 161 cells in 1699 um2. The flow's own LVS step is not run, because it fails as installed on sky130hd.
 
-The core is drawn by layout/ligain_core.py, a klayout.db script that reads every size from the cells, into build/layout/ligain_core.gds (`make layout`). Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror. The core measures 69.7 by 201.6 um. doc/ligain_core.png is drawn from the GDS by layout/plot.py (`make layout-png`).
+### Layout
 
-![ligain_core](doc/ligain_core.png)
+Every analog block but the coils is drawn, each by a short klayout.db script under layout/ that reads its devices, sizes and nets from its cell and stops if a drawn size differs from the schematic. The scripts share the device primitives in layout/devices.py (MOS islands, taps, poly and met4 resistors, MIM plates, the stacking of rows between routing channels). `make layout` draws every block into build/layout/, and `make layout-png` also draws each block's picture into doc/. Each block has an analog configuration of its own in signoff/ (the three corners, DRC in KLayout and Magic, LVS against its cell, capacitance-only extraction and one row of the project's own on the block alone), and signoff/ligain.toml simulates every drawn block as Magic extracts it, with its wiring capacitance. Each block taps its substrate to vss, so no extracted capacitance returns to an untied node (doc/failures/untied_substrate.md). The top level is not drawn: the routes between the blocks keep their estimated loads in cells/ligain.spice (200 fF on the rail, 100 fF on pass_out, 30 fF on the pass gate, and 20 fF each on vrep and ref).
+
+| Block | Size | Matching and routes | Its own row (CI run of commit CIRUN) |
+|---|---|---|---|
+| ligain_core | 69.7 x 201.6 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return |
+| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; EA_GAIN |
+| ligain_cmp | 171.1 x 172.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load eight 100 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; CMP_SIGMA |
+| ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; SENSE_FIGS |
+| ligain_decap | 280.2 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; DECAP_FIG |
+| ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; RFNET_FIG |
+
+The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
+
+The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The script sense_metal computes the metal inside the comparison from the drawing, with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
+
+Magic's extraction in the kit's tech file adds the met4 to met3 overlap capacitance under every MIM plate (0.084 fF/um2) to the MIM device itself, although the capm plate between them shields it. Every extracted MIM therefore reads about 4.5% above its drawn value (149 fF beside the 41.2 um output MIM, 5.2 pF beside the rail's 64 plates), which detunes the matches slightly in every extracted row. The figures above include it.
+
+![ligain_core](doc/ligain_core.png) ![ligain_ea](doc/ligain_ea.png) ![ligain_cmp](doc/ligain_cmp.png)
+
+![ligain_sense](doc/ligain_sense.png)
+
+![ligain_decap](doc/ligain_decap.png) ![ligain_rfnet](doc/ligain_rfnet.png)
 
 Design failures met on the way, with their causes and fixes, are in doc/failures/. The design review table, with the cases of both reviews of the plan, of the review of the landed circuit, and the runs that cover them, is doc/design_review.rst.
 
@@ -157,18 +179,19 @@ You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, 
 
 | Command | Does |
 |---|---|
-| `make` | Builds the logic, the sizing pick and the core's layout, then runs the whole-circuit function bench at tt and prints the trim code and the gain |
+| `make` | Builds the logic, the sizing pick and the layouts, then runs the whole-circuit function bench at tt and prints the trim code and the gain |
 | `make test` | Runs the project's tests |
 | `make check` | Runs the project's tests and then `signoff run signoff/ligain.toml` |
 | `make sizing` | Runs the maximum-achievable-gain sizing script into build/sizing/pick.txt |
-| `make layout` | Draws ligain_core into build/layout/ligain_core.gds |
+| `make layout` | Draws every analog block but the coils into build/layout/ |
+| `make layout-png` | Also draws each block's picture into doc/ |
 | `make touchstone` | Trims the part at each corner and writes Touchstone files from 0.5 to 5 GHz into build/touchstone/ |
 | `make datasheet-plots` | Renews the datasheet's figures (doc/datasheet_figures.md) and plots (doc/plots/) |
 | `make flow` | Runs ligain_ctrl through the OpenROAD flow into build/flow/ and prints its slack and violations |
 | `make crossings`, `make mismatch`, `make failure-modes`, `make ground`, `make coils` | Renew the records in doc/ that are too long for CI |
 | `make model-params` | Renews the model's fitted parameter sets in rtl/ from the model bench at tt, slow and fast |
 
-CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml and ligain_core.toml), and prints signoff/pending. The sizing script, the tests and ligain_core.toml run beside ligain.toml, and their output follows its own.
+CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml, and one for each drawn block: ligain_core, ligain_ea, ligain_cmp, ligain_sense, ligain_decap and ligain_rfnet), and prints signoff/pending. The sizing script, the tests and the blocks' configurations run beside ligain.toml, and their output follows its own.
 
 ## Layout of the project
 
@@ -179,7 +202,7 @@ CI (.ci/run) installs what is missing, builds everything from source, runs `make
 | flow/ | The OpenROAD flow script and configuration of ligain_ctrl |
 | benches/ | ngspice decks and command benches of the locked rows; benches/blocks/ holds block benches, benches/logic/ the Icarus testbenches and benches/model/ the model's trim and sweep |
 | sizing/ | The maximum-achievable-gain sizing script |
-| layout/ | The klayout.db script of ligain_core and the script of its picture |
+| layout/ | One klayout.db script a drawn block, their shared device primitives (devices.py), the metal computation (metal.py) and the pictures' script (plot.py) |
 | records/ | Scripts and configurations of the records too long for CI |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the sizing script, the bench measurements and the logic; planted faults in tests/faults/ |
