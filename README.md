@@ -146,12 +146,15 @@ Design failures met on the way, with their causes and fixes, are in doc/failures
 
 ## Planted faults
 
+A fault whose patch changes a drawn block's cell or script rebuilds the layouts (`make layout`) before it runs, so the extraction that the row simulates carries it.
+
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| F1: the error amplifier's input pair with its gates exchanged | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit dd74746: the rail latches and the margin counts as 0 deg at every corner |
-| F2: the input and output series MIMs exchanged | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.11 to 10.04 dB |
+| F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit dd74746: the rail latches and the margin counts as 0 deg at every corner |
+| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.11 to 10.04 dB |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
+| F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | F5_RESULT |
 | The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.60 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
 
 ## Pins
