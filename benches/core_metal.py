@@ -14,12 +14,10 @@ LAYOUT = ROOT / "build/layout"
 
 def stage_fingers(netlist):
     """Fingers of stage 1 (g1 to d1) and stage 2 (d1 to d2) in the extracted core."""
-    body = re.search(r"(?ms)^\.subckt ligain_core\b.*?^\.ends", netlist)
-    if not body:
-        raise metal.KitError("the netlist holds no ligain_core")
+    body = metal.subcircuit(netlist, "ligain_core")
     found = {"stage1": 0, "stage2": 0}
     for drain, gate, source in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s",
-                                          body[0], re.I):
+                                          body, re.I):
         ends = {drain, source}
         if gate == "g1" and ends == {"d1", "vss"}:
             found["stage1"] += 1

@@ -14,11 +14,9 @@ LAYOUT = ROOT / "build/layout"
 
 def bank_units(netlist):
     """Poly units of the extracted ligain_sense between pass_out and rail (the bank) and elsewhere (the chain)."""
-    body = re.search(r"(?ms)^\.subckt ligain_sense\b.*?^\.ends", netlist)
-    if not body:
-        raise metal.KitError("the netlist holds no ligain_sense")
+    body = metal.subcircuit(netlist, "ligain_sense")
     found = {"bank": 0, "chain": 0}
-    for ends in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_po\s", body[0], re.I):
+    for ends in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_po\s", body, re.I):
         found["bank" if set(ends) == {"pass_out", "rail"} else "chain"] += 1
     return found
 

@@ -1,5 +1,6 @@
 # Device primitives of the drawn blocks
 
+import argparse
 import math
 import pathlib
 import re
@@ -468,11 +469,10 @@ def poly_bar(drawing, cell, x, y, w, l, vertical=False):
     return straps
 
 
-def tap_strip(drawing, cell, x1, x2, y):
-    """A contacted p tap strip centred on y from x1 to x2 under an m1 rail, with via1 and m2 over it
-    and via2 up to an m3 strip of the same size. Returns the m3 box."""
+def tap_rail(drawing, cell, x1, x2, y, kind="p"):
+    """A contacted tap strip centred on y from x1 to x2 under its m1 rail."""
     drawing.box(cell, TAP, x1, y - 205, x2, y + 205)
-    drawing.box(cell, PSDM, x1 - 125, y - 330, x2 + 125, y + 330)
+    drawing.box(cell, NSDM if kind == "n" else PSDM, x1 - 125, y - 330, x2 + 125, y + 330)
     for size, space, margin, layer in ((CUT, CUT_SPACE, 120, LICON), (CUT, MCON_SPACE, 200, MCON)):
         count = (x2 - x1 - 2 * margin + space) // (size + space)
         start = x1 + (x2 - x1 - count * size - (count - 1) * space) // 2
@@ -481,11 +481,25 @@ def tap_strip(drawing, cell, x1, x2, y):
             drawing.box(cell, layer, x, y - 85, x + size, y + 85)
     drawing.box(cell, LI, x1 + 40, y - 85, x2 - 40, y + 85)
     drawing.box(cell, MET1, x1 + 100, y - 145, x2 - 100, y + 145)
+
+
+def tap_strip(drawing, cell, x1, x2, y):
+    """A p tap rail with via1 and m2 over it and via2 up to an m3 strip of the same size. Returns the m3 box."""
+    tap_rail(drawing, cell, x1, x2, y)
     drawing.cuts(cell, VIA1, x1 + 200, y - 75, x2 - 200, y + 75, 150, 170)
     drawing.box(cell, MET2, x1 + 100, y - 200, x2 - 100, y + 200)
     drawing.cuts(cell, VIA2, x1 + 200, y - 100, x2 - 200, y + 100, 200, 200)
     drawing.box(cell, MET3, x1 + 100, y - 200, x2 - 100, y + 200)
     return (x1 + 100, y - 200, x2 - 100, y + 200)
+
+
+def arguments(name):
+    """The command line of a block's script: the cells' folder, the GDS file and its picture."""
+    parser = argparse.ArgumentParser(description=f"Draw {name} into a GDS file.")
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
+    parser.add_argument("--out", default=str(ROOT / f"build/layout/{name}.gds"))
+    parser.add_argument("--png", help="also draw a picture of the layout here")
+    return parser.parse_args()
 
 
 # assembly
@@ -570,17 +584,7 @@ class Stack:
     def tap(self, kind, y, trunk):
         """A contacted tap strip across the core with its m1 rail, tied to the supply's trunk."""
         drawing, top = self.drawing, self.top
-        left, right = self.left, self.right
-        drawing.box(top, TAP, left, y - 205, right, y + 205)
-        drawing.box(top, NSDM if kind == "n" else PSDM, left - 125, y - 330, right + 125, y + 330)
-        for size, space, margin, layer in ((CUT, CUT_SPACE, 120, LICON), (CUT, MCON_SPACE, 200, MCON)):
-            count = (right - left - 2 * margin + space) // (size + space)
-            start = left + (right - left - count * size - (count - 1) * space) // 2
-            for number in range(count):
-                x = start + number * (size + space)
-                drawing.box(top, layer, x, y - 85, x + size, y + 85)
-        drawing.box(top, LI, left + 40, y - 85, right - 40, y + 85)
-        drawing.box(top, MET1, left + 100, y - 145, right - 100, y + 145)
+        tap_rail(drawing, top, self.left, self.right, y, kind)
         if trunk:
             x, w = trunk["x"], trunk["w"]
             drawing.cuts(top, VIA1, x - w // 2 + 100, y - 75, x + w // 2 - 100, y + 75, 150, 170)

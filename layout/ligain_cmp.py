@@ -1,6 +1,5 @@
 # ligain_cmp layout
 
-import argparse
 import os
 import pathlib
 import re
@@ -218,11 +217,7 @@ def inverter_block(drawing, devices):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_cmp into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_cmp.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_cmp")
     ports, devices = read_block("ligain_cmp", args.cells)
     print(f"ligain_cmp: {len(devices)} devices in the schematic")
 

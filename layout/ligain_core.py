@@ -1,6 +1,5 @@
 # ligain_core layout
 
-import argparse
 import json
 import math
 import pathlib
@@ -268,11 +267,7 @@ def metal_paths(drawing, core, gm_block, trunks, plates, pin):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_core into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_core.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_core")
     folder = pathlib.Path(args.cells)
 
     # read the schematics as the core places them

@@ -1,6 +1,5 @@
 # ligain_decap layout
 
-import argparse
 import pathlib
 
 from devices import *
@@ -35,11 +34,7 @@ def via_stack(drawing, cell, box):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_decap into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_decap.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_decap")
     ports, devices = read_block("ligain_decap", args.cells)
     plates = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__cap_mim_m3_1"}
     resistors = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__res_generic_po"}

@@ -1,6 +1,5 @@
 # ligain_ea layout
 
-import argparse
 import pathlib
 
 from devices import *
@@ -96,11 +95,7 @@ def pmos_row(drawing, ea, diode, mirror, stage, offs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_ea into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_ea.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_ea")
     folder = pathlib.Path(args.cells)
 
     # read the schematic

@@ -1,6 +1,5 @@
 # ligain_rfnet layout
 
-import argparse
 import pathlib
 import statistics
 
@@ -21,11 +20,7 @@ ORDER = ["xcin", "xct1", "xct2", "xcout", "xcgate"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_rfnet into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_rfnet.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_rfnet")
     ports, devices = read_block("ligain_rfnet", args.cells)
     plates = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__cap_mim_m3_1"}
     resistors = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__res_generic_po"}

@@ -1,6 +1,5 @@
 # ligain_sense layout
 
-import argparse
 import itertools
 import json
 import pathlib
@@ -78,11 +77,7 @@ def head_pad(drawing, cell, x, width, strap, outward, up):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw ligain_sense into a GDS file.")
-    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the schematics")
-    parser.add_argument("--out", default=str(ROOT / "build/layout/ligain_sense.gds"))
-    parser.add_argument("--png", help="also draw a picture of the layout here")
-    args = parser.parse_args()
+    args = arguments("ligain_sense")
     ports, devices = read_block("ligain_sense", args.cells)
     top_net, bottom_net, out_net, ground = ports
 

@@ -117,6 +117,14 @@ def shared(first, second):
     return [piece for piece in first if piece["name"] in names]
 
 
+def subcircuit(netlist, name):
+    """The body of .subckt NAME in a netlist's text."""
+    body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends", netlist)
+    if not body:
+        raise KitError(f"the netlist holds no {name}")
+    return body[0]
+
+
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
