@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import ligain_sim as sim
 from trimmed import PORTS
@@ -143,17 +144,26 @@ def report(figures):
 
 
 def main(names):
-    """Print each case's figures as soon as it ends, so that a later case that fails or runs out of
-    time leaves the earlier ones in the log."""
+    """Run the cases side by side, one ngspice process each, and print each case's figures as soon as it
+    ends, so that a case that fails or runs out of time leaves the others in the log."""
     try:
         settings = sim.environment()
         vdd = float(settings["SIGNOFF_VDD"])
-        figures = {}
-        for name in names:
-            sim.log(f"case {name}")
-            result = CASES[name](settings, vdd)
-            report(result)
-            figures.update(result)
+        sim.prepare(settings)
+        figures, failed = {}, []
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            running = {pool.submit(CASES[name], settings, vdd): name for name in names}
+            for done in as_completed(running):
+                sim.log(f"case {running[done]} ended")
+                try:
+                    result = done.result()
+                except sim.BenchError as error:
+                    failed.append(str(error))
+                    continue
+                report(result)
+                figures.update(result)
+        if failed:
+            raise sim.BenchError("; ".join(failed))
         if "abort" in names and "enable_drop" in names:
             report({"restart_code_error": figures["restart_code"] - figures["reference_code"]})
     except sim.BenchError as error:

@@ -35,9 +35,11 @@ def stage_currents(settings, name, vsup, code, temperature=None):
 def search(settings):
     """The search at 27 C and 1.8 V, as the tester trims; the code from the trim_code pins."""
     body = sim.circuit(settings, params(1.8, 0, search=True)) + PORTS
+    # The search runs at ngspice's default reltol, which halves its time on the extracted blocks: its result is a
+    # code, and the decks that measure the trimmed part keep the configuration's 1e-4.
     control = """save v(done) v(q4) v(q3) v(q2) v(q1) v(q0) v(vbond)
-option temp=27
-tran 5n 6.6u
+option temp=27 reltol=1e-3
+tran 5n 6.2u
 let last = length(time) - 1
 let supply = v(vbond)[last]
 meas tran done_at when v(done)=0.9 rise=1

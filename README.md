@@ -113,7 +113,7 @@ The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice t
 
 The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
 
-The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2.45 GHz. The chain current is the DAC's units (a fixed count plus the code) times the chain current a unit sets through the replica, with a drift in temperature and supply. Each stage takes its share of that current, and its gm follows a power law in current and in absolute temperature. The stage gain is gm less the feedback conductance, over the load and feedback conductances, and stage 1's load includes stage 2's Miller-multiplied feedback. A match term in dB completes S21. The comparator trips where the chain current passes the trip point, after the rail's first-order settling and a decision delay. The model bench (benches/model.py) fits every parameter at its corner from two ngspice processes of block runs. The first holds the bias loop and chain with the package ground, with the code on pins at codes 0, 7, 24 and 31 and at -40, 27 and 125 C, the sense network in test mode at 27 C and 1.8 V, the gain device alone over current and temperature, the feedback resistors alone, and the rail's MSB step in test mode. The second holds the comparator alone, for its offset and its decisions on 1 mV of overdrive. The settling time constant is the one whose first-order step reaches 0.07% of the chain current when the transistors do, so the model trims on the circuit's own timing. The bench then trims the model with ligain_ctrl in Icarus at 27 C and 1.8 V, sweeps the trimmed part from -40 to 125 C, and compares the model with the whole circuit on transistors at the trimmed code at -10 and 85 C, which the fit did not use. `make model-params` renews the committed parameter sets rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, whose title lines name the run that made them (commit 9999f35: settling time constants of 31 to 45 ns, decision delays of 90 to 94 ns and comparator offsets of 0.0036 to 0.0049 mA of chain current).
+The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2.45 GHz. The chain current is the DAC's units (a fixed count plus the code) times the chain current a unit sets through the replica, with a drift in temperature and supply. Each stage takes its share of that current, and its gm follows a power law in current and in absolute temperature. The stage gain is gm less the feedback conductance, over the load and feedback conductances, and stage 1's load includes stage 2's Miller-multiplied feedback. A match term in dB completes S21. The comparator trips where the chain current passes the trip point, after the rail's first-order settling and a decision delay. The model bench (benches/model.py) fits every parameter at its corner from two ngspice processes of block runs. The first holds the bias loop and chain with the package ground, with the code on pins at codes 0, 7, 24 and 31 and at -40, 27 and 125 C, the sense network in test mode at 27 C and 1.8 V, the gain device alone over current and temperature, the feedback resistors alone, and the rail's MSB step in test mode. The second holds the comparator alone, for its offset and its decisions on 1 mV of overdrive. The settling time constant is the one whose first-order step reaches 0.07% of the chain current when the transistors do, so the model trims on the circuit's own timing. The bench then trims the model with ligain_ctrl in Icarus at 27 C and 1.8 V, sweeps the trimmed part from -40 to 125 C, and compares the model with the whole circuit on transistors at the trimmed code at -10 and 85 C, which the fit did not use. `make model-params` renews the committed parameter sets rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, whose title lines name the run that made them (commit 450e828, on every drawn block extracted: settling time constants of 32 to 45 ns, decision delays of 105 to 109 ns and comparator offsets of 0.0043 to 0.0053 mA of chain current).
 
 The trim logic has a self-checking Icarus testbench (benches/logic/) around ligain_ctrl and the model. It sweeps parts whose ideal code walks from 1 to 30, sticks the comparator high and low, drops test_en at each bit and in the start wait, drops enable during a search, and checks the trim pins in normal mode. It runs on each of the three fitted parameter sets, so the comparator's offset and delay and the rail's settling are those of the circuit. A copy of the controller with SETTLE_CYCLES of 3, set in a testbench of its own, must then miss codes on each set, which shows that the bench can see a search that outruns the rail. A second testbench holds enable low from time zero and counts unknown outputs with the clock running and stopped. The reset flops take a copy of enable from an always_comb, which runs once at time zero, so an enable that starts low resets them in simulation too. ligain_ctrl goes through OpenROAD-flow-scripts on sky130hd by flow/run.py (`make flow`), with a 10 MHz clock and a 5% derate, and is timed at ss_n40C_1v60 and ff_n40C_1v95 in the flow and at ss_100C_1v60 and ff_100C_1v95 after it. The kit has no 1.98 V or 125 C view, so the derate stands in for the last 30 mV and 25 C. The routed block holds 161 cells in 1699 um2. The flow's own LVS step is not run, because it fails as installed on sky130hd.
 

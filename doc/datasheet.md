@@ -183,10 +183,27 @@ S21 after a 27 C trim against temperature comes from the real-number model, beca
 
 ## Layout
 
-The drawn core holds the gain transistors with their replicas, the pass device and the DAC, and measures 69.7 by 201.6 um. It passes DRC in KLayout and Magic and LVS against its schematic (signoff/ligain_core.toml, CI run of commit dd74746). Each gain stage returns its sources through its own plates to the vss pin, a met3 bar along the core's bottom edge, with 0.24 ohm or less of metal and cuts in series with stage 1's sources and 0.12 ohm with stage 2's at the high resistor corner. Join that bar to the package ground along its whole length under both stages, so that the stages share no return metal outside the core either. The coils, the MIMs of the matches, the error amplifier, the comparator, the sense resistors, the decoupling and the logic sit outside the core.
+Every analog block but the coils is drawn and passes DRC in KLayout and Magic and LVS against its schematic, each in its own configuration (CI run of commit CIRUN). The top level is not drawn. You place the blocks, the three coils and the logic, and join them as cells/ligain.spice does.
 
-![ligain_core layout](ligain_core.png)
+| Block | Size | Holds |
+|---|---|---|
+| ligain_core | 69.7 x 201.6 um | Gain transistors with their replicas, the pass device and the DAC |
+| ligain_ea | 148.4 x 50.9 um | Error amplifier with its Miller MIM |
+| ligain_cmp | 171.1 x 172.9 um | Trim comparator |
+| ligain_sense | 490.0 x 240.2 um | Sense bank and reference chain |
+| ligain_decap | 280.2 x 311.4 um | Rail and supply decoupling |
+| ligain_rfnet | 169.8 x 94.1 um | MIMs and poly resistors of the RF chain |
+
+Each gain stage returns its sources through its own plates to the core's vss pin, a met3 bar along the core's bottom edge, with 0.24 ohm or less of metal and cuts in series with stage 1's sources and 0.12 ohm with stage 2's at the high resistor corner. Join that bar to the package ground along its whole length under both stages, so that the stages share no return metal outside the core either.
+
+The sense network's figures hold only if you meet its pins where they are drawn. Feed pass_out on the top tab and take the chain's rail from the bottom tab, both at x = 113.9 um from the first bar's left edge, take the comparator's rail from the 1 um met4 stub at x = 231.5 um, and ref from the met3 pad over the chain near (254, 3.1) um. The chain's 6 mA then stays out of the comparison, and the metal left inside it is under 2 mohm against the 25 mohm budget.
+
+![ligain_core layout](ligain_core.png) ![ligain_ea layout](ligain_ea.png) ![ligain_cmp layout](ligain_cmp.png)
+
+![ligain_sense layout](ligain_sense.png)
+
+![ligain_decap layout](ligain_decap.png) ![ligain_rfnet layout](ligain_rfnet.png)
 
 ## Models for integration
 
-rtl/ligain_model.sv is a real-number SystemVerilog model of the part. It takes the DAC code and test mode, gives the comparator's decision, and gives the chain current and S21 at 2.45 GHz for any temperature and supply. Its parameters are read from a file of name and value lines. The fitted sets for tt, slow and fast are rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, and a title line starting with # names the run that made each one. Each set holds the comparator's offset (0.0036 to 0.0049 mA of chain current, 0.09 to 0.14 mV at its input), the rail's settling (a time constant of 31 to 45 ns) and the decision delay (90 to 94 ns), so a test program that samples the comparator sooner than the rail settles misses codes on the model as it would on silicon. Load a set with `model.load_parameters(PATH)` and `model.check_parameters()`. An unparsed line or a missing parameter stops the simulation. rtl/ligain_ctrl.sv is the trim controller, which has been through the kit's stock OpenROAD flow on sky130_fd_sc_hd (161 cells, 1699 um2).
+rtl/ligain_model.sv is a real-number SystemVerilog model of the part. It takes the DAC code and test mode, gives the comparator's decision, and gives the chain current and S21 at 2.45 GHz for any temperature and supply. Its parameters are read from a file of name and value lines. The fitted sets for tt, slow and fast are rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, and a title line starting with # names the run that made each one. Each set holds the comparator's offset (0.0043 to 0.0053 mA of chain current, 0.11 to 0.13 mV at its input), the rail's settling (a time constant of 32 to 45 ns) and the decision delay (105 to 109 ns), fitted on every drawn block extracted (commit 450e828), so a test program that samples the comparator sooner than the rail settles misses codes on the model as it would on silicon. Load a set with `model.load_parameters(PATH)` and `model.check_parameters()`. An unparsed line or a missing parameter stops the simulation. rtl/ligain_ctrl.sv is the trim controller, which has been through the kit's stock OpenROAD flow on sky130_fd_sc_hd (161 cells, 1699 um2).
