@@ -11,7 +11,7 @@ from devices import *
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 INVERTER, TAP_CELL = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"
 PAIR_FINGER, STAGE_FINGER, LOAD_FINGER, MIRROR_FINGER = 10000, 10000, 5000, 2500
-SEGMENTS = 8
+SEGMENTS = 4
 BAR_GAP, HEAD, BAR_MARGIN = 500, 700, 300
 
 # rows of the block
@@ -114,9 +114,11 @@ def logic_islands(devices):
 
 
 def load_bank(drawing, devices):
-    """Both preamplifier loads as 2 x 8 straight unit bars in series, ABBA across the bank so that both
+    """Both preamplifier loads as SEGMENTS straight bars each in series, ABBA across the bank so that both
     loads share one centre, and a dummy bar of plain poly at each end tied to vdd. Each bar's heads reach
-    the channel below and above, and the channels' tracks chain the bars."""
+    the channel below and above, and the channels' tracks chain the bars. Each join between bars is a node
+    with its own wiring capacitance, and eight 100 um bars a load doubled the time of a whole-circuit search,
+    so the loads take four bars of 200 um."""
     block = Block(drawing, "load_bank")
     loads = ["xra", "xrb"]
     sizes = {(devices[name][2]["w"], devices[name][2]["l"]) for name in loads}
