@@ -8,7 +8,7 @@ Cases L1 to L10 come from a review of the landed circuit of the first step, with
 reader working through the later steps against the circuit as built, and H1 keeps the pass
 device's headroom at the slow corner. Cases D1 to D10 come from a review of the built
 specification, which found figures that held only under conditions a packaged part does
-not have. Cases B1 to B7 come from drawing every analog block but the coils, when
+not have. Cases B1 to B8 come from drawing every analog block but the coils, when
 every whole-circuit row began to simulate them extracted. The last column names
 the run that covers the case, and a case whose check still misses stands in signoff/pending.
 
@@ -318,7 +318,7 @@ the run that covers the case, and a case whose check still misses stands in sign
        the run folder of trimmed at tt holds the six extracted subcircuits.
      - signoff/ligain_ea.toml, ligain_cmp.toml, ligain_sense.toml,
        ligain_decap.toml and ligain_rfnet.toml, and every row of
-       signoff/ligain.toml, in the CI run of commit CIRUN
+       signoff/ligain.toml, in the CI run of commit 86e179c
    * - B2
      - The sense bank's 6 mA crosses the metal between the bank and the
        comparison, which a capacitance-only extraction shorts. 25 mohm of it is
@@ -327,14 +327,14 @@ the run that covers the case, and a case whose check still misses stands in sign
      - Kelvin taps: the buses are fed where their lift at the chain's seat equals
        the bank's mean lift, and the script computes the metal left inside the
        comparison from its shapes.
-     - sense_metal in signoff/ligain_sense.toml, CI run of commit CIRUN
+     - sense_metal in signoff/ligain_sense.toml, CI run of commit 86e179c
    * - B3
      - The first drawing of the RF network ran the d2 and g1 tracks side by
        side for 150 um. K fell from 1.79 to 0.83 at tt (rf_chain).
      - serious
      - Plates in signal order, snakes over their own plates, tracks packed in
        lanes (doc/failures/rfnet_track_coupling.md).
-     - stability (k_factor) and rfnet_shunt, CI run of commit CIRUN
+     - stability (k_factor) and rfnet_shunt, CI run of commit 86e179c
    * - B4
      - A block without a tap left its substrate untied, and the sign-off ties
        that node to the simulator's ground, an ideal return beside the package
@@ -342,14 +342,14 @@ the run that covers the case, and a case whose check still misses stands in sign
      - moderate
      - Every drawn block taps its substrate to vss; ligain_sense gained a vss
        pin for it (doc/failures/untied_substrate.md).
-     - the extracted netlists of the CI run of commit CIRUN hold no untied node
+     - the extracted netlists of the CI run of commit 86e179c hold no untied node
    * - B5
      - Drawn, the error amplifier lost about 2 dB of gain at fast to its
        fingering (65.7 dB against 67.6 dB on the schematic).
      - moderate
      - The row ea_gain holds the gain that the gate's move from the trim point
        needs (doc/failures/ea_gain_fingering.md).
-     - ea_gain in signoff/ligain_ea.toml, CI run of commit CIRUN
+     - ea_gain in signoff/ligain_ea.toml, CI run of commit 86e179c
    * - B6
      - Extracted, the comparator decides in 91 to 110 ns through the reference
        resistor, against 78 to 94 ns on the schematic, which thins the
@@ -357,7 +357,7 @@ the run that covers the case, and a case whose check still misses stands in sign
      - moderate
      - The model's timing is fitted again from the extracted blocks (make
        model-params), and the logic bench runs on those sets.
-     - logic_bench and trimmed, CI run of commit CIRUN
+     - logic_bench and trimmed, CI run of commit 86e179c
    * - B7
      - Magic's extraction adds the met4 to met3 overlap under each capm plate
        to the MIM device, so every extracted MIM reads about 4.5% above its
@@ -365,4 +365,13 @@ the run that covers the case, and a case whose check still misses stands in sign
      - minor
      - Left as the extraction gives it. Every extracted row includes it, and the
        README states it.
-     - every extracted row, CI run of commit CIRUN
+     - every extracted row, CI run of commit 86e179c
+   * - B8
+     - With every block extracted, CI took 41 minutes (commit a8a622c). The
+       comparator's loads in eight short bars each doubled every search,
+       and the search ran at reltol 1e-4.
+     - moderate
+     - Four bars a load, the search transient at reltol 1e-3 with the
+       measuring decks at 1e-4, and the failure-mode cases side by side
+       (doc/failures/cmp_load_segments.md).
+     - CI run of commit 86e179c, 18.5 minutes

@@ -19,45 +19,45 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit dd74746 on a clean clone. Every row runs the drawn core (ligain_core) as Magic extracts it, with its wiring capacitance, and the rest of the circuit as schematic (transistors, with estimated wire loads on the routes between blocks). Every bench returns vss to board ground through the package ground, 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 86e179c on a clean clone. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. Every bench returns vss to board ground through the package ground, 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.95 to 17.46 dB | 14.11 dB (slow, 125 C) | trimmed |
-| S21 spread over every corner and temperature | at most 4 dB | | 3.46 dB (14.11 to 17.57 dB) | trimmed |
-| S11, 2.4 to 2.5 GHz | below -7 dB | -12.25 dB | -10.55 dB (slow) | trimmed |
-| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -14.23 dB | -14.08 dB (fast) | trimmed |
-| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 1.69 | 1.64 (fast, -40 C) | stability |
-| Rollett \|delta\| | below 1 | 0.9958 | 0.9966 (fast, -40 C) | stability |
-| Chain current after trim, -40 to 125 C | 5.64 to 6.36 mA | 5.96 to 5.97 mA (code 16) | 5.93 to 6.04 mA | trimmed |
-| Chain current after trim, 8 mismatch samples at -40, 27 and 125 C | 5.64 to 6.36 mA | 5.95 to 6.08 mA | | trimmed |
-| Chain current error before trim, 8 mismatch samples | printed | -3.73 to +6.63% | | trimmed |
+| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.85 to 17.38 dB | 13.96 dB (slow, 125 C) | trimmed |
+| S21 spread over every corner and temperature | at most 4 dB | | 3.50 dB (13.96 to 17.46 dB) | trimmed |
+| S11, 2.4 to 2.5 GHz | below -7 dB | -11.26 dB | -9.96 dB (slow) | trimmed |
+| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -14.48 dB | -14.30 dB (fast) | trimmed |
+| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 1.68 | 1.62 (fast, -40 C) | stability |
+| Rollett \|delta\| | below 1 | 0.9957 | 0.9965 (fast, -40 C) | stability |
+| Chain current after trim, -40 to 125 C | 5.64 to 6.36 mA | 5.96 to 5.98 mA (code 16) | 5.93 to 6.05 mA | trimmed |
+| Chain current after trim, 8 mismatch samples at -40, 27 and 125 C | 5.64 to 6.36 mA | 5.92 to 6.08 mA | | trimmed |
+| Chain current error before trim, 8 mismatch samples | printed | -3.49 to +3.81% | | trimmed |
 | Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.28% (slow), +0.22% (fast) | trimmed |
-| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.57% (fast, 125 C) | trimmed |
-| Rail loop phase margin, codes 0 and 31 | at least 50 deg | 84.5 deg | 80.5 deg (fast) | rail_loop |
+| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.54% (fast, 125 C) | trimmed |
+| Rail loop phase margin, codes 0 and 31 | at least 50 deg | 83.2 deg | 79.5 deg (fast) | rail_loop |
 | Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.32 us | 0.39 us (fast) | startup |
-| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.05 mW | | power |
-| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 16.18 dB (code 16) | 15.38 dB (fast) | function |
+| Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.06 mW | | power |
+| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 16.08 dB (code 16) | 15.34 dB (fast) | function |
 | Failure modes at tt (the project's own rows) | see doc/failure_modes.md | all met | | failure_modes |
-| Supply current with enable low (the project's own rows) | at most 1 uA at tt and slow, 15 uA everywhere | 0.004 uA | 7.57 uA (fast) | idle |
-| Chain current's sensitivity to iref, 5% step from a 1 Mohm source (the project's own row) | 0.9 to 1.1 | 0.988 | 0.985 (fast) | reference |
-| Output 1 dB compression (stretch) | above -5 dBm | -3.99 dBm, read 6 ns into each step | | p1db |
-| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 3.75 dB | | noise |
+| Supply current with enable low (the project's own rows) | at most 1 uA at tt and slow, 15 uA everywhere | 0.004 uA | 7.60 uA (fast) | idle |
+| Chain current's sensitivity to iref, 5% step from a 1 Mohm source (the project's own row) | 0.9 to 1.1 | 0.988 | 0.986 (fast) | reference |
+| Output 1 dB compression (stretch) | above -5 dBm | -4.05 dBm, read 6 ns into each step | | p1db |
+| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 3.78 dB | | noise |
 | Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.12 dB | 0.13 dB (fast) | model |
-| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.84 dB (125 C) | 14.01 dB (slow, 125 C) | model |
+| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.74 dB (125 C) | 13.86 dB (slow, 125 C) | model |
 | Trim search bench, failed checks, on the fitted sets of every corner | 0 | 0 | | logic_bench |
 | Unknown outputs after reset, clock running and stopped | 0 | 0 | | logic_bench |
 | Worst setup slack of ligain_ctrl at 10 MHz, slow and fast | at least 0 ns | | 56.20 ns (ss_n40C_1v60) | logic_flow |
 | Worst hold slack, slow and fast | at least 0 ns | | 0.095 ns (ff_n40C_1v95) | logic_flow |
 | Routing and DRC violations of the routed logic | 0 | 0 | | logic_flow |
 
-The drawn core alone passes its own configuration, signoff/ligain_core.toml: zero DRC errors in KLayout and Magic, an LVS match, and its own rows (CI run of commit dd74746, SIGNOFF PASS). The largest DAC step is 1.67% of the code-16 current at every corner against 2%. The metal and cuts in series with stage 1's sources are 0.238 ohm at the high resistor corner and stage 2's 0.122 ohm, against 0.3 ohm, and the stages share no return metal inside the core (0 against 0.1 ohm). The g1 route carries 1.9 to 5.0 ohm, which has no budget of its own.
+Each drawn block passes its own configuration in the same CI run, with zero DRC errors in KLayout and Magic, an LVS match and its own rows, and every one ends SIGNOFF PASS. The error amplifier's open-loop gain reads 71.69 dB at tt and 65.72 dB at fast against 65.3 dB, the comparator's offset sigma 0.415 mV over 40 samples against 0.5 mV, the decoupling 108.1 pF on the rail at fast against 100 pF, and the RF network puts at most 12.4 fF on g1, d1 or d2 against 20 fF. In the sense network the metal left inside the comparison is -1.6 to -1.8 mohm against 25 mohm, the systematic ratio error is zero to the simulator's precision against 0.1%, and the ratio's three-sigma spread over 100 samples is 0.88% against 0.9%. The core's largest DAC step is 1.67% of the code-16 current against 2%. The metal and cuts in series with stage 1's sources are 0.238 ohm at the high resistor corner and stage 2's 0.122 ohm, against 0.3 ohm, and the stages share no return metal inside the core (0 against 0.1 ohm). The g1 route carries 1.9 to 5.0 ohm, which has no budget of its own.
 
-The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail loop is broken against vss, because the amplifier and the replica ride on vss while the package ground carries the chain's current (doc/failures/rail_loop_ground_reference.md). At the slow corner and code 31 the pass device keeps 0.38 V across it with its gate at 0.47 V, and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.57 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
+The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail loop is broken against vss, because the amplifier and the replica ride on vss while the package ground carries the chain's current (doc/failures/rail_loop_ground_reference.md). At the slow corner and code 31 the pass device keeps 0.38 V across it with its gate at 0.47 V, and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.46 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
 
-The package ground was added to every bench in this run. On the circuit before it, the same ground cut S21 by 1.0 to 1.5 dB, so the sizing search now holds the ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The ground record (doc/ground.md, `make ground`) sweeps the ground inductance at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and K falls to 0.85 at 1 nH.
+Every bench has held the package ground since the CI run of commit dd74746. On the circuit before it, the same ground cut S21 by 1.0 to 1.5 dB, so the sizing search now holds the ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The ground record (doc/ground.md, `make ground`) sweeps the ground inductance at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and K falls to 0.85 at 1 nH.
 
-Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.23% (-7.02 to +6.63%), the codes found span 12 to 20 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV. Each sample is trimmed at 27 C and measured at -40, 27 and 125 C, and the trimmed current spans 5.90 to 6.11 mA over all of them. What the 27 C search leaves at the ends of the range, the drift with mismatch, is -0.93 to +1.13% (trimmed bench on commit 44d6b23, offset bench on commit 2d5214d, both recorded in doc/mismatch.md). The current budget then reads as follows.
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). They were run before the other blocks were drawn, with only the core extracted, and have not been run again on the drawn blocks; the datasheet record (doc/datasheet_figures.md) has. Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.23% (-7.02 to +6.63%), the codes found span 12 to 20 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV. Each sample is trimmed at 27 C and measured at -40, 27 and 125 C, and the trimmed current spans 5.90 to 6.11 mA over all of them. What the 27 C search leaves at the ends of the range, the drift with mismatch, is -0.93 to +1.13% (trimmed bench on commit 44d6b23, offset bench on commit 2d5214d, both recorded in doc/mismatch.md). The current budget then reads as follows.
 
 | Source | Error | From |
 |---|---|---|
@@ -72,26 +72,26 @@ What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit dd74746, with the core extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process. The mismatch row now runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 22.1 minutes on 8 cores, timed with `time` (1325 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 1181 s and its faults 121 s, and the sizing script, the tests and signoff/ligain_core.toml ran beside it. The last CI run on a clean clone, of commit 6241c45, took 21.3 minutes, timed with `time` (1276 s by .ci/run's own clock, spec section 1131 s), with the same verdicts. Earlier CI runs on the same kind of machine took from 10 to 29 minutes with fewer benches, because the machine's speed varies from run to run, so the 30-minute aim holds with a small margin.
+Each bench was timed in the CI run of commit 86e179c, with every drawn block extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores and the blocks' configurations ran beside it. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 18.5 minutes on 8 cores, timed with `time` (1111 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 914 s and its faults 163 s. The CI run before it, of commit a8a622c, took 41 minutes with the comparator's loads in eight bars each and the search at reltol 1e-4 (spec section 2261 s), with the same verdicts.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt x 3 temperatures | 117 to 169 s |
-| failure_modes | tt (three cases in turn) | 282 s |
-| p1db | tt | 294 s |
-| function | 3 corners | 203 to 237 s |
-| logic_flow | once (OpenROAD on 2 cores) | 94 s |
-| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 57 to 58 s |
-| startup | 3 corners | 27 to 30 s |
-| reference | 3 corners | 12 to 13 s |
-| power | tt | 12 s |
-| idle | 3 corners | 7 to 9 s |
-| stability | 3 corners x 2 temperatures | 8 to 9 s |
+| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt x 4 temperatures | 71 to 143 s |
+| p1db | tt | 344 s |
+| function | 3 corners | 275 to 297 s |
+| failure_modes | tt (three cases side by side) | 157 s |
+| logic_flow | once (OpenROAD on 2 cores) | 89 s |
+| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 62 to 80 s |
+| startup | 3 corners | 25 to 35 s |
+| reference | 3 corners | 16 to 20 s |
+| power | tt | 18 s |
+| idle | 3 corners | 12 to 13 s |
+| stability | 3 corners x 2 temperatures | 9 to 11 s |
 | rail_loop | 3 corners, and the fault ea_inputs_swapped | 6 to 9 s |
 | logic_bench | once, and the fault search_keeps_bit | 4 s |
 | noise | tt | 3 s |
 
-The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it.
+The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it. With every block extracted, the comparator's loads first came in eight short bars each, whose joins doubled the time of every search, and CI took 41 minutes (doc/failures/cmp_load_segments.md). The loads now take four bars each, the search transient of trimmed runs at ngspice's default reltol of 1e-3 (its result is a code, and the decks that measure the trimmed part keep 1e-4), and the three cases of failure_modes run side by side.
 
 ## Design
 
@@ -111,7 +111,7 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 
 The sizing script in sizing/ fits a unilateral model of nfet_01v8 from ngspice two-port runs over finger count, screens candidates by their maximum achievable gain less the matching networks' loss, searches the loaded network on a grid from 2.0 to 2.9 GHz (S21, S11, S22 and the gain peak) at the nine corner and temperature points and at the two crossings of passives against transistors (ss with low R and C at 125 C, ff with high R and C at -40 C), with vss returned through the package ground, sizes each replica's met4 lift, and checks the pick in transistors at the same eleven points. The package ground costs the chain about 1.5 dB of gain at the band centre and moves the input match, so the search puts the larger device in stage 2 and tunes the matches with the ground in place. `make sizing` writes the pick to build/sizing/pick.txt, and a test holds cells/ligain_gm.spice, cells/ligain_rf.spice and cells/ligain_rfnet.spice to it.
 
-The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. The block bench loop_step measured the MSB step settling to 0.1 mV in 0.15 to 0.25 us over the three corners, and start-up within 1% in 0.41 us at most, so the waits hold at least twice the measured settling with the comparator's 78 to 90 ns decision (cmp_speed) added. A search takes 5.45 us from test_en to done.
+The search waits 12 clocks after test_en rises and 8 clocks a bit at 10 MHz. The comparator is read through a two-flop synchroniser, so the rail and chain current get 6 clocks (600 ns) to settle after each step. On the extracted blocks the block bench loop_step measured the MSB step settling to 0.1 mV in 0.12 to 0.24 us over the three corners, and start-up within 1% in 0.36 us at most, and the comparator decides in 91 to 110 ns through the reference resistor (cmp_speed), so twice the slowest settling with the slowest decision added comes to 0.60 us, just inside the 600 ns wait (runs of commit 86e179c at tt, slow and fast). A search takes 5.45 us from test_en to done.
 
 The real-number model, rtl/ligain_model.sv, follows the circuit's equations at 2.45 GHz. The chain current is the DAC's units (a fixed count plus the code) times the chain current a unit sets through the replica, with a drift in temperature and supply. Each stage takes its share of that current, and its gm follows a power law in current and in absolute temperature. The stage gain is gm less the feedback conductance, over the load and feedback conductances, and stage 1's load includes stage 2's Miller-multiplied feedback. A match term in dB completes S21. The comparator trips where the chain current passes the trip point, after the rail's first-order settling and a decision delay. The model bench (benches/model.py) fits every parameter at its corner from two ngspice processes of block runs. The first holds the bias loop and chain with the package ground, with the code on pins at codes 0, 7, 24 and 31 and at -40, 27 and 125 C, the sense network in test mode at 27 C and 1.8 V, the gain device alone over current and temperature, the feedback resistors alone, and the rail's MSB step in test mode. The second holds the comparator alone, for its offset and its decisions on 1 mV of overdrive. The settling time constant is the one whose first-order step reaches 0.07% of the chain current when the transistors do, so the model trims on the circuit's own timing. The bench then trims the model with ligain_ctrl in Icarus at 27 C and 1.8 V, sweeps the trimmed part from -40 to 125 C, and compares the model with the whole circuit on transistors at the trimmed code at -10 and 85 C, which the fit did not use. `make model-params` renews the committed parameter sets rtl/ligain_model_tt.params, rtl/ligain_model_slow.params and rtl/ligain_model_fast.params, whose title lines name the run that made them (commit 450e828, on every drawn block extracted: settling time constants of 32 to 45 ns, decision delays of 105 to 109 ns and comparator offsets of 0.0043 to 0.0053 mA of chain current).
 
@@ -121,14 +121,14 @@ The trim logic has a self-checking Icarus testbench (benches/logic/) around liga
 
 Every analog block but the coils is drawn, each by a short klayout.db script under layout/ that reads its devices, sizes and nets from its cell and stops if a drawn size differs from the schematic. The scripts share the device primitives in layout/devices.py (MOS islands, taps, poly and met4 resistors, MIM plates, the stacking of rows between routing channels). `make layout` draws every block into build/layout/, and `make layout-png` also draws each block's picture into doc/. Each block has an analog configuration of its own in signoff/ (the three corners, DRC in KLayout and Magic, LVS against its cell, capacitance-only extraction and one row of the project's own on the block alone), and signoff/ligain.toml simulates every drawn block as Magic extracts it, with its wiring capacitance. Each block taps its substrate to vss, so no extracted capacitance returns to an untied node (doc/failures/untied_substrate.md). The top level is not drawn: the routes between the blocks keep their estimated loads in cells/ligain.spice (200 fF on the rail, 100 fF on pass_out, 30 fF on the pass gate, and 20 fF each on vrep and ref).
 
-| Block | Size | Matching and routes | Its own row (CI run of commit CIRUN) |
+| Block | Size | Matching and routes | Its own row (CI run of commit 86e179c) |
 |---|---|---|---|
-| ligain_core | 69.7 x 201.6 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return |
-| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; EA_GAIN |
-| ligain_cmp | 171.1 x 172.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load eight 100 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; CMP_SIGMA |
-| ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; SENSE_FIGS |
-| ligain_decap | 280.2 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; DECAP_FIG |
-| ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; RFNET_FIG |
+| ligain_core | 69.7 x 201.6 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return; 1.67%, 0.238 ohm, 0.122 ohm and 0 ohm |
+| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast |
+| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV |
+| ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
+| ligain_decap | 280.2 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
+| ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
 The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
 
@@ -150,12 +150,12 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit dd74746: the rail latches and the margin counts as 0 deg at every corner |
-| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.11 to 10.04 dB |
+| F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 86e179c: the rail latches and the margin counts as 0 deg at every corner |
+| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.30 to 10.10 dB on the network drawn from the patched cell |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
-| F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | F5_RESULT |
-| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.60 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
+| F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the same run: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
+| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.57 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
 
 ## Pins
 

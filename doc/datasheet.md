@@ -43,32 +43,32 @@ The search returns the code whose chain current lies nearest below the trip poin
 
 ## Performance
 
-Every figure below names its run and its source. "Extracted core" means the whole circuit with ligain_core as Magic extracts it, with its wiring capacitance, and the other blocks as transistor schematics with estimated wire loads. "Model" means the real-number model fitted at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The part is trimmed at 27 C and 1.8 V and measured at the corner's supply and temperature, and the rows with temperatures are run at -40, 27 and 125 C at every corner. Every bench returns vss to board ground through the package ground of 0.2 nH and 0.05 ohm (see Package ground). The CI run is that of commit dd74746, and the datasheet record is that of commit 44d6b23 (doc/datasheet_figures.md).
+Every figure below names its run and its source. "Extracted" means the whole circuit with every drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks. "Model" means the real-number model fitted at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C). The part is trimmed at 27 C and 1.8 V and measured at the corner's supply and temperature, and the rows with temperatures are run at -40, 27 and 125 C at every corner. Every bench returns vss to board ground through the package ground of 0.2 nH and 0.05 ohm (see Package ground). The CI run is that of commit 86e179c, and the datasheet record is that of commit 27fd302 (doc/datasheet_figures.md). The records that name commit 44d6b23 or 2d5214d (mismatch, package ground, coils, and the reference bench at -40 and 125 C) were run before the other blocks were drawn, with only the core extracted, and have not been run again.
 
 | Parameter | Condition | tt | Worst over the corners | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| S21 at 2.45 GHz | after trim, -40 to 125 C | 14.95 to 17.46 dB | 14.11 dB (slow, 125 C) | at least 12 dB | extracted core | CI |
-| S21 spread | every corner and temperature | | 3.46 dB (14.11 to 17.57 dB) | at most 4 dB | extracted core | CI |
-| S21 after trim | -40 to 125 C in 5 C steps | 14.84 dB (125 C) | 14.01 dB (slow, 125 C) | at least 12 dB | model | CI |
-| Model against transistors | S21 at the trimmed code, -10 and 85 C | 0.12 dB | 0.13 dB (fast) | within 1 dB | model and extracted core | CI |
-| S11 | 2.4 to 2.5 GHz | -12.25 dB | -10.55 dB (slow) | below -7 dB | extracted core | CI |
-| S22 | 2.4 to 2.5 GHz | -14.23 dB | -14.08 dB (fast) | below -10 dB (own limit) | extracted core | CI |
-| Rollett K | 0.1 to 10 GHz, codes 0, 16, 31, -40 and 125 C | 1.69 | 1.64 (fast, -40 C) | above 1 | extracted core | CI |
-| Rollett \|delta\| | same | 0.9958 | 0.9966 (fast, -40 C) | below 1 | extracted core | CI |
-| Chain current after trim | -40 to 125 C | 5.96 to 5.97 mA (code 16) | 5.93 to 6.04 mA | 5.64 to 6.36 mA | extracted core | CI |
-| Chain current after trim | 8 mismatch samples at tt, -40, 27 and 125 C | 5.95 to 6.08 mA | | 5.64 to 6.36 mA | extracted core | CI |
-| Chain current, supply drift | 1.8 V to the corner's supply, 27 C | 0% | -0.28% (slow) | within 1.7% (own limit) | extracted core | CI |
-| Chain current, temperature drift | 27 C to -40 and 125 C, 1.8 V | | +0.57% (fast, 125 C) | within 1.5% (own limit) | extracted core | CI |
-| Chain current | codes 0 and 31 | 4.38 and 7.44 mA | 4.38 and 7.44 mA (slow), 4.45 and 7.54 mA (fast) | | extracted core | datasheet record |
-| Chain current's sensitivity to iref | after trim, 5% step | 0.988 | 0.972 (slow, 125 C) | 0.9 to 1.1 (own limit) | extracted core | CI; reference bench |
-| Rail loop phase margin | codes 0 and 31 | 84.5 deg | 80.5 deg (fast) | at least 50 deg | extracted core | CI |
-| Rail settling to 1% after enable | codes 0 and 31 | 0.32 us | 0.39 us (fast) | at most 2 us | extracted core | CI |
-| Power | 1.8 V, 27 C, code 31, test mode off | 15.05 mW | | at most 24 mW | extracted core | CI |
-| Self-trimmed gain of a -40 dBm tone | whole circuit with the logic | 16.18 dB | 15.38 dB (fast) | at least 12 dB | extracted core | CI |
-| Output 1 dB compression | read 6 ns into each power step | -3.99 dBm | | above -5 dBm (stretch) | extracted core | CI |
-| Noise figure | code 16, estimated from .noise | 3.75 dB | | below 6 dB (stretch) | extracted core | CI |
-| Supply current, enable low | transient, clock stopped | 0.004 uA | 7.57 uA (fast) | 1 uA at tt and slow, 15 uA everywhere (own limits) | extracted core | CI |
-| Search time | test_en to done, 10 MHz | 5.45 us | | | extracted core | CI |
+| S21 at 2.45 GHz | after trim, -40 to 125 C | 14.85 to 17.38 dB | 13.96 dB (slow, 125 C) | at least 12 dB | extracted | CI |
+| S21 spread | every corner and temperature | | 3.50 dB (13.96 to 17.46 dB) | at most 4 dB | extracted | CI |
+| S21 after trim | -40 to 125 C in 5 C steps | 14.74 dB (125 C) | 13.86 dB (slow, 125 C) | at least 12 dB | model | CI |
+| Model against transistors | S21 at the trimmed code, -10 and 85 C | 0.12 dB | 0.13 dB (fast) | within 1 dB | model and extracted | CI |
+| S11 | 2.4 to 2.5 GHz | -11.26 dB | -9.96 dB (slow) | below -7 dB | extracted | CI |
+| S22 | 2.4 to 2.5 GHz | -14.48 dB | -14.30 dB (fast) | below -10 dB (own limit) | extracted | CI |
+| Rollett K | 0.1 to 10 GHz, codes 0, 16, 31, -40 and 125 C | 1.68 | 1.62 (fast, -40 C) | above 1 | extracted | CI |
+| Rollett \|delta\| | same | 0.9957 | 0.9965 (fast, -40 C) | below 1 | extracted | CI |
+| Chain current after trim | -40 to 125 C | 5.96 to 5.98 mA (code 16) | 5.93 to 6.05 mA | 5.64 to 6.36 mA | extracted | CI |
+| Chain current after trim | 8 mismatch samples at tt, -40, 27 and 125 C | 5.92 to 6.08 mA | | 5.64 to 6.36 mA | extracted | CI |
+| Chain current, supply drift | 1.8 V to the corner's supply, 27 C | 0% | -0.28% (slow) | within 1.7% (own limit) | extracted | CI |
+| Chain current, temperature drift | 27 C to -40 and 125 C, 1.8 V | | +0.54% (fast, 125 C) | within 1.5% (own limit) | extracted | CI |
+| Chain current | codes 0 and 31 | 4.39 and 7.44 mA | 4.39 and 7.45 mA (slow), 4.45 and 7.54 mA (fast) | | extracted | datasheet record |
+| Chain current's sensitivity to iref | after trim, 5% step | 0.988 | 0.972 (slow, 125 C) | 0.9 to 1.1 (own limit) | extracted | CI; reference bench |
+| Rail loop phase margin | codes 0 and 31 | 83.2 deg | 79.5 deg (fast) | at least 50 deg | extracted | CI |
+| Rail settling to 1% after enable | codes 0 and 31 | 0.32 us | 0.39 us (fast) | at most 2 us | extracted | CI |
+| Power | 1.8 V, 27 C, code 31, test mode off | 15.06 mW | | at most 24 mW | extracted | CI |
+| Self-trimmed gain of a -40 dBm tone | whole circuit with the logic | 16.08 dB | 15.34 dB (fast) | at least 12 dB | extracted | CI |
+| Output 1 dB compression | read 6 ns into each power step | -4.05 dBm | | above -5 dBm (stretch) | extracted | CI |
+| Noise figure | code 16, estimated from .noise | 3.78 dB | | below 6 dB (stretch) | extracted | CI |
+| Supply current, enable low | transient, clock stopped | 0.004 uA | 7.60 uA (fast) | 1 uA at tt and slow, 15 uA everywhere (own limits) | extracted | CI |
+| Search time | test_en to done, 10 MHz | 5.45 us | | | extracted | CI |
 | Logic setup slack | 10 MHz, 5% derate | | 56.20 ns | at least 0 ns | routed logic | CI |
 | Logic hold slack | same | | 0.095 ns | at least 0 ns | routed logic | CI |
 
@@ -101,15 +101,15 @@ The codes found span 12 to 20, and no sample ends on the reject codes 0 or 31. O
 
 ## Matching
 
-Both ports are matched to 50 ohm in the band at every corner, with the package ground in place. The input match is a series MIM and a shunt coil to the rail, and the output match is stage 2's drain coil and tank MIM with a series MIM. The table gives each port's impedance at 2.45 GHz with the other port in 50 ohm (datasheet record, commit 44d6b23).
+Both ports meet their rows in the band at every corner, with the package ground in place, and the input reaches the -10 dB design target at tt and fast but reads -9.96 dB at slow. The input match is a series MIM and a shunt coil to the rail, and the output match is stage 2's drain coil and tank MIM with a series MIM. The table gives each port's impedance at 2.45 GHz with the other port in 50 ohm (datasheet record, commit 27fd302). Magic's extraction counts the met4 to met3 overlap under each MIM plate on top of the MIM itself, so the extracted input MIM reads about 5% large, which adds some of the series inductance seen at the input.
 
 | Corner | S11, 2.4 to 2.5 GHz | Input impedance | S22, 2.4 to 2.5 GHz | Output impedance |
 |---|---|---|---|---|
-| tt | -12.25 dB | 37.2 + j14.8 ohm | -14.23 dB | 73.3 - j4.5 ohm |
-| slow | -10.55 dB | 39.6 + j22.9 ohm | -14.35 dB | 72.5 - j4.2 ohm |
-| fast | -14.11 dB | 35.2 + j3.3 ohm | -14.08 dB | 74.0 - j4.5 ohm |
+| tt | -11.26 dB | 37.3 + j18.4 ohm | -14.48 dB | 72.0 - j5.9 ohm |
+| slow | -9.96 dB | 39.8 + j25.4 ohm | -14.58 dB | 71.7 - j5.1 ohm |
+| fast | -13.66 dB | 35.3 + j8.2 ohm | -14.30 dB | 72.7 - j6.5 ohm |
 
-The input sits near 35 to 40 ohm with a little series inductance, which the package ground adds, and the output near 73 ohm. You need no external match on a 50 ohm line. If the part drives or is driven by another impedance, add that match outside ligain. The input match is tuned with the 0.2 nH ground in place, so a package with much less ground inductance moves S11 toward -7 dB (see Package ground), and extra series inductance of the bond wires on rfin moves the input further from 50 ohm at 2.45 GHz.
+The input sits near 35 to 40 ohm with a little series inductance, which the package ground adds, and the output near 72 ohm. You need no external match on a 50 ohm line. If the part drives or is driven by another impedance, add that match outside ligain. The input match is tuned with the 0.2 nH ground in place, so a package with much less ground inductance moves S11 toward -7 dB (see Package ground), and extra series inductance of the bond wires on rfin moves the input further from 50 ohm at 2.45 GHz.
 
 `make touchstone` writes Touchstone files of the trimmed part from 0.5 to 5 GHz at each corner into build/touchstone/, for your own system simulation. They are not kept in the repository.
 
@@ -160,16 +160,16 @@ With enable low the error amplifier pulls the pass gate to vdd, the DAC, the com
 | Corner | Supply current, enable low | Rail while off | Limit (own rows) |
 |---|---|---|---|
 | tt | 0.004 uA | 0.18 V | at most 1 uA, and 15 uA |
-| slow | 0.0005 uA | 0.31 V | at most 1 uA, and 15 uA |
-| fast | 7.57 uA | 0.36 V | at most 15 uA |
+| slow | 0.0007 uA | 0.31 V | at most 1 uA, and 15 uA |
+| fast | 7.60 uA | 0.36 V | at most 15 uA |
 
-The figures come from the idle bench, a 2 us transient with the clock stopped and the trim pins at 31, in the CI run of commit dd74746, with the core extracted. The 15 uA bound leaves room for the leakage at fast and less than one 20 uA bias branch, so a branch left on fails it at every corner.
+The figures come from the idle bench, a 2 us transient with the clock stopped and the trim pins at 31, in the CI run of commit 86e179c, with every drawn block extracted. The 15 uA bound leaves room for the leakage at fast and less than one 20 uA bias branch, so a branch left on fails it at every corner.
 
-The rail is not driven while off. It floats to where the pass device's leakage equals the subthreshold current of the gain stages and replicas, whose gates and drains both sit on the rail, which is 0.18 V at tt, 0.31 V at slow and 0.36 V at fast (idle bench, CI run of commit dd74746). The pass device is drawn at L = 0.17 um, not the minimum, to keep this leakage low at fast and 125 C (doc/failures/idle_current_fast.md).
+The rail is not driven while off. It floats to where the pass device's leakage equals the subthreshold current of the gain stages and replicas, whose gates and drains both sit on the rail, which is 0.18 V at tt, 0.31 V at slow and 0.36 V at fast (idle bench, CI run of commit 86e179c). The pass device is drawn at L = 0.17 um, not the minimum, to keep this leakage low at fast and 125 C (doc/failures/idle_current_fast.md).
 
 ## Curves
 
-The curves come from the datasheet record (`make datasheet-plots`, commit 44d6b23), with the core extracted and the package ground in place.
+The curves come from the datasheet record (`make datasheet-plots`, commit 27fd302), with every drawn block extracted and the package ground in place.
 
 ![S21 and S11 against frequency at the three corners](plots/s_parameters.png)
 
@@ -183,13 +183,13 @@ S21 after a 27 C trim against temperature comes from the real-number model, beca
 
 ## Layout
 
-Every analog block but the coils is drawn and passes DRC in KLayout and Magic and LVS against its schematic, each in its own configuration (CI run of commit CIRUN). The top level is not drawn. You place the blocks, the three coils and the logic, and join them as cells/ligain.spice does.
+Every analog block but the coils is drawn and passes DRC in KLayout and Magic and LVS against its schematic, each in its own configuration (CI run of commit 86e179c). The top level is not drawn. You place the blocks, the three coils and the logic, and join them as cells/ligain.spice does.
 
 | Block | Size | Holds |
 |---|---|---|
 | ligain_core | 69.7 x 201.6 um | Gain transistors with their replicas, the pass device and the DAC |
 | ligain_ea | 148.4 x 50.9 um | Error amplifier with its Miller MIM |
-| ligain_cmp | 171.1 x 172.9 um | Trim comparator |
+| ligain_cmp | 171.1 x 268.9 um | Trim comparator |
 | ligain_sense | 490.0 x 240.2 um | Sense bank and reference chain |
 | ligain_decap | 280.2 x 311.4 um | Rail and supply decoupling |
 | ligain_rfnet | 169.8 x 94.1 um | MIMs and poly resistors of the RF chain |
