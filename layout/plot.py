@@ -33,6 +33,10 @@ def picture(gds, png, height=1200):
     view.max_hier()
     box = layout.top_cell().dbbox().enlarged(1, 1)
     width = max(200, int(height * box.width() / box.height()))
+
+    # keep a wide block's picture as small as a tall one's
+    if width > height:
+        width, height = height, max(200, int(height * box.height() / box.width()))
     print(f"plot: {box.width():.1f} x {box.height():.1f} um into {width} x {height} pixels")
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
     print(f"plot: wrote {png}, {pathlib.Path(png).stat().st_size // 1024} kB")

@@ -132,7 +132,7 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 
 The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
 
-The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The script sense_metal computes the metal inside the comparison from the drawing, with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
+The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The layout script computes the metal inside the comparison from its own shapes, and the bench sense_metal reads it with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
 
 Magic's extraction in the kit's tech file adds the met4 to met3 overlap capacitance under every MIM plate (0.084 fF/um2) to the MIM device itself, although the capm plate between them shields it. Every extracted MIM therefore reads about 4.5% above its drawn value (149 fF beside the 41.2 um output MIM, 5.2 pF beside the rail's 64 plates), which detunes the matches slightly in every extracted row. The figures above include it.
 
