@@ -109,11 +109,13 @@ class Drawing:
         """A port's label on its drawn metal layer."""
         self.label(cell, LABEL[layer], text, x, y)
 
-    def write(self, out, png=None):
-        """Write the GDS file and, if asked, its picture."""
+    def write(self, cell, out, png=None):
+        """Write the GDS file of a top cell and, if asked, its picture."""
         out = pathlib.Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(out))
+        box = cell.dbbox()
+        print(f"{cell.name}: {box.width():.1f} x {box.height():.1f} um, wrote {out}")
         if png:
             import plot
             plot.picture(str(out), str(png))
@@ -580,6 +582,14 @@ class Stack:
         for trunk in trunks.values():
             x, w = trunk["x"], trunk["w"]
             drawing.box(top, MET3, x - w // 2, trunk["low"], x + w // 2, trunk["high"])
+
+    def pins(self, ports, trunks):
+        """Label each port on its trunk."""
+        for port in ports:
+            if port not in trunks:
+                raise SystemExit(f"port {port} has no trunk")
+            trunk = trunks[port]
+            self.drawing.pin(self.top, MET3, port, trunk["x"], (trunk["low"] + trunk["high"]) // 2)
 
     def tap(self, kind, y, trunk):
         """A contacted tap strip across the core with its m1 rail, tied to the supply's trunk."""

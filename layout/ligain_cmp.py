@@ -264,15 +264,8 @@ def main():
     drawing.box(top.top, NWELL, left - 400, top.well, right + 400, top.height + 400)
 
     # label the ports on their trunks
-    for port in ports:
-        if port not in trunks:
-            raise SystemExit(f"port {port} has no trunk")
-        trunk = trunks[port]
-        drawing.pin(top.top, MET3, port, trunk["x"], (trunk["low"] + trunk["high"]) // 2)
-
-    drawing.write(args.out, args.png)
-    box = top.top.dbbox()
-    print(f"ligain_cmp: {box.width():.1f} x {box.height():.1f} um, {len(trunks)} trunks, wrote {args.out}")
+    top.pins(ports, trunks)
+    drawing.write(top.top, args.out, args.png)
 
 
 if __name__ == "__main__":

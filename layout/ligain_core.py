@@ -375,11 +375,9 @@ def main():
 
     # write the GDS and the paths beside it
     out = pathlib.Path(args.out)
-    drawing.write(out, args.png)
+    drawing.write(core.top, out, args.png)
     record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
-    box = core.top.dbbox()
-    print(f"ligain_core: {box.width():.1f} x {box.height():.1f} um, {len(trunks)} trunks, wrote {out}")
 
 
 if __name__ == "__main__":

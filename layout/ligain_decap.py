@@ -1,6 +1,5 @@
 # ligain_decap layout
 
-import pathlib
 
 from devices import *
 
@@ -104,10 +103,7 @@ def main():
         row, column = spots[0]
         drawing.pin(top, MET4, port, column * pitch_x + width + PLATE_GAP // 2, row * pitch_y + length // 2)
 
-    out = pathlib.Path(args.out)
-    drawing.write(out, args.png)
-    box = top.dbbox()
-    print(f"ligain_decap: {box.width():.1f} x {box.height():.1f} um, wrote {out}")
+    drawing.write(top, args.out, args.png)
 
 
 if __name__ == "__main__":

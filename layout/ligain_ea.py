@@ -193,15 +193,8 @@ def main():
     drawing.box(core.top, NWELL, left - 400, core.well, right + 400, height + 400)
 
     # label the ports on their trunks
-    for port in ports:
-        if port not in trunks:
-            raise SystemExit(f"port {port} has no trunk")
-        trunk = trunks[port]
-        drawing.pin(core.top, MET3, port, trunk["x"], (trunk["low"] + trunk["high"]) // 2)
-
-    drawing.write(args.out, args.png)
-    box = core.top.dbbox()
-    print(f"ligain_ea: {box.width():.1f} x {box.height():.1f} um, {len(trunks)} trunks, wrote {args.out}")
+    core.pins(ports, trunks)
+    drawing.write(core.top, args.out, args.png)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 # ligain_rfnet layout
 
-import pathlib
 import statistics
 
 import klayout.db as db
@@ -110,10 +109,7 @@ def main():
         x1, y1, x2, y2 = tracks[port]
         drawing.pin(top, MET2, port, (x1 + x2) // 2, (y1 + y2) // 2)
 
-    out = pathlib.Path(args.out)
-    drawing.write(out, args.png)
-    box = top.dbbox()
-    print(f"ligain_rfnet: {box.width():.1f} x {box.height():.1f} um, wrote {out}")
+    drawing.write(top, args.out, args.png)
 
 
 if __name__ == "__main__":

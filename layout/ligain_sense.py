@@ -224,13 +224,11 @@ def main():
         print(f"ligain_sense: metal in the comparison at res {corner}, 27 C: {total * 1000:.3f} mohm")
 
     out = pathlib.Path(args.out)
-    drawing.write(out, args.png)
+    print(f"ligain_sense: feed at {feed / 1000:.3f} um, taps at {tap / 1000:.3f} um")
+    drawing.write(top, out, args.png)
     record = {"gds": metal.digest(out), "units": {"bank": len(bank), "chain": len(chain)},
               "ratio": len(bank) * len(chain), "paths": paths}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
-    box = top.dbbox()
-    print(f"ligain_sense: feed at {feed / 1000:.3f} um, taps at {tap / 1000:.3f} um; "
-          f"{box.width():.1f} x {box.height():.1f} um, wrote {out}")
 
 
 if __name__ == "__main__":

@@ -191,7 +191,7 @@ Every analog block but the coils is drawn and passes DRC in KLayout and Magic an
 | ligain_ea | 148.4 x 50.9 um | Error amplifier with its Miller MIM |
 | ligain_cmp | 171.1 x 268.9 um | Trim comparator |
 | ligain_sense | 490.0 x 240.2 um | Sense bank and reference chain |
-| ligain_decap | 280.2 x 311.4 um | Rail and supply decoupling |
+| ligain_decap | 280.3 x 311.4 um | Rail and supply decoupling |
 | ligain_rfnet | 169.8 x 94.1 um | MIMs and poly resistors of the RF chain |
 
 Each gain stage returns its sources through its own plates to the core's vss pin, a met3 bar along the core's bottom edge, with 0.24 ohm or less of metal and cuts in series with stage 1's sources and 0.12 ohm with stage 2's at the high resistor corner. Join that bar to the package ground along its whole length under both stages, so that the stages share no return metal outside the core either.
