@@ -1,6 +1,5 @@
 # Metal in the gain stages' returns and the g1 route
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -27,16 +26,7 @@ def stage_fingers(netlist):
 
 
 def main():
-    corner, temp = os.environ["SIGNOFF_RES"], float(os.environ["SIGNOFF_TEMP"])
-    print(f"core_metal: paths of {LAYOUT / 'ligain_core.gds'} at res {corner}, {temp:g} C")
-    record = metal.load(LAYOUT / "ligain_core_metal.json", LAYOUT / "ligain_core.gds")
-
-    # check the path model's fingers against the extraction
-    extracted = stage_fingers(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    if extracted != record.get("fingers"):
-        raise metal.KitError(f"the paths count {record.get('fingers')} fingers, the extraction {extracted}")
-
-    unit = metal.units(corner, temp)
+    record, unit = metal.bench_record("core_metal", "ligain_core", "fingers", stage_fingers, LAYOUT)
     for name in ("stage1", "stage2", "shared", "g1"):
         if name not in record["paths"]:
             raise metal.KitError(f"no path {name} in the record")

@@ -1,6 +1,5 @@
 # Metal inside the sense comparison
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -37,16 +36,8 @@ def comparison(record, unit):
 
 
 def main():
-    corner, temp = os.environ["SIGNOFF_RES"], float(os.environ["SIGNOFF_TEMP"])
-    print(f"sense_metal: paths of {LAYOUT / 'ligain_sense.gds'} at res {corner}, {temp:g} C")
-    record = metal.load(LAYOUT / "ligain_sense_metal.json", LAYOUT / "ligain_sense.gds")
-
-    # check the path model's units against the extraction
-    extracted = bank_units(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    if extracted != record.get("units"):
-        raise metal.KitError(f"the paths count {record.get('units')} units, the extraction {extracted}")
-
-    parts = comparison(record, metal.units(corner, temp))
+    record, unit = metal.bench_record("sense_metal", "ligain_sense", "units", bank_units, LAYOUT)
+    parts = comparison(record, unit)
     for name, value in parts.items():
         print(f"{name}_ohm = {value:.6f}")
     print(f"metal_ohm = {sum(parts.values()):.6f}")

@@ -286,6 +286,27 @@ def mos(drawing, row, x, island):
     return end
 
 
+def drawn_widths(blocks, devices):
+    """What the blocks drew of each device, summed; stops where a MOS's drawn width differs from the schematic."""
+    drawn = {}
+    for block in blocks:
+        for name, amount in block.drawn.items():
+            drawn[name] = drawn.get(name, 0) + amount
+    for name, (kind, nets, sizes) in devices.items():
+        if "fet" in kind and drawn.get(name) != nm(sizes["w"]):
+            raise SystemExit(f"{name}: {drawn.get(name, 0) / 1000} um drawn of {sizes['w']} um")
+    return drawn
+
+
+def passives(name, devices):
+    """The MIM plates and poly resistors of a block that holds nothing else."""
+    plates = {device: value for device, value in devices.items() if value[0] == "sky130_fd_pr__cap_mim_m3_1"}
+    resistors = {device: value for device, value in devices.items() if value[0] == "sky130_fd_pr__res_generic_po"}
+    if len(plates) + len(resistors) != len(devices):
+        raise SystemExit(f"{name}: a device that is neither a MIM plate nor a poly resistor")
+    return plates, resistors
+
+
 def island(devices, fingers, width=None):
     """An island of (device, source on the left) fingers, each sharing a region with the next."""
     gates, regions, counts, model, feeds = [], [], {}, None, []

@@ -238,13 +238,8 @@ def main():
     print("ligain_cmp: " + ", ".join(f"{block.cell.name} {block.width / 1000:.1f} um" for block in blocks))
 
     # check the drawn sizes against the schematic
-    drawn = {}
-    for block in blocks:
-        for name, amount in block.drawn.items():
-            drawn[name] = drawn.get(name, 0) + amount
+    drawn = drawn_widths(blocks, devices)
     for name, (kind, nets, sizes) in devices.items():
-        if "fet" in kind and drawn.get(name) != nm(sizes["w"]):
-            raise SystemExit(f"{name}: {drawn.get(name, 0) / 1000} um drawn of {sizes['w']} um")
         if "res_generic_po" in kind and (drawn.get(name) != nm(sizes["l"]) or bank.bar_width != nm(sizes["w"])):
             raise SystemExit(f"{name}: not drawn at its size")
         if kind == INVERTER and drawn.get(name) != 1:

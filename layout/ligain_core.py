@@ -294,16 +294,11 @@ def main():
     print("ligain_core: " + ", ".join(f"{block.cell.name} {block.width / 1000:.1f} um" for block in blocks))
 
     # check the drawn sizes against the schematic
-    drawn = {}
-    for block in blocks:
-        for name, amount in block.drawn.items():
-            drawn[name] = drawn.get(name, 0) + amount
-    for cell in (gm, passes, dac):
-        for name, (kind, nets, sizes) in cell.items():
-            if "fet" in kind and drawn.get(name) != nm(sizes["w"]):
-                raise SystemExit(f"{name}: {drawn.get(name, 0) / 1000} um drawn of {sizes['w']} um")
-            if "res_generic_po" in kind and drawn.get(name) != nm(sizes["l"]):
-                raise SystemExit(f"{name}: not drawn at its length")
+    devices = {**gm, **passes, **dac}
+    drawn = drawn_widths(blocks, devices)
+    for name, (kind, nets, sizes) in devices.items():
+        if "res_generic_po" in kind and drawn.get(name) != nm(sizes["l"]):
+            raise SystemExit(f"{name}: not drawn at its length")
 
     # stack the rows, nmos below the well
     left, right = -3000, width + 3000

@@ -35,10 +35,7 @@ def via_stack(drawing, cell, box):
 def main():
     args = arguments("ligain_decap")
     ports, devices = read_block("ligain_decap", args.cells)
-    plates = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__cap_mim_m3_1"}
-    resistors = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__res_generic_po"}
-    if len(plates) + len(resistors) != len(devices):
-        raise SystemExit("ligain_decap: a device that is neither a MIM plate nor a poly resistor")
+    plates, resistors = passives("ligain_decap", devices)
     sizes = {(nm(sizes["w"]), nm(sizes["l"])) for _, _, sizes in plates.values()}
     bottoms = {nets[1] for _, nets, _ in plates.values()}
     if len(sizes) != 1 or len(bottoms) != 1 or len(resistors) != 1:

@@ -132,13 +132,7 @@ def main():
     print("ligain_ea: " + ", ".join(f"{block.cell.name} {block.width / 1000:.1f} um" for block in rows))
 
     # check the drawn sizes against the schematic
-    drawn = {}
-    for block in rows:
-        for name, amount in block.drawn.items():
-            drawn[name] = drawn.get(name, 0) + amount
-    for name, (kind, nets, sizes) in mosfets.items():
-        if drawn.get(name) != nm(sizes["w"]):
-            raise SystemExit(f"{name}: {drawn.get(name, 0) / 1000} um drawn of {sizes['w']} um")
+    drawn = drawn_widths(rows, mosfets)
 
     # stack the rows, nmos below the well
     left, right = -EDGE - 1000, width + EDGE

@@ -21,10 +21,7 @@ ORDER = ["xcin", "xct1", "xct2", "xcout", "xcgate"]
 def main():
     args = arguments("ligain_rfnet")
     ports, devices = read_block("ligain_rfnet", args.cells)
-    plates = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__cap_mim_m3_1"}
-    resistors = {name: device for name, device in devices.items() if device[0] == "sky130_fd_pr__res_generic_po"}
-    if len(plates) + len(resistors) != len(devices):
-        raise SystemExit("ligain_rfnet: a device that is neither a MIM plate nor a poly resistor")
+    plates, resistors = passives("ligain_rfnet", devices)
     print(f"ligain_rfnet: {len(plates)} MIM plates, {len(resistors)} poly resistors")
     drawing = Drawing()
     top = drawing.cell("ligain_rfnet")

@@ -140,3 +140,16 @@ def load(record, gds):
     if not isinstance(data.get("paths"), dict):
         raise KitError(f"{record}: no paths")
     return data
+
+
+def bench_record(bench, cell, key, counted, folder):
+    """For a command bench at signoff's corner: the paths that the layout script wrote for CELL in FOLDER,
+    checked against the GDS beside them and against what counted() finds in the extracted netlist, whose
+    result the record holds under key, and the kit's units at the corner's resistor corner and temperature."""
+    corner, temp = os.environ["SIGNOFF_RES"], float(os.environ["SIGNOFF_TEMP"])
+    print(f"{bench}: paths of {folder / (cell + '.gds')} at res {corner}, {temp:g} C")
+    record = load(folder / f"{cell}_metal.json", folder / f"{cell}.gds")
+    extracted = counted(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if extracted != record.get(key):
+        raise KitError(f"the paths count {record.get(key)} {key}, the extraction {extracted}")
+    return record, units(corner, temp)
