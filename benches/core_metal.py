@@ -12,15 +12,15 @@ LAYOUT = ROOT / "build/layout"
 
 
 def stage_fingers(netlist):
-    """Fingers of stage 1 (g1 to d1) and stage 2 (d1 to d2) in the extracted core."""
+    """Fingers of stage 1 (g1 to d1) and stage 2 (d1 to d2) on vss_rf in the extracted core."""
     body = metal.subcircuit(netlist, "ligain_core")
     found = {"stage1": 0, "stage2": 0}
     for drain, gate, source in re.findall(r"(?m)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s",
                                           body, re.I):
         ends = {drain, source}
-        if gate == "g1" and ends == {"d1", "vss"}:
+        if gate == "g1" and ends == {"d1", "vss_rf"}:
             found["stage1"] += 1
-        elif gate == "d1" and ends == {"d2", "vss"}:
+        elif gate == "d1" and ends == {"d2", "vss_rf"}:
             found["stage2"] += 1
     return found
 

@@ -17,7 +17,8 @@ PIN = (50, 450)
 
 # Straps of the nets that carry the chain, pass and supply currents
 TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 1600, "d1": 600, "d2": 600, "g1": 800}
-TRUNK_WIDTH = {"vdd": 2000, "vss": 2000, "pass_out": 2000, "d1": 800, "d2": 800, "g1": 1000}
+TRUNK_WIDTH = {"vdd": 2000, "vss": 2000, "vss_rf": 1000, "pass_out": 2000, "d1": 800, "d2": 800, "g1": 1000}
+SUBSTRATE_CUT = (81, 53)
 
 # rows of the core
 
@@ -47,7 +48,7 @@ def stage_islands(gm, main, replica):
         islands.append(fingers + [("dummy", True)])
     made = [island(gm, chosen) for chosen in islands]
     for chosen in made:
-        chosen["wide"] = {"vss"}
+        chosen["wide"] = {"vss_rf"}
     return made
 
 
@@ -79,10 +80,10 @@ def gm_row(drawing, gm):
     del gm["dummy"], block.drawn["dummy"]
 
     # tie each dummy's gate pad to the straps of its two regions
-    sources = sorted(x for x, net in block.up if net == "vss")
+    sources = sorted(x for x, net in block.up if net == "vss_rf")
     strap = plans[0][0]["strap"]
     for pad, net in block.down:
-        if net == "vss":
+        if net == "vss_rf":
             left, right = max(x for x in sources if x < pad), min(x for x in sources if x > pad)
             drawing.box(block.cell, MET1, left - STRIP // 2, CONTACT_Y - 145, right + STRIP // 2, strap + 100)
 
@@ -90,13 +91,13 @@ def gm_row(drawing, gm):
     for stage in block.stages:
         for chosen in stage["islands"]:
             for net, x, half in zip(chosen["regions"], chosen["centres"], chosen["halves"]):
-                if net == "vss":
+                if net == "vss_rf":
                     drawing.cuts(block.cell, VIA1, x - half + 60, strap + 85, x + half - 60, block.height - 85,
                                  150, 170)
         stage["plate"] = (stage["left"], strap, stage["right"], block.height)
         drawing.box(block.cell, MET2, *stage["plate"])
-    block.up = [(x, net) for x, net in block.up if net != "vss"]
-    block.down = [(x, net) for x, net in block.down if net != "vss"]
+    block.up = [(x, net) for x, net in block.up if net != "vss_rf"]
+    block.down = [(x, net) for x, net in block.down if net != "vss_rf"]
     return block
 
 
@@ -198,7 +199,7 @@ def array_rows(drawing, dac, rows=4):
 
 
 def metal_paths(drawing, core, gm_block, trunks, plates, pin):
-    """Pieces of metal and cuts from each stage's sources to the vss pin, and from the g1 port to stage 1's
+    """Pieces of metal and cuts from each stage's sources to the vss_rf pin, and from the g1 port to stage 1's
     gate contacts, as weights on the kit's ohms a square and ohms a cut.
 
     Path model: a stage sees the mean lift of its sources weighted by their currents. Each source region
@@ -303,7 +304,7 @@ def main():
     # stack the rows, nmos below the well
     left, right = -3000, width + 3000
     core = Stack(drawing, "ligain_core", left, right, TRACK_WIDTH, TRUNK_WIDTH)
-    items = [("p", "vss"), gm_block, ("p", "vss"), resistor, ("p", "vss"), mirror, ("p", "vss"), logic_n,
+    items = [("p", "vss_rf"), gm_block, ("p", "vss_rf"), resistor, ("p", "vss"), mirror, ("p", "vss"), logic_n,
              ("p", "vss"), "well", ("n", "vdd"), logic_p, ("n", "vdd")]
     for row in [cascode, *arrays, passing]:
         items += [row, ("n", "vdd")]
@@ -325,18 +326,18 @@ def main():
     extra = {}
     for (x, y), net in ends:
         extra.setdefault(net, []).extend([y - 300, y + 300])
-    fixed = {"vss": left + 1500, "vdd": right - 1500}
-    for number, net in enumerate(sorted(extra)):
-        fixed[net] = 500 + number * (TRUNK + TRUNK_SPACE)
     plates = [(gm_block.x + stage["left"], PIN[0], gm_block.x + stage["right"], gm_block.y + gm_block.height - 420)
               for stage in gm_block.stages]
-    pin = (fixed["vss"] - TRUNK_WIDTH["vss"] // 2, PIN[0], plates[-1][2], PIN[1])
+    fixed = {"vss": left + 1500, "vdd": right - 1500, "vss_rf": plates[-1][2] + TRUNK_WIDTH["vss_rf"] // 2}
+    for number, net in enumerate(sorted(extra)):
+        fixed[net] = 500 + number * (TRUNK + TRUNK_SPACE)
+    pin = (plates[0][0], PIN[0], plates[-1][2] + TRUNK_WIDTH["vss_rf"], PIN[1])
     # m3 over 3 um wide keeps 0.4 um from other m3, so the plates and the pin are blocked with 0.1 um more
     blocked = [{"x": (x1 + x2) / 2, "w": x2 - x1 + 200, "low": y1, "high": y2} for x1, y1, x2, y2 in plates + [pin]]
     trunks = place_trunks(core, set(ports), fixed, extra, blocked)
     core.draw(trunks)
 
-    # return each stage through its own m3 plate straight down to the vss pin along the bottom edge
+    # return each stage through its own m3 plate straight down to the vss_rf pin along the bottom edge
     for (x1, y1, x2, y2), stage in zip(plates, gm_block.stages):
         drawing.box(core.top, MET3, x1, y1, x2, y2)
         drawing.cuts(core.top, VIA2, x1 + 85, gm_block.y + stage["plate"][1] + 85, x2 - 85, y2 - 65, 200, 200)
@@ -351,13 +352,19 @@ def main():
     # cover the pmos rows with the well
     drawing.box(core.top, NWELL, left - 400, core.well, right + 400, core.height + 400)
 
+    # Mark the substrate of the gain row and its two vss_rf tap strips as a region of its own, because the
+    # extraction would otherwise join vss_rf to vss through the substrate. It ends halfway between the upper
+    # vss_rf strip and the resistor row, clear of the wells that Magic grows around the taps.
+    upper = max(y for kind, net, y in core.taps if net == "vss_rf")
+    drawing.box(core.top, SUBSTRATE_CUT, left - 400, 0, right + 400, upper + TAP_HALF)
+
     # label the ports on their trunks
     for port in ports:
         if port not in trunks:
             raise SystemExit(f"port {port} has no trunk")
         trunk = trunks[port]
         spot = (trunk["x"], (trunk["low"] + trunk["high"]) // 2)
-        if port == "vss":
+        if port == "vss_rf":
             spot = ((plates[0][2] + plates[1][0]) // 2, (pin[1] + pin[3]) // 2)
         drawing.label(core.top, MET3_LABEL, port, *spot)
 

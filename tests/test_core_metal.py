@@ -97,7 +97,7 @@ def test_record_must_match_its_gds(tmp_path):
 
 
 def test_stage_fingers_of_an_extraction():
-    print("counting each stage's fingers in an extracted netlist")
+    print("counting each stage's fingers on vss_rf in an extracted netlist, none on vss")
     netlist = (CASES / "extracted.spice").read_text()
     assert core_metal.stage_fingers(netlist) == {"stage1": 3, "stage2": 2}
     with pytest.raises(metal.KitError, match="no ligain_core"):

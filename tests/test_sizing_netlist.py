@@ -129,4 +129,4 @@ def test_topology():
     assert rf["xl1"][0] == ["rail", "d1"] and rf["xl2"][0] == ["rail", "d2"]
     assert rf["xrf1"][0] == ["d1", "g1"] and rf["xrf2"][0] == ["d2", "d1"]
     assert rf["xcin"][0] == ["rfin", "g1"] and rf["xcout"][0] == ["d2", "rfout"]
-    assert gm["xm1"][0] == ["d1", "g1", "vss", "vss"] and gm["xm2"][0] == ["d2", "d1", "vss", "vss"]
+    assert gm["xm1"][0] == ["d1", "g1", "vss_rf", "vss_rf"] and gm["xm2"][0] == ["d2", "d1", "vss_rf", "vss_rf"]

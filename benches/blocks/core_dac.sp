@@ -39,7 +39,7 @@ vd2 d2 0 0
 vpgate pass_gate vdd 0
 vpout pass_out 0 0
 
-xcore vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
+xcore vdd 0 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
 
 .control
 set num_threads=1
