@@ -61,7 +61,7 @@ doc/%.png: layout/%.py layout/devices.py layout/plot.py $(wildcard cells/*.spice
 	$(LAYOUT_PYTHON) layout/$*.py --out build/layout/$*.gds --png $@
 
 # Records outside CI, each renewing its page in doc/
-.PHONY: crossings mismatch failure-modes ground coils
+.PHONY: crossings mismatch failure-modes ground coils dc-currents
 
 crossings: build
 	$(PYTHON) records/crossings.py
@@ -77,6 +77,10 @@ ground: build
 
 coils: build
 	$(PYTHON) records/package.py coils
+
+# each drawn device's DC current at code 31 and the fast corner, for the layout scripts; run make layout after it
+dc-currents: build
+	$(PYTHON) records/dc_currents.py
 
 # Routed trim controller, outside signoff
 .PHONY: flow

@@ -101,6 +101,7 @@ class Drawing:
             for row in range(rows):
                 x, y = x0 + column * (size + space), y0 + row * (size + space)
                 self.box(cell, layer, x, y, x + size, y + size)
+        return columns * rows
 
     def label(self, cell, layer, text, x, y):
         cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
@@ -122,11 +123,14 @@ class Drawing:
 
 
 class Block:
-    """A cell and the terminals that its channels strap: up (sources, drains, resistor ends) and down (gates)."""
+    """A cell and the terminals that its channels strap: up (sources, drains, resistor ends) and down (gates).
+    Each terminal that carries a device's DC current is also kept in terminals, keyed by its place and net, with
+    its strap's width, its mcon count and its shares of the devices' currents."""
 
     def __init__(self, drawing, name):
         self.cell = drawing.cell(name)
         self.up, self.down, self.drawn = [], [], {}
+        self.terminals = {}
         self.width = self.height = self.x = self.y = 0
 
 
@@ -253,6 +257,16 @@ def mos(drawing, row, x, island):
         drawing.box(cell, MET1, centre - half, mcon_y - 60, centre + half, row.height)
         row.up.append((centre, net))
 
+        # share of each neighbouring finger's current
+        shares = []
+        for finger in (index - 1, index):
+            if 0 <= finger < len(gates):
+                drain, source = island["ends"][finger]
+                if drain != source and net in (drain, source):
+                    shares.append((island["names"][finger], island["shares"][finger]))
+        if shares:
+            row.terminals[(centre, net)] = {"strap": 2 * half, "mcons": mcons * len(mcon_columns), "shares": shares}
+
     # draw gate fingers
     for index, (net, length) in enumerate(gates):
         drawing.box(cell, POLY, edges[index][1], CONTACT_Y - 165, edges[index][1] + length, top + 150)
@@ -309,7 +323,7 @@ def passives(name, devices):
 
 def island(devices, fingers, width=None):
     """An island of (device, source on the left) fingers, each sharing a region with the next."""
-    gates, regions, counts, model, feeds = [], [], {}, None, []
+    gates, regions, counts, model, feeds, shares, ends = [], [], {}, None, [], [], []
     for name, source_left in fingers:
         kind, nets, sizes = devices[name]
         drain, gate, source = nets[:3]
@@ -326,8 +340,10 @@ def island(devices, fingers, width=None):
         regions.append(right)
         feeds.append(len(regions) - (2 if source_left else 1))
         counts[name] = counts.get(name, 0) + 1
+        shares.append(finger / nm(sizes["w"]))
+        ends.append((drain, source))
     return {"model": model, "width": first, "gates": gates, "regions": regions, "fingers": counts,
-            "names": [name for name, _ in fingers], "feeds": feeds}
+            "names": [name for name, _ in fingers], "feeds": feeds, "shares": shares, "ends": ends}
 
 
 def bare_series(devices, chosen):
@@ -411,6 +427,7 @@ def poly_resistor(drawing, name, device, longest):
         drawing.box(cell, MET1, centre - shift - STRIP // 2, middle - 145, centre + STRIP // 2, middle + 145)
         drawing.box(cell, MET1, centre - shift - STRIP // 2, middle - 145, centre - shift + STRIP // 2, block.height)
         block.up.append((centre - shift, net))
+        block.terminals[(centre - shift, net)] = {"strap": STRIP, "mcons": 1, "shares": [(name, 1.0)]}
     if piece * (count - 1) + last - (count - 1) * (width - gap) == length:
         block.drawn[name] = length
     return block
@@ -588,14 +605,21 @@ class Stack:
                 if net in trunks:
                     x, w = trunks[net]["x"], trunks[net]["w"]
                     low, high = min(low, x - w // 2 - 150), max(high, x + w // 2 + 150)
-                    drawing.cuts(top, VIA2, x - w // 2 + 65, y - h // 2 + 60, x + w // 2 - 65, y + h // 2 - 60,
-                                 200, 200)
+                    track["joint"] = drawing.cuts(top, VIA2, x - w // 2 + 65, y - h // 2 + 60, x + w // 2 - 65,
+                                                  y + h // 2 - 60, 200, 200)
                 drawing.box(top, MET2, low, y - h // 2, high, y + h // 2)
                 edge = block.y + (block.height if track["side"] == "up" else 0)
-                end = y + 160 if track["side"] == "up" else y - 160
+
+                # a track over 0.8 um tall takes a column of via1 cuts from each drop
+                rows = max(1, (h - 170 + 170) // 320)
+                reach = 160 + (rows - 1) * 160
+                end = y + reach if track["side"] == "up" else y - reach
+                track["via1"] = rows
                 for x in xs:
                     drawing.box(top, MET1, x - STRIP // 2, edge, x + STRIP // 2, end)
-                    drawing.box(top, VIA1, x - 75, y - 75, x + 75, y + 75)
+                    for row in range(rows):
+                        middle = y + (2 * row - rows + 1) * 160
+                        drawing.box(top, VIA1, x - 75, middle - 75, x + 75, middle + 75)
 
         # draw taps and trunks
         for kind, net, y in self.taps:
@@ -603,6 +627,48 @@ class Stack:
         for trunk in trunks.values():
             x, w = trunk["x"], trunk["w"]
             drawing.box(top, MET3, x - w // 2, trunk["low"], x + w // 2, trunk["high"])
+
+    def density(self, currents, ports, trunks):
+        """Current-density pieces of the drops, tracks, joints and trunks: each terminal carries its shares of
+        the devices' currents (mA), a track the larger sum on either side of its trunk joint (half its sum without
+        a trunk), a joint its track's sum, and a trunk the sum of its tracks for a port and half that inside."""
+        pieces, along = [], {}
+        for net, tracks in self.tracks.items():
+            for number, track in enumerate(tracks):
+                block = track["block"]
+                loads = []
+                for x in track["xs"]:
+                    terminal = block.terminals.get((x - block.x, net))
+                    if terminal is None:
+                        continue
+                    missing = [name for name, _ in terminal["shares"] if name not in currents]
+                    if missing:
+                        raise SystemExit(f"{self.top.name}: no current for {', '.join(missing)}")
+                    current = sum(share * currents[name] for name, share in terminal["shares"])
+                    loads.append((x, current))
+                    where = f"{net} at {x / 1000:.2f} um, {block.cell.name}"
+                    pieces += [{"name": f"{where} drop", "kind": "met1", "width": STRIP, "current": current},
+                               {"name": f"{where} contacts", "kind": "mcon", "cuts": terminal["mcons"],
+                                "current": current},
+                               {"name": f"{where} via1", "kind": "via1", "cuts": track.get("via1", 1),
+                                "current": current}]
+                total = sum(current for _, current in loads)
+                if not total:
+                    continue
+                where = f"{net} track {number} of {block.cell.name}"
+                if net in trunks:
+                    joint = trunks[net]["x"]
+                    carried = max(sum(c for x, c in loads if x < joint), sum(c for x, c in loads if x >= joint))
+                    pieces.append({"name": f"{where} joint", "kind": "via2", "cuts": track["joint"],
+                                   "current": total})
+                    along[net] = along.get(net, 0) + total
+                else:
+                    carried = total / 2
+                pieces.append({"name": where, "kind": "met2", "width": track["h"], "current": carried})
+        for net, total in along.items():
+            pieces.append({"name": f"{net} trunk", "kind": "met3", "width": trunks[net]["w"],
+                           "current": total if net in ports else total / 2})
+        return pieces
 
     def pins(self, ports, trunks):
         """Label each port on its trunk."""

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -153,3 +154,81 @@ def bench_record(bench, cell, key, counted, folder):
     if extracted != record.get(key):
         raise KitError(f"the paths count {record.get(key)} {key}, the extraction {extracted}")
     return record, units(corner, temp)
+
+
+# Current density
+
+TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+LIMITED = ("met1", "met2", "met3", "met4", "met5", "mcon", "via1", "via2", "via3", "via4")
+CUTS = ("mcon", "via1", "via2", "via3", "via4")
+CURRENTS = Path(__file__).resolve().parent / "dc_currents.json"
+# the LEF calls via1 "via"
+LEF_NAMES = {"via": "via1"}
+
+# Black's equation, MTTF = A J^-n exp(Ea / kT), carries the kit's 90 C limits to 125 C. The exponent is Black's own
+# 2 (Electromigration failure modes in aluminum metallization for semiconductor devices, Proceedings of the IEEE,
+# 1969), and 0.7 eV is the activation energy commonly taken for aluminium-copper lines.
+BLACK_EXPONENT = 2.0
+ACTIVATION_EV = 0.7
+RATED_C, WORST_C = 90.0, 125.0
+BOLTZMANN_EV = 8.617333e-5
+
+
+def limits(path=TECH_LEF):
+    """The technology LEF's average DC current limit of each metal (mA/um) and cut (mA a cut), at 90 C."""
+    text = _read(path)
+    found = {}
+    for name, body in re.findall(r"(?ms)^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\b", text):
+        match = re.search(rf"DCCURRENTDENSITY\s+AVERAGE\s+({NUMBER})\s*;", body)
+        name = LEF_NAMES.get(name, name)
+        if name in LIMITED and match:
+            found[name] = float(match[1])
+    missing = [name for name in LIMITED if name not in found]
+    if missing:
+        raise KitError(f"{path}: no DC current limit for {' '.join(missing)}")
+    return found
+
+
+def derating(exponent=BLACK_EXPONENT, activation=ACTIVATION_EV, rated=RATED_C, worst=WORST_C):
+    """The share of the rated current that gives the same lifetime at the worst junction temperature."""
+    if exponent <= 0 or activation <= 0:
+        raise KitError(f"Black's exponent {exponent} and activation energy {activation} eV must be positive")
+    kelvin = 273.15
+    return math.exp(-activation * (1 / (rated + kelvin) - 1 / (worst + kelvin)) / (exponent * BOLTZMANN_EV))
+
+
+def block_currents(cell, path=CURRENTS):
+    """Each device's largest DC current in mA for a drawn block, from the committed currents record."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise KitError(f"{path}: cannot be read ({error})") from None
+    currents = data.get("blocks", {}).get(cell)
+    if not isinstance(currents, dict) or not currents:
+        raise KitError(f"{path}: no currents for {cell}")
+    if not all(isinstance(value, (int, float)) and value >= 0 and value == value for value in currents.values()):
+        raise KitError(f"{path}: a current of {cell} is no number of mA")
+    return currents
+
+
+def density(pieces, limit=None, derate=None):
+    """Each piece with its derated limit in mA and the ratio of its current to it: a layer's limit scales with
+    its drawn width in nm, a cut array's with its number of cuts."""
+    limit = limit or limits()
+    derate = derating() if derate is None else derate
+    rated = []
+    for piece in pieces:
+        kind, current = piece.get("kind"), piece.get("current")
+        size = piece.get("cuts") if kind in CUTS else piece.get("width")
+        if (kind not in limit or not isinstance(current, (int, float)) or current < 0 or current != current
+                or not isinstance(size, (int, float)) or size <= 0):
+            raise KitError(f"a current-density piece reads {piece}")
+        allowed = limit[kind] * derate * (size if kind in CUTS else size / 1000)
+        rated.append({**piece, "limit": allowed, "ratio": current / allowed})
+    return rated
+
+
+def worst(pieces):
+    if not pieces:
+        raise KitError("no current-density pieces")
+    return max(pieces, key=lambda piece: piece["ratio"])

@@ -1,0 +1,44 @@
+# Current density of a drawn block's DC paths
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import metal  # noqa: E402
+
+LAYOUT = ROOT / "build/layout"
+
+
+def report(record):
+    """The worst ratio of current to derated limit, over all pieces and for each kind."""
+    pieces = record.get("density")
+    if not isinstance(pieces, list) or not pieces:
+        raise metal.KitError("the record holds no current-density pieces")
+    rated = metal.density([{key: piece[key] for key in ("name", "kind", "width", "cuts", "current") if key in piece}
+                           for piece in pieces])
+    figures = {"worst_ratio": metal.worst(rated)["ratio"]}
+    for kind in sorted({piece["kind"] for piece in rated}):
+        figures[f"{kind}_ratio"] = metal.worst([piece for piece in rated if piece["kind"] == kind])["ratio"]
+    return figures, metal.worst(rated)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise metal.KitError("usage: density.py CELL")
+    cell = sys.argv[1]
+    print(f"density: pieces of {LAYOUT / (cell + '.gds')}, limits of {metal.TECH_LEF} derated by "
+          f"{metal.derating():.3f}")
+    record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds")
+    figures, worst = report(record)
+    print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "
+          f"{worst['limit']:.4g} mA")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except metal.KitError as error:
+        sys.exit(f"density: {error}")

@@ -1,0 +1,146 @@
+# Current density of the drawn blocks' DC paths
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "benches"))
+import density  # noqa: E402
+import metal  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "density"
+
+
+def test_kit_limits():
+    print("checking the kit's technology LEF: met1 2.8 mA/um, met3 6.8 mA/um, via1 0.29 mA and via2 0.48 mA a cut")
+    limit = metal.limits()
+    assert limit["met1"] == pytest.approx(2.8) and limit["met3"] == pytest.approx(6.8)
+    assert limit["via1"] == pytest.approx(0.29) and limit["via2"] == pytest.approx(0.48)
+
+
+def test_round_limits_and_bad_files():
+    print("checking round-number limits, the LEF's name via for via1, and a missing or garbled limit")
+    limit = metal.limits(CASES / "round.lef")
+    assert limit["via1"] == pytest.approx(0.25) and limit["met5"] == pytest.approx(4.0)
+    with pytest.raises(metal.KitError, match="via2"):
+        metal.limits(CASES / "no_via2.lef")
+    with pytest.raises(metal.KitError, match="met3"):
+        metal.limits(CASES / "garbled.lef")
+    with pytest.raises(metal.KitError, match="cannot be read"):
+        metal.limits(CASES / "missing.lef")
+
+
+def test_black_derating():
+    print("checking Black's derating from 90 to 125 C: about 0.374 at n = 2 and 0.7 eV, its square at n = 1")
+    assert metal.derating() == pytest.approx(0.3741, abs=5e-4)
+    assert metal.derating(exponent=1) == pytest.approx(metal.derating() ** 2, rel=1e-9)
+    assert metal.derating(rated=125.0) == pytest.approx(1.0)
+    assert metal.derating(activation=1.4) < metal.derating()
+    with pytest.raises(metal.KitError):
+        metal.derating(exponent=0)
+
+
+def test_ratio_of_a_track_and_a_cut_array():
+    print("checking 1 mA in 0.5 um of met1 and 0.6 mA through 3 via1 cuts against round limits halved")
+    limit = metal.limits(CASES / "round.lef")
+    pieces = metal.density([{"name": "track", "kind": "met1", "width": 500, "current": 1.0},
+                            {"name": "cuts", "kind": "via1", "cuts": 3, "current": 0.6}], limit, 0.5)
+    assert pieces[0]["ratio"] == pytest.approx(4.0)
+    assert pieces[1]["ratio"] == pytest.approx(1.6)
+    assert pieces[1]["limit"] == pytest.approx(0.375)
+
+
+def test_worst_in_either_order():
+    print("checking that the worst piece is found whichever comes first")
+    limit = metal.limits(CASES / "round.lef")
+    low = {"name": "wide", "kind": "met2", "width": 4000, "current": 1.0}
+    high = {"name": "narrow", "kind": "met2", "width": 400, "current": 1.0}
+    for order in ([low, high], [high, low]):
+        assert metal.worst(metal.density(order, limit, 1.0))["name"] == "narrow"
+    with pytest.raises(metal.KitError):
+        metal.worst([])
+
+
+def test_malformed_pieces_fail():
+    print("checking that a piece without a width, with a negative current or of an unknown layer fails")
+    limit = metal.limits(CASES / "round.lef")
+    for piece in ({"name": "a", "kind": "met1", "current": 1.0},
+                  {"name": "b", "kind": "via2", "width": 400, "current": 1.0},
+                  {"name": "c", "kind": "met1", "width": 400, "current": -1.0},
+                  {"name": "d", "kind": "poly", "width": 400, "current": 1.0},
+                  {"name": "e", "kind": "met1", "width": 0, "current": 1.0}):
+        with pytest.raises(metal.KitError):
+            metal.density([piece], limit, 1.0)
+
+
+def test_block_currents(tmp_path):
+    print("checking the currents record: a block's devices, a missing block, a garbled value, a missing file")
+    path = tmp_path / "currents.json"
+    path.write_text(json.dumps({"blocks": {"ligain_ea": {"xm6": 0.1, "xmt": 0.02}}}))
+    assert metal.block_currents("ligain_ea", path) == {"xm6": 0.1, "xmt": 0.02}
+    with pytest.raises(metal.KitError, match="no currents"):
+        metal.block_currents("ligain_cmp", path)
+    path.write_text(json.dumps({"blocks": {"ligain_ea": {"xm6": "high"}}}))
+    with pytest.raises(metal.KitError, match="no number"):
+        metal.block_currents("ligain_ea", path)
+    with pytest.raises(metal.KitError, match="cannot be read"):
+        metal.block_currents("ligain_ea", tmp_path / "missing.json")
+
+
+def test_committed_record_covers_every_drawn_block():
+    print("checking that layout/dc_currents.json holds the chain's stages and names its run")
+    data = json.loads(metal.CURRENTS.read_text())
+    assert "fast" in data["where"] and "code 31" in data["where"] and data["run"]
+    core = metal.block_currents("ligain_core")
+    assert 1.0 < core["xm1"] < core["xm2"] < 8.0
+
+
+def test_report_reads_the_worst_and_each_kind():
+    print("checking the bench's figures from two pieces, and a record without pieces")
+    record = {"density": [{"name": "a", "kind": "met2", "width": 1000, "current": 0.5},
+                          {"name": "b", "kind": "via2", "cuts": 1, "current": 0.5}]}
+    figures, worst = density.report(record)
+    assert worst["name"] == "b"
+    assert figures["via2_ratio"] == pytest.approx(0.5 / (0.48 * metal.derating()))
+    assert figures["worst_ratio"] == figures["via2_ratio"] > figures["met2_ratio"]
+    with pytest.raises(metal.KitError, match="no current-density pieces"):
+        density.report({"density": []})
+
+
+STACK = """
+import json, sys
+sys.path.insert(0, sys.argv[1])
+from devices import *
+drawing = Drawing()
+devices = {"xm": ("sky130_fd_pr__nfet_01v8", sys.argv[2].split(","), {"w": 4.0, "l": 0.15, "nf": 2})}
+row = Row(drawing, "row", [island(devices, [("xm", True), ("xm", False)])])
+stack = Stack(drawing, "top", -3000, row.width + 3000)
+stack.stack([("p", "vss"), row, ("p", "vss")])
+trunks = place_trunks(stack, {"d", "s", "g"}, {"s": -2000, "vss": -1200}, {}, [])
+stack.draw(trunks)
+print(json.dumps(stack.density({"xm": 1.0}, {"d", "s", "g"}, trunks)))
+"""
+
+
+@pytest.mark.parametrize("nets", ["d,g,s,vss", "s,g,d,vss"])
+def test_stack_pieces_of_a_two_finger_device(nets):
+    print(f"checking a two-finger device ({nets}) at 1 mA: 1 mA in its drain's drop, 0.5 mA in each source's")
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE, the Python with the klayout module, is not set")
+    result = subprocess.run([python, "-c", STACK, str(ROOT / "layout"), nets], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    pieces = json.loads(result.stdout.splitlines()[-1])
+    middle, outer = ("d", "s") if nets.startswith("d") else ("s", "d")
+    drops = {piece["name"]: piece["current"] for piece in pieces if piece["kind"] == "met1"}
+    assert sorted(current for name, current in drops.items() if name.startswith(f"{middle} at")) == [1.0]
+    assert sorted(current for name, current in drops.items() if name.startswith(f"{outer} at")) == [0.5, 0.5]
+    trunks = {piece["name"]: piece["current"] for piece in pieces if piece["kind"] == "met3"}
+    assert trunks == {"d trunk": pytest.approx(1.0), "s trunk": pytest.approx(1.0)}
+    assert not any(piece["name"].startswith("g ") for piece in pieces)
