@@ -52,12 +52,12 @@ DRAWN = $(patsubst layout/%.py,%,$(wildcard layout/ligain_*.py))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py layout/devices.py $(wildcard cells/*.spice)
+build/layout/%.gds: layout/%.py layout/devices.py layout/metal.py layout/dc_currents.json $(wildcard cells/*.spice)
 	$(LAYOUT_PYTHON) layout/$*.py --out $@
 
 layout-png: $(DRAWN:%=doc/%.png)
 
-doc/%.png: layout/%.py layout/devices.py layout/plot.py $(wildcard cells/*.spice)
+doc/%.png: layout/%.py layout/devices.py layout/metal.py layout/plot.py $(wildcard cells/*.spice)
 	$(LAYOUT_PYTHON) layout/$*.py --out build/layout/$*.gds --png $@
 
 # Records outside CI, each renewing its page in doc/
