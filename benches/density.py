@@ -1,5 +1,6 @@
 # Current density of a drawn block's DC paths
 
+import os
 import sys
 from pathlib import Path
 
@@ -29,6 +30,14 @@ def main():
     cell = sys.argv[1]
     print(f"density: pieces of {LAYOUT / (cell + '.gds')}, limits of {metal.TECH_LEF} derated by "
           f"{metal.derating():.3f}")
+
+    # check that signoff's extraction is of the same cell; the pieces themselves come from the drawing
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        try:
+            metal.subcircuit(Path(netlist).read_text(), cell)
+        except OSError as error:
+            raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
     record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds")
     figures, worst = report(record)
     print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "

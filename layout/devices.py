@@ -29,6 +29,7 @@ STRIP = 260
 CONTACT_Y = 300
 DIFF_Y = CONTACT_Y + 385
 TRACK, TRACK_SPACE = 320, 180
+WIDE_TRACK, WIDE_TRACK_SPACE = 3000, 300
 TRUNK, TRUNK_SPACE = 400, 300
 TAP_HALF = 450
 M4_WIDTH, M4_PITCH = 400, 700
@@ -244,6 +245,7 @@ def mos(drawing, row, x, island):
             licon_columns, mcon_columns, li_half, half = (-170, 170), (-180, 180), 265, 295
         else:
             licon_columns, mcon_columns, li_half, half = (0,), (0,), 85, STRIP // 2
+        half = island.get("straps", {}).get(net, 2 * half) // 2
         island["centres"][index], island["halves"][index] = centre, half
         for count in range(licons):
             y = licon_y + 2 * CUT * count
@@ -266,6 +268,8 @@ def mos(drawing, row, x, island):
                     shares.append((island["names"][finger], island["shares"][finger]))
         if shares:
             row.terminals[(centre, net)] = {"strap": 2 * half, "mcons": mcons * len(mcon_columns), "shares": shares}
+            if net in island.get("straps", {}):
+                row.terminals[(centre, net)]["drop"] = 2 * half
 
     # draw gate fingers
     for index, (net, length) in enumerate(gates):
@@ -322,7 +326,8 @@ def passives(name, devices):
 
 
 def island(devices, fingers, width=None):
-    """An island of (device, source on the left) fingers, each sharing a region with the next."""
+    """An island of (device, source on the left) fingers, each sharing a region with the next. The caller may
+    add "straps", {net: width}, for regions whose m1 strap and drop are wider than STRIP."""
     gates, regions, counts, model, feeds, shares, ends = [], [], {}, None, [], [], []
     for name, source_left in fingers:
         kind, nets, sizes = devices[name]
@@ -547,7 +552,8 @@ def arguments(name):
 class Stack:
     """The top cell: blocks stacked bottom to top, each between its gate channel below and its source and
     drain channel above, tap strips between them, and an m3 trunk for each net that leaves a channel.
-    Nets named in track_width and trunk_width get wider straps than the default."""
+    Nets named in track_width and trunk_width get wider straps than the default; a track_width key of (block's
+    cell name, net, side) sets one track alone."""
 
     def __init__(self, drawing, name, left, right, track_width=None, trunk_width=None):
         self.drawing = drawing
@@ -588,10 +594,14 @@ class Stack:
             nets.reverse()
         y += TRACK_SPACE
         for net in nets:
-            height = self.track_width.get(net, TRACK)
+            height = self.track_width.get((block.cell.name, net, side), self.track_width.get(net, TRACK))
+
+            # m2 over 3 um wide keeps 0.28 um from other m2
+            wide = height > WIDE_TRACK
+            y += WIDE_TRACK_SPACE - TRACK_SPACE if wide else 0
             self.tracks.setdefault(net, []).append({"y": y + height // 2, "h": height, "xs": places[net],
                                                     "block": block, "side": side})
-            y += height + TRACK_SPACE
+            y += height + (WIDE_TRACK_SPACE if wide else TRACK_SPACE)
         return y
 
     def draw(self, trunks):
@@ -616,7 +626,9 @@ class Stack:
                 end = y + reach if track["side"] == "up" else y - reach
                 track["via1"] = rows
                 for x in xs:
-                    drawing.box(top, MET1, x - STRIP // 2, edge, x + STRIP // 2, end)
+                    terminal = block.terminals.get((x - block.x, net), {}) if track["side"] == "up" else {}
+                    half = terminal.get("drop", STRIP) // 2
+                    drawing.box(top, MET1, x - half, edge, x + half, end)
                     for row in range(rows):
                         middle = y + (2 * row - rows + 1) * 160
                         drawing.box(top, VIA1, x - 75, middle - 75, x + 75, middle + 75)
@@ -638,7 +650,8 @@ class Stack:
                 block = track["block"]
                 loads = []
                 for x in track["xs"]:
-                    terminal = block.terminals.get((x - block.x, net))
+                    # a gate pad can sit under a drain of its own net, as in a diode, and carries no current
+                    terminal = block.terminals.get((x - block.x, net)) if track["side"] == "up" else None
                     if terminal is None:
                         continue
                     missing = [name for name, _ in terminal["shares"] if name not in currents]
@@ -647,7 +660,8 @@ class Stack:
                     current = sum(share * currents[name] for name, share in terminal["shares"])
                     loads.append((x, current))
                     where = f"{net} at {x / 1000:.2f} um, {block.cell.name}"
-                    pieces += [{"name": f"{where} drop", "kind": "met1", "width": STRIP, "current": current},
+                    pieces += [{"name": f"{where} drop", "kind": "met1", "width": terminal.get("drop", STRIP),
+                                "current": current},
                                {"name": f"{where} contacts", "kind": "mcon", "cuts": terminal["mcons"],
                                 "current": current},
                                {"name": f"{where} via1", "kind": "via1", "cuts": track.get("via1", 1),

@@ -12,13 +12,23 @@ from devices import *
 
 CASCODE_FINGER = 16000
 STAGE_GAP = 3600
-GM_SHIFT = 2700
-PIN = (50, 450)
-
-# Straps of the nets that carry the chain, pass and supply currents
-TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 1600, "d1": 600, "d2": 600, "g1": 800}
-TRUNK_WIDTH = {"vdd": 2000, "vss": 2000, "vss_rf": 1000, "pass_out": 2000, "d1": 800, "d2": 800, "g1": 1000}
+# vss_rf pin bar below the first tap strip, 4 um tall for both stages' return at 125 C
+PIN = (-3550, 450)
+LIFT_EDGE = 100
+LIFT_STRAP = 400
+# gain drains' m1, as wide as the spacing to the two-column sources allows
+DRAIN_STRAP = 320
 SUBSTRATE_CUT = (81, 53)
+M4_RESISTOR = "sky130_fd_pr__res_generic_m4"
+
+# Straps of the nets that carry the chain, pass and supply currents, sized for the kit's current density at 125 C
+TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 4400, "d1": 600, "d2": 600, "g1": 800,
+               ("gm_row", "d1", "up"): 3200, ("gm_row", "d2", "up"): 3000,
+               ("gm_row", "xgm/vrep1", "up"): 1280, ("gm_row", "xgm/vrep2", "up"): 1280,
+               ("cascode_row", "vrep", "up"): 1400, ("cascode_row", "xdac/yf", "up"): 800,
+               ("cascode_row", "xdac/y4", "up"): 800, ("pass_row", "vdd", "up"): 8000}
+TRUNK_WIDTH = {"vdd": 4000, "vss": 2000, "vss_rf": 1000, "pass_out": 4000, "d1": 1400, "d2": 2400, "g1": 1000,
+               "vrep": 800, "xgm/vrep1": 800, "xgm/vrep2": 800, "xdac/yf": 800, "xdac/y4": 800, "xdac/y3": 800}
 
 # rows of the core
 
@@ -49,6 +59,7 @@ def stage_islands(gm, main, replica):
     made = [island(gm, chosen) for chosen in islands]
     for chosen in made:
         chosen["wide"] = {"vss_rf"}
+        chosen["straps"] = {gm[name][1][0]: DRAIN_STRAP for name in (main, replica)}
     return made
 
 
@@ -267,6 +278,51 @@ def metal_paths(drawing, core, gm_block, trunks, plates, pin):
     return paths, fingers
 
 
+def return_pieces(drawing, core, gm_block, plates, pin, currents):
+    """Current-density pieces of each stage's return: every source region's strap, mcons and via1 cuts into its
+    m2 plate, the plate's via2 cuts and both plates, each with the current that the stage returns, and the pin bar
+    between the plates with both stages' current, as a return joined at one end of the pin would draw it."""
+    cell, pieces, total = gm_block.cell, [], 0.0
+    for number, (stage, plate) in enumerate(zip(gm_block.stages, plates), 1):
+        name, returned = f"stage{number}", 0.0
+        for chosen in stage["islands"]:
+            for net, x, half in zip(chosen["regions"], chosen["centres"], chosen["halves"]):
+                terminal = gm_block.terminals.get((x, net))
+                if net != "vss_rf" or terminal is None:
+                    continue
+                current = sum(share * currents[device] for device, share in terminal["shares"])
+                returned += current
+                cuts = count(drawing, cell, VIA1, x - half, stage["plate"][1], x + half, gm_block.height)
+                where = f"{name} source at {(gm_block.x + x) / 1000:.2f} um"
+                pieces += [{"name": f"{where} strap", "kind": "met1", "width": terminal["strap"], "current": current},
+                           {"name": f"{where} contacts", "kind": "mcon", "cuts": terminal["mcons"], "current": current},
+                           {"name": f"{where} via1", "kind": "via1", "cuts": cuts, "current": current}]
+        x1, y1, x2, y2 = plate
+        cuts = count(drawing, core.top, VIA2, x1, y1, x2, y2)
+        pieces += [{"name": f"{name} m2 plate", "kind": "met2", "width": x2 - x1, "current": returned},
+                   {"name": f"{name} plate via2", "kind": "via2", "cuts": cuts, "current": returned},
+                   {"name": f"{name} m3 plate", "kind": "met3", "width": x2 - x1, "current": returned}]
+        total += returned
+    pieces.append({"name": "vss_rf pin bar", "kind": "met3", "width": pin[3] - pin[1], "current": total})
+    return pieces
+
+
+def lift_pieces(gm, ends, joints, trunks, currents):
+    """Current-density pieces of the replicas' met4 lifts: each run, each end's strap and via3 pad, and the trunk
+    from each lift down to its replica, which carries the replica's whole current."""
+    pieces = []
+    for ((x, y), net, name), (_, _, cuts) in zip(ends, joints):
+        current = currents[name]
+        pieces += [{"name": f"{name} end on {net} strap", "kind": "met4", "width": LIFT_STRAP, "current": current},
+                   {"name": f"{name} end on {net} via3", "kind": "via3", "cuts": cuts, "current": current}]
+        if net == gm[name][1][1]:
+            pieces.append({"name": f"{net} trunk below {name}", "kind": "met3", "width": trunks[net]["w"],
+                           "current": current})
+    for name in sorted({name for _, _, name in ends}):
+        pieces.append({"name": f"{name} runs", "kind": "met4", "width": M4_WIDTH, "current": currents[name]})
+    return pieces
+
+
 def main():
     args = arguments("ligain_core")
     folder = pathlib.Path(args.cells)
@@ -287,8 +343,14 @@ def main():
     arrays = array_rows(drawing, dac)
     passing = pass_row(drawing, passes)
     rows = [gm_block, mirror, logic_n, logic_p, cascode, *arrays, passing]
+
     # shift the gain row clear of the replica lifts' trunks at the left edge
-    gm_block.x = GM_SHIFT
+    lifts, edge = {}, LIFT_EDGE
+    for net in sorted({net for kind, nets, _ in gm.values() if kind == M4_RESISTOR for net in nets}):
+        lifts[net] = edge + TRUNK_WIDTH.get(net, TRUNK) // 2
+        edge += TRUNK_WIDTH.get(net, TRUNK) + TRUNK_SPACE
+    edge -= TRUNK_SPACE
+    gm_block.x = edge + 500
     width = max(row.x + row.width for row in rows)
     resistor = poly_resistor(drawing, "xrbias", dac["xrbias"], width - 3000)
     blocks = rows + [resistor]
@@ -311,26 +373,24 @@ def main():
     core.stack(items)
 
     # draw the replica resistors in met4 over the mirror and logic rows
-    start, y, ends = 3000, mirror.y + 1000, []
+    start, y, ends = edge + 700, mirror.y + 1000, []
     for name in sorted(gm):
         kind, nets, sizes = gm[name]
-        if kind != "sky130_fd_pr__res_generic_m4":
+        if kind != M4_RESISTOR:
             continue
         if nm(sizes["w"]) != M4_WIDTH:
             raise SystemExit(f"{name}: drawn at w = {M4_WIDTH / 1000} um only")
         first, last, high = meander(drawing, core.top, start, y, nm(sizes["l"]), width - start - 1000)
-        ends += [(first, nets[0]), (last, nets[1])]
+        ends += [(first, nets[0], name), (last, nets[1], name)]
         y = high + 1000
 
     # place the trunks, the resistors' ones left of the meanders
     extra = {}
-    for (x, y), net in ends:
-        extra.setdefault(net, []).extend([y - 300, y + 300])
+    for (x, y), net, _ in ends:
+        extra.setdefault(net, []).extend([y - 500, y + 500])
     plates = [(gm_block.x + stage["left"], PIN[0], gm_block.x + stage["right"], gm_block.y + gm_block.height - 420)
               for stage in gm_block.stages]
-    fixed = {"vss": left + 1500, "vdd": right - 1500, "vss_rf": plates[-1][2] + TRUNK_WIDTH["vss_rf"] // 2}
-    for number, net in enumerate(sorted(extra)):
-        fixed[net] = 500 + number * (TRUNK + TRUNK_SPACE)
+    fixed = {"vss": left + 1500, "vdd": right - 2500, "vss_rf": plates[-1][2] + TRUNK_WIDTH["vss_rf"] // 2, **lifts}
     pin = (plates[0][0], PIN[0], plates[-1][2] + TRUNK_WIDTH["vss_rf"], PIN[1])
     # m3 over 3 um wide keeps 0.4 um from other m3, so the plates and the pin are blocked with 0.1 um more
     blocked = [{"x": (x1 + x2) / 2, "w": x2 - x1 + 200, "low": y1, "high": y2} for x1, y1, x2, y2 in plates + [pin]]
@@ -343,11 +403,15 @@ def main():
         drawing.cuts(core.top, VIA2, x1 + 85, gm_block.y + stage["plate"][1] + 85, x2 - 85, y2 - 65, 200, 200)
     drawing.box(core.top, MET3, *pin)
 
-    # strap the resistor ends to their trunks
-    for (x, y), net in ends:
-        middle = trunks[net]["x"]
-        drawing.box(core.top, MET4, middle - 200, y - 200, x, y + 200)
-        drawing.box(core.top, VIA3, middle - 100, y - 100, middle + 100, y + 100)
+    # strap the resistor ends to their trunks, each through a pad of four via3 cuts
+    joints = []
+    for (x, y), net, name in ends:
+        middle, half = trunks[net]["x"], trunks[net]["w"] // 2
+        drawing.box(core.top, MET4, middle - half, y - LIFT_STRAP // 2, x, y + LIFT_STRAP // 2)
+        drawing.box(core.top, MET4, middle - half, y - half, middle + half, y + half)
+        cuts = drawing.cuts(core.top, VIA3, middle - half + 65, y - half + 65, middle + half - 65, y + half - 65,
+                            VIA3_CUT, VIA3_SPACE)
+        joints.append((name, net, cuts))
 
     # cover the pmos rows with the well
     drawing.box(core.top, NWELL, left - 400, core.well, right + 400, core.height + 400)
@@ -375,10 +439,20 @@ def main():
         print(f"ligain_core: metal at res {corner}, 27 C: "
               + ", ".join(f"{name} {metal.resistance(pieces, unit):.3f} ohm" for name, pieces in paths.items()))
 
+    # current density of every DC path at code 31 and the fast corner
+    currents = metal.block_currents("ligain_core")
+    pieces = core.density(currents, set(ports), trunks)
+    pieces += return_pieces(drawing, core, gm_block, plates, pin, currents)
+    pieces += lift_pieces(gm, ends, joints, trunks, currents)
+    rated = metal.density(pieces)
+    worst = metal.worst(rated)
+    print(f"ligain_core: {len(rated)} current-density pieces, worst {worst['name']} ({worst['kind']}), "
+          f"{worst['current']:.3f} mA against {worst['limit']:.3f} mA, ratio {worst['ratio']:.3f}")
+
     # write the GDS and the paths beside it
     out = pathlib.Path(args.out)
     drawing.write(core.top, out, args.png)
-    record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths}
+    record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths, "density": rated}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
