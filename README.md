@@ -123,14 +123,16 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 
 | Block | Size | Matching and routes | Its own row (CI run of commit 86e179c) |
 |---|---|---|---|
-| ligain_core | 69.7 x 201.6 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return; 1.67%, 0.238 ohm, 0.122 ohm and 0 ohm |
+| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 (`signoff run signoff/ligain_core.toml` on commit 4672395) |
 | ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast |
 | ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV |
 | ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
 | ligain_decap | 280.3 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
 | ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
-The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
+The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. The gain stages and their replicas have a ground of their own, vss_rf. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss_rf pin, a met3 bar 4 um tall along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the RF stages' package ground along that bar. The gain row's two tap strips are tied to vss_rf and drawn under the kit's substrate marker (GDS 81/53), so that the extraction keeps that substrate region apart from the rest of the core (doc/failures/layout_rf_ground_substrate.md). The DAC, the mirrors and the logic stay on vss, whose pin is its trunk at the core's left edge. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker, each end joined to its trunk through four via3 cuts. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
+
+Every track, trunk, strap and cut array of the core that carries DC current is sized for the kit's DC current limits (technology LEF, 90 C junction), derated to 125 C by Black's equation with n = 2 and Ea = 0.7 eV (a factor of 0.374), at each device's current at code 31 and the fast corner from layout/dc_currents.json. The widest are the pass row's vdd track (8 um of met2, 7.5 mA at its joint), the pass_out track (4.4 um), the d1 and d2 tracks above the gain row (3.2 and 3 um) and the vdd and pass_out trunks (4 um of met3). The gain drains' m1 straps are 0.32 um wide (doc/failures/density_gain_drains.md). The script writes every piece with its current and derated limit beside the GDS and prints the worst, and the bench density prints the worst ratio and the worst of each layer and cut.
 
 The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The layout script computes the metal inside the comparison from its own shapes, and the bench sense_metal reads it with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
 
@@ -153,6 +155,7 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 | F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 86e179c: the rail latches and the margin counts as 0 deg at every corner |
 | F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.30 to 10.10 dB on the network drawn from the patched cell |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
+| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in `signoff run signoff/ligain_core.toml` on commit 4672395: 29.3 |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
 | F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the same run: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
 | The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.57 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
