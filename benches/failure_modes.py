@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 import ligain_sim as sim
 from trimmed import PORTS
 
-# drain inductors, one a stage, whose DC current is the stage's current
-STAGES = ["l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch"]
+# the chain's coils, whose whole currents are the chain's current
+STAGES = sim.COIL_VECTORS
 CODES = ["q4", "q3", "q2", "q1", "q0"]
 
 # trim pins while no search runs, far from the codes that the search tries first
@@ -20,7 +20,7 @@ TOLERANCES = "reltol=1e-3"
 
 # The harness gives these defaults after the bench's parameters, and the last definition wins, so they
 # are set again below the harness.
-LATE = ["toff", "tgap", "ttoff", "ttgap", "iref_dc"]
+LATE = ["toff", "tgap", "ttoff", "ttgap", "iref_dc", "lground", "ripple"]
 
 
 def deck(settings, values):
@@ -40,8 +40,7 @@ def base(vdd, code=0):
 
 def chain_lines(name, start, stop):
     """Control lines that print the mean chain current in mA between two times."""
-    total = " + ".join(f"abs({vector})" for vector in STAGES)
-    return [f"let chain_{name} = 1000*({total})",
+    return [f"let chain_{name} = 1000*abs({sim.CHAIN_CURRENT})",
             f"meas tran {name} avg chain_{name} from={start} to={stop}",
             f'echo "figure: {name} $&{name}"']
 

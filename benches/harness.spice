@@ -1,17 +1,20 @@
 * ligain bench harness
 
-* supply through the bond wire
-vsupply vbond 0 {vsup}
+* supply through the bond wire, with a ripple for the AC runs that ask for one
+vsupply vbond 0 dc {vsup} ac {ripple}
 lbond vbond vbw 1n
 rbond vbw vdd 0.2
 
 * Defaults of the second edges and the reference current, which leave every run as before. A bench sets
 * them on a .param line after this file, because the last definition of a parameter wins.
-.param toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u lground=0.2n
+.param toff=1 tgap=1u ttoff=1 ttgap=1u iref_dc=20u lground=0.2n ripple=0
 
-* package ground, the downbonds to the exposed paddle; the ports, the supply and the reference stay on board ground
+* package grounds, each its own downbonds to the exposed paddle: vss for the bias, trim and decoupling, vss_rf for
+* the gain stages and the RF returns; the ports, the supply and the reference stay on board ground
 lgnd vss vss_pad {lground}
 rgnd vss_pad 0 0.05
+lgnd_rf vss_rf vss_rf_pad {lground}
+rgnd_rf vss_rf_pad 0 0.05
 
 * reference current
 iiref 0 iref {iref_dc}
@@ -46,4 +49,4 @@ cq1 q1 0 1p
 cq0 q0 0 1p
 cdone done 0 1p
 
-xdut vdd vss rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain vlogic={vsup}
+xdut vdd vss vss_rf rfin rfout iref clk enable test_en trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 done ligain vlogic={vsup}

@@ -15,6 +15,22 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["ligain_rf", "ligain"]
 BLOCKS = ["ligain_core", "ligain_ea", "ligain_cmp", "ligain_sense", "ligain_ind", "ligain_rfnet", "ligain_decap",
           "ligain_logic"]
+# The chain draws its current from the rail through the three coils. Each coil's whole current is its inductor's
+# branch and its parallel loss resistor's, both counted from the rail's end.
+COILS = ["xl1", "xl2", "xlin"]
+COIL_VECTORS = [vector for coil in COILS for vector in (f"l.xdut.xrf.{coil}.lcoil#branch", f"@r.xdut.xrf.{coil}.rloss[i]")]
+
+
+def coil_current(coil):
+    """The ngspice expression of a coil's whole current, in A."""
+    if coil not in COILS:
+        raise BenchError(f"{coil} is none of the chain's coils")
+    return f"(l.xdut.xrf.{coil}.lcoil#branch + @r.xdut.xrf.{coil}.rloss[i])"
+
+
+# each stage's drain coil, and the chain's whole current
+STAGE_CURRENTS = [coil_current("xl1"), coil_current("xl2")]
+CHAIN_CURRENT = " + ".join(coil_current(coil) for coil in COILS)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

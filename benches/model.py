@@ -23,7 +23,7 @@ SWEEP_TEMPERATURES = range(-40, 130, 5)
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 1.8
 
-STAGES = ("l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch")
+STAGES = tuple(sim.STAGE_CURRENTS)
 
 # Timing runs: the MSB set and cleared in test mode, and the comparator alone stepped through 1 mV of
 # overdrive each way. Each time is the middle of its 1 ns edge.
@@ -56,7 +56,7 @@ def analog_top():
             lines.append(line)
     if not any(line.startswith("xcore") for line in lines):
         raise sim.BenchError("cells/ligain.spice has no xcore instance")
-    header = ".subckt ligain_analog vdd vss rfin rfout iref en c4 c3 c2 c1 c0 tst cmp"
+    header = ".subckt ligain_analog vdd vss vss_rf rfin rfout iref en c4 c3 c2 c1 c0 tst cmp"
     return "\n".join([header, *lines, ".ends ligain_analog"])
 
 
@@ -70,12 +70,12 @@ def instance(path, name):
 
 
 def package_ground():
-    """The harness's own return of vss to board ground, and the value of its inductance."""
+    """The harness's own returns of vss and vss_rf to board ground, and the value of their inductance."""
     text = (ROOT / "benches" / "harness.spice").read_text()
-    lines = [line for line in text.splitlines() if re.match(r"[lr]gnd\s", line)]
+    lines = [line for line in text.splitlines() if re.match(r"[lr]gnd(_rf)?\s", line)]
     inductance = re.search(r"\blground=(\S+)", text)
-    if len(lines) != 2 or inductance is None:
-        raise sim.BenchError("benches/harness.spice has no package ground (lgnd, rgnd and lground)")
+    if len(lines) != 4 or inductance is None:
+        raise sim.BenchError("benches/harness.spice lacks a package ground (lgnd, rgnd, lgnd_rf, rgnd_rf and lground)")
     return "\n".join([f".param lground={inductance[1]}", *lines])
 
 
@@ -134,7 +134,7 @@ rtst tst_s tst 50
 ccmp cmp 0 5f
 
 {package_ground()}
-xdut vdd vss rfin rfout iref en c4 c3 c2 c1 c0 tst cmp ligain_analog
+xdut vdd vss vss_rf rfin rfout iref en c4 c3 c2 c1 c0 tst cmp ligain_analog
 {PORTS}
 * gain device alone, diode-connected as in the chain
 idevice 0 ddevice {{idevice}}
@@ -202,9 +202,9 @@ def block_control(vdd, device_currents):
 
     # MSB set and cleared in test mode
     point(0, 1, vdd, "$tcorner")
-    lines.extend([f"save {' '.join(STAGES)}",
+    lines.extend([f"save {' '.join(sim.COIL_VECTORS)}",
                   f"tran 0.5n {STEP_END_S:.6g} 0 2n",
-                  f"let chain = 1000*(abs({STAGES[0]}) + abs({STAGES[1]}))",
+                  f"let chain = 1000*abs({sim.CHAIN_CURRENT})",
                   "set wr_singlescale", "set wr_vecnames",
                   "wrdata step.txt chain"])
     return "\n".join(lines)

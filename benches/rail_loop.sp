@@ -21,12 +21,14 @@ ciref iref 0 2p
 rsrc rfin 0 50
 rload rfout 0 50
 
-* package ground, the downbonds to the exposed paddle
+* package grounds, each its own downbonds to the exposed paddle
 lgnd vss vss_pad 0.2n
 rgnd vss_pad 0 0.05
+lgnd_rf vss_rf vss_rf_pad 0.2n
+rgnd_rf vss_rf_pad 0 0.05
 
-xcore vdd vss iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
-xrf rfin rfout rail g1 d1 d2 vss ligain_rf
+xcore vdd vss vss_rf iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
+xrf rfin rfout rail g1 d1 d2 vss_rf ligain_rf
 xea vdd vss en xin vrep pass_gate nbias ligain_ea
 xcmp vdd vss tst ref rail cmp nbias ligain_cmp
 xsense pass_out rail ref vss ligain_sense
@@ -41,9 +43,9 @@ cw_pass pass_out vss 100f
 
 * loop break
 * The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC. The drive
-* is held against vss, not board ground, because the amplifier and the replica ride on vss: a drive
-* on board ground moves the amplifier's input with the package ground's drop and adds a loop through
-* the ground that the circuit does not have.
+* is held against vss, not board ground, because the amplifier rides on vss: a drive on board ground
+* moves the amplifier's input with the package ground's drop and adds a loop through the ground that
+* the circuit does not have.
 lbreak rail xin 1k
 cinject xin inject 1
 vinject inject vss dc 0 ac 1

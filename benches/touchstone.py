@@ -119,7 +119,7 @@ def code_sweep(settings, vsup):
     # Allow more analog and event alternations than the default 10. At slow, gmin stepping swings the
     # comparator's bridge input through mid-rail on the way to a point, and the default limit stops the sweep.
     # Step half a code off the integers, so that floor() never sits on an edge.
-    control = ["option maxopalter=100", f"dc vcode 0.5 {CODES - 0.5} 1"]
+    control = ["option maxopalter=100", f"save all {' '.join(sim.COIL_VECTORS)}", f"dc vcode 0.5 {CODES - 0.5} 1"]
     for index, vector in enumerate(STAGES, 1):
         control.append(f"let stage{index} = 1000*abs({vector})")
     control += ["let pin4 = v(xdut.c4)", "let pin3 = v(xdut.c3)", "let pin2 = v(xdut.c2)", "let pin1 = v(xdut.c1)",

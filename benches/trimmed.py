@@ -2,8 +2,8 @@
 
 import ligain_sim as sim
 
-# drain inductors, one a stage, whose DC current is the stage's current
-STAGES = ["l.xdut.xrf.xl1.lcoil#branch", "l.xdut.xrf.xl2.lcoil#branch"]
+# each stage's drain coil, with its parallel loss
+STAGES = sim.STAGE_CURRENTS
 PORTS = """
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -19,17 +19,18 @@ def params(vsup, code, search):
 
 
 def stage_currents(settings, name, vsup, code, temperature=None):
-    """Chain current and each stage's current in an operating point, at the corner's temperature
-    unless another is given."""
+    """Chain current, drawn from the rail through the three coils, and each stage's drain coil current, in an
+    operating point at the corner's temperature unless another is given."""
     body = sim.circuit(settings, params(vsup, code, search=False)) + PORTS
     lines = [] if temperature is None else [f"option temp={temperature}"]
     lines.append("op")
     for index, vector in enumerate(STAGES, 1):
         lines.append(f'let stage{index} = 1000*abs({vector})')
         lines.append(f'echo "figure: stage{index}_ma $&stage{index}"')
-    values = sim.run(settings, name, body, "\n".join(lines), [f"stage{i}_ma" for i in range(1, len(STAGES) + 1)])
-    stages = [values[f"stage{i}_ma"] for i in range(1, len(STAGES) + 1)]
-    return sum(stages), stages
+    lines += [f"let chain = 1000*abs({sim.CHAIN_CURRENT})", 'echo "figure: chain_ma $&chain"']
+    expect = ["chain_ma"] + [f"stage{i}_ma" for i in range(1, len(STAGES) + 1)]
+    values = sim.run(settings, name, body, "\n".join(lines), expect)
+    return values["chain_ma"], [values[f"stage{i}_ma"] for i in range(1, len(STAGES) + 1)]
 
 
 def search(settings):

@@ -1,14 +1,20 @@
 * ligain_rfnet
 
-.subckt ligain_rfnet rfin rfout rail railg g1 d1 d2 vss
+.subckt ligain_rfnet rfin rfout rail railg g1 d1 d2 vss_rf
 
-* input match, series MIM
-xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* input match, series MIM, its bottom plate on the 50 ohm side
+xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* Damp the gate above the band. Both stages return their current through vss_rf's package inductance, which
+* gives the gate a negative resistance near 5 to 6 GHz once it reaches 0.5 nH. About 200 ohm through 0.1 pF
+* holds K above 1 there and costs about 0.5 dB of gain in the band.
+xrdamp g1 gdamp sky130_fd_pr__res_generic_po w=1 l=3.9
+xcdamp gdamp vss_rf sky130_fd_pr__cap_mim_m3_1 w=10 l=4.6 ; wide and short, so that its two drops clear each other
 
 * Bias the gate from the rail through a poly and MIM filter. The gate draws no current, so the resistor drops
 * nothing, and the filter keeps the output stage's current in the rail decoupling off the input.
 xrgate rail railg sky130_fd_pr__res_generic_po w=1 l=27.3
-xcgate railg vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcgate railg vss_rf sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 * stage 1 tank and feedback
 * Return the tank capacitors to the rail, so that the coil's circulating current stays out of the decoupling.

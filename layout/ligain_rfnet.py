@@ -15,7 +15,12 @@ DROP = 3000
 TRACK_W, TRACK_GAP = 2000, 600
 TAP_Y = -3000
 LANE_GAP = 3000
-ORDER = ["xcin", "xct1", "xct2", "xcout", "xcgate"]
+ORDER = ["xcin", "xcdamp", "xct1", "xct2", "xcout", "xcgate"]
+GROUND = "vss_rf"
+SUBSTRATE_MARGIN = 2000
+
+# The network carries no DC current but the few microamperes that the feedback resistors pass between the coils'
+# drops (13.5 uA at most at code 31, layout/dc_currents.json), so it has no current-density row.
 
 
 def main():
@@ -38,18 +43,20 @@ def main():
         mim(drawing, top, x, ceiling - length, width, length)
         drawing.box(top, MET3, x - CAPM_METAL3, ceiling, x + width + CAPM_METAL3, highest)
         drops.append({"net": upper, "layer": MET4, "x": snap(x + 0.27 * width), "end": ceiling - 1000})
-        drops.append({"net": lower, "layer": MET3, "x": snap(x + 0.73 * width), "end": ceiling + LAND // 2})
+        drops.append({"net": lower, "layer": MET3, "x": snap(x + 0.73 * width), "end": ceiling + LAND // 2,
+                      "bottom": ceiling - length})
         for net in (upper, lower):
             spans.setdefault(net, []).append(x + width // 2)
         x += width + PLATE_GAP
     right = x - PLATE_GAP
 
-    # tap the substrate under the row and tie it to the plate whose bottom is vss
+    # tap the substrate under the row and tie it to the plates whose bottom is the RF ground
     tap = tap_strip(drawing, top, -CAPM_METAL3, right + CAPM_METAL3, TAP_Y)
-    grounded = [drop for drop in drops if drop["net"] == "vss" and drop["layer"] == MET3]
-    if len(grounded) != 1:
-        raise SystemExit("ligain_rfnet: drawn for one plate with its bottom on vss")
-    drawing.box(top, MET3, grounded[0]["x"] - DROP // 2, tap[3] - 100, grounded[0]["x"] + DROP // 2, 0)
+    grounded = [drop for drop in drops if drop["net"] == GROUND and drop["layer"] == MET3]
+    if not grounded:
+        raise SystemExit(f"ligain_rfnet: no plate with its bottom on {GROUND}")
+    for drop in grounded:
+        drawing.box(top, MET3, drop["x"] - DROP // 2, tap[3] - 100, drop["x"] + DROP // 2, drop["bottom"])
 
     # each resistor as a snake above the plates of its two nets, both ends rising to the channel
     risers, band, cursor = [], highest + BAND_GAP, 0
@@ -105,6 +112,12 @@ def main():
     for port in ports:
         x1, y1, x2, y2 = tracks[port]
         drawing.pin(top, MET2, port, (x1 + x2) // 2, (y1 + y2) // 2)
+
+    # Mark the whole block's substrate as a region of its own, tapped to the RF ground, so that an extraction of
+    # a level above keeps it apart from the substrate that vss taps.
+    box = top.bbox()
+    drawing.box(top, SUBCUT, box.left - SUBSTRATE_MARGIN, box.bottom - SUBSTRATE_MARGIN, box.right + SUBSTRATE_MARGIN,
+                box.top + SUBSTRATE_MARGIN)
 
     drawing.write(top, args.out, args.png)
 

@@ -10,13 +10,15 @@ lbond source bond 1n
 rbond bond rail 0.2
 xdecouple rail vss sky130_fd_pr__cap_mim_m3_1 w=223.5 l=223.5
 
-* package ground, with the ports on board ground
+* package grounds of the decoupling and of the chain, with the ports on board ground
 lgnd vss vss_pad 0.2n
 rgnd vss_pad 0 0.05
+lgnd_rf vss_rf vss_rf_pad 0.2n
+rgnd_rf vss_rf_pad 0 0.05
 
 * chain
-xgm g1 d1 d2 vrep vss ligain_gm
-xrf rfin rfout rail g1 d1 d2 vss ligain_rf
+xgm g1 d1 d2 vrep vss_rf ligain_gm
+xrf rfin rfout rail g1 d1 d2 vss_rf ligain_rf
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,0 +1,51 @@
+# ligain_rfnet wiring capacitance to vss_rf at the chain's nodes
+
+import re
+
+import ligain_sim as sim
+
+NODES = ["g1", "d1", "d2"]
+FREQUENCY = 2.45e9
+
+
+def schematic():
+    """The network's own cell under another name, beside its extraction."""
+    text = (sim.ROOT / "cells" / "ligain_rfnet.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt ligain_rfnet\b.*?^\.ends ligain_rfnet", text)
+    if not body:
+        raise sim.BenchError("cells/ligain_rfnet.spice holds no subcircuit ligain_rfnet")
+    return re.sub(r"\bligain_rfnet\b", "ligain_rfnet_schematic", body[0])
+
+
+def deck(settings):
+    """One copy of each view a driven node, every other pin at AC ground, vss_rf through a source that reads its
+    current."""
+    lines = ["* ligain_rfnet wiring capacitance", f".include {settings['SIGNOFF_HEADER']}",
+             f".include {settings['SIGNOFF_NETLIST']}", schematic()]
+    for view in ("ligain_rfnet", "ligain_rfnet_schematic"):
+        lines += [f".subckt held_{view} rfin rfout rail railg g1 d1 d2",
+                  f"xnet rfin rfout rail railg g1 d1 d2 ground {view}", "vground ground 0 0", f".ends held_{view}"]
+    for node in NODES:
+        lines.append(f"v{node} {node} 0 dc 0 ac 1")
+        pins = " ".join(node if pin == node else "0" for pin in ["rfin", "rfout", "rail", "railg", *NODES])
+        lines += [f"xe{node} {pins} held_ligain_rfnet", f"xs{node} {pins} held_ligain_rfnet_schematic"]
+    return "\n".join(lines)
+
+
+def body():
+    settings = sim.environment()
+    defined = sim.defined_subcircuits(settings["SIGNOFF_NETLIST"])
+    if "ligain_rfnet" not in defined:
+        raise sim.BenchError(f"{settings['SIGNOFF_NETLIST']} lacks ligain_rfnet")
+    control = [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"let scale = 1e15 / (2 * pi * {FREQUENCY:g})"]
+    for node in NODES:
+        control += [f"let {node}_ff = abs(imag(i(v.xe{node}.vground) - i(v.xs{node}.vground))) * scale",
+                    f'echo "figure: {node}_ff $&{node}_ff"']
+    values = sim.run(settings, "parasitic", deck(settings), "\n".join(control), [f"{node}_ff" for node in NODES])
+    figures = {f"{node}_ff": values[f"{node}_ff"] for node in NODES}
+    figures["shunt_ff"] = max(figures.values())
+    return figures
+
+
+if __name__ == "__main__":
+    sim.main(body)
