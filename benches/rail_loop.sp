@@ -43,12 +43,12 @@ cw_pass pass_out vss 100f
 
 * loop break
 * The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC. The drive
-* is held against vss, not board ground, because the amplifier rides on vss: a drive on board ground
-* moves the amplifier's input with the package ground's drop and adds a loop through the ground that
-* the circuit does not have.
+* is held against vss_rf, not board ground or vss, because the replica that sets vrep rides on vss_rf:
+* a drive on another ground moves the amplifier's input against vrep with the chain current's drop in
+* vss_rf's 0.05 ohm, which closes a loop of about unity gain at 10 kHz around the break.
 lbreak rail xin 1k
 cinject xin inject 1
-vinject inject vss dc 0 ac 1
+vinject inject vss_rf dc 0 ac 1
 .ends loop_fixture
 
 * digital pins from 50 ohm sources, normal mode, trim code 0
@@ -92,7 +92,7 @@ ccmp_high cmp_high 0 5f
 
 .control
 set num_threads=1
-save v(rail_low) v(xin_low) v(rail_high) v(xin_high) v(xlow.vss) v(xhigh.vss)
+save v(rail_low) v(xin_low) v(rail_high) v(xin_high) v(xlow.vss_rf) v(xhigh.vss_rf)
 echo "rail_loop: loop gain at codes 0 and 31"
 ac dec 40 1k 1g
 
@@ -103,8 +103,8 @@ let phu_low = -180
 let ugf_high = 0
 let phu_high = -180
 
-* loop gain T = -rail/xin against vss, code 0
-let loop_low = -(v(rail_low)-v(xlow.vss))/(v(xin_low)-v(xlow.vss))
+* loop gain T = -rail/xin against vss_rf, code 0
+let loop_low = -(v(rail_low)-v(xlow.vss_rf))/(v(xin_low)-v(xlow.vss_rf))
 let db_low = db(loop_low)
 let ph_low = 180/pi*cph(loop_low)
 meas ac ugf_low when db_low=0 fall=1
@@ -119,7 +119,7 @@ echo "loop_phase_10k_deg_code0 = $&ph10k_low"
 echo "pm_deg_code0 = $&pm_low"
 
 * code 31
-let loop_high = -(v(rail_high)-v(xhigh.vss))/(v(xin_high)-v(xhigh.vss))
+let loop_high = -(v(rail_high)-v(xhigh.vss_rf))/(v(xin_high)-v(xhigh.vss_rf))
 let db_high = db(loop_high)
 let ph_high = 180/pi*cph(loop_high)
 meas ac ugf_high when db_high=0 fall=1

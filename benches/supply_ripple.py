@@ -19,7 +19,7 @@ CENTER = 2.45e9
 
 
 def read_table(path):
-    """Frequency and complex columns of a wrdata file: freq, re, im for each vector."""
+    """Frequency and complex columns of a wrdata file, which writes each vector as its frequency, re and im."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] % 3 or data.shape[0] < 2:
         raise sim.BenchError(f"garbled table {path}")
