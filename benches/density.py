@@ -1,5 +1,6 @@
 # Current density of a drawn block's DC paths
 
+import os
 import sys
 from pathlib import Path
 
@@ -23,12 +24,24 @@ def report(record):
     return figures, metal.worst(rated)
 
 
+def extracted(cell, netlist):
+    """Stop unless the netlist that signoff simulates at this corner holds the cell that the record was drawn for."""
+    if not netlist:
+        raise metal.KitError("no $SIGNOFF_NETLIST; the bench runs as a command bench of signoff")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
+    metal.subcircuit(text, cell)
+
+
 def main():
     if len(sys.argv) != 2:
         raise metal.KitError("usage: density.py CELL")
     cell = sys.argv[1]
     print(f"density: pieces of {LAYOUT / (cell + '.gds')}, limits of {metal.TECH_LEF} derated by "
           f"{metal.derating():.3f}")
+    extracted(cell, os.environ.get("SIGNOFF_NETLIST"))
     record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds")
     figures, worst = report(record)
     print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "

@@ -2,7 +2,10 @@
 
 * Every unit is 2525 ohm of res_generic_po (w 4, l 206.6), sized so that the ratio
 * mismatch stays under 0.9% at 3 sigma. Each sense unit carries 77 uA at code 31.
-.subckt ligain_sense pass_out rail ref vss
+* Each input senses through a tap of its own: the comparator on the rail bus and the
+* reference chain on the pass_out bus, both at the chain's seat, and the error amplifier
+* on the rail tab's outer edge, at the rail pin where the route to the coils leaves.
+.subckt ligain_sense pass_out rail rail_cmp rail_ea ref vss
 
 * sense resistor, 101 units in parallel (25.0 ohm)
 xs0 pass_out rail sky130_fd_pr__res_generic_po w=4 l=206.6
@@ -108,7 +111,13 @@ xs99 pass_out rail sky130_fd_pr__res_generic_po w=4 l=206.6
 xs100 pass_out rail sky130_fd_pr__res_generic_po w=4 l=206.6
 
 * reference resistor, 3 units in series (7575 ohm, 303 x Rsense)
-xr0 pass_out ref1 sky130_fd_pr__res_generic_po w=4 l=206.6
+xr0 pass_ref ref1 sky130_fd_pr__res_generic_po w=4 l=206.6
 xr1 ref1 ref2 sky130_fd_pr__res_generic_po w=4 l=206.6
 xr2 ref2 ref sky130_fd_pr__res_generic_po w=4 l=206.6
+
+* Kelvin taps, drawn as the kit's metal resistors so that LVS holds where each input senses
+* ref: 0.28 ohm in series with 7575 ohm; cmp and ea: gate loads only, so no drop
+rtap_ref pass_out pass_ref sky130_fd_pr__res_generic_m2 w=0.5 l=1.1
+rtap_cmp rail rail_cmp sky130_fd_pr__res_generic_m4 w=1 l=2
+rtap_ea rail rail_ea sky130_fd_pr__res_generic_m4 w=1 l=2
 .ends ligain_sense

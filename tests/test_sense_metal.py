@@ -86,9 +86,29 @@ def test_garbled_inputs_fail():
         sense_metal.comparison({"paths": paths}, unit)
 
 
+def test_sense_point_at_the_kit_corners():
+    print("checking the amplifier's sense point: 2 squares of met2 at 0.1 ohm and 10 mA, then at the high corner")
+    record = {"rail_ma": 10.0, "paths": {"sense_point": [{"name": "tab", "kind": ["met2"], "weight": 2.0}]}}
+    ohm, drop = sense_metal.sense_point(record, metal.units("typ", 30.0, CASES / "good"))
+    assert ohm == pytest.approx(0.2)
+    assert drop == pytest.approx(2.0)
+    assert sense_metal.sense_point(record, metal.units("high", 30.0, CASES / "good")) == pytest.approx((0.4, 4.0))
+
+
+def test_sense_point_garbled():
+    print("checking that a missing sense path, a missing or zero rail current and a bad layer fail")
+    unit = {"met4": 0.05}
+    path = [{"name": "tab", "kind": ["met4"], "weight": 2.0}]
+    for record in ({"rail_ma": 10.0, "paths": {}}, {"paths": {"sense_point": path}},
+                   {"rail_ma": 0, "paths": {"sense_point": path}}, {"rail_ma": "7", "paths": {"sense_point": path}},
+                   {"rail_ma": 10.0, "paths": {"sense_point": [{"name": "tab", "kind": ["met9"], "weight": 2.0}]}}):
+        with pytest.raises(metal.KitError):
+            sense_metal.sense_point(record, unit)
+
+
 def test_units_of_an_extraction():
-    print("counting the bank's and the chain's units in an extracted netlist")
+    print("counting the bank's and the chain's units and the metal taps in an extracted netlist")
     netlist = (CASES / "sense_extracted.spice").read_text()
-    assert sense_metal.bank_units(netlist) == {"bank": 3, "chain": 2}
+    assert sense_metal.bank_units(netlist) == {"bank": 3, "chain": 2, "taps": 2}
     with pytest.raises(metal.KitError, match="no ligain_sense"):
         sense_metal.bank_units(netlist.replace("ligain_sense", "other"))

@@ -126,13 +126,24 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 | ligain_core | 69.7 x 201.6 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return; 1.67%, 0.238 ohm, 0.122 ohm and 0 ohm |
 | ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast |
 | ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV |
-| ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
+| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
 | ligain_decap | 280.3 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
 | ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
 The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss pin, a met3 bar along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the package ground along that bar. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
 
-The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The layout script computes the metal inside the comparison from its own shapes, and the bench sense_metal reads it with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
+The sense network's Kelvin connections are nets of their own. Each reaches its point on the force path through a short metal resistor drawn under the kit's marker, so the schematic says where each input senses and LVS holds it:
+
+| Port | Role | Pin | Tap |
+|---|---|---|---|
+| pass_out | force, from the pass device | m4 top tab at (113.9, 220.0) um | |
+| rail | force, to the coils and the decoupling | m4 bottom tab, outer edge at (113.9, -15.4) um | |
+| rail_cmp | the comparator's rail-side input | m4 pad at (231.5, -13.9) um | rtap_cmp, met4 1 x 2 um, from the rail bus at the chain's seat |
+| rail_ea | the error amplifier's non-inverting input | m4 pad at (113.9, -18.9) um | rtap_ea, met4 1 x 2 um, from the rail tab's outer edge beside the rail pin |
+| ref | the reference chain's bottom, to the comparator and the 20 uA copy | m3 pad at (254.0, 3.1) um | |
+| vss | substrate tap only | m3 strip at (245.0, -17.4) um | |
+
+The reference chain's top (pass_ref, inside the block) meets the pass_out bus at the chain's own seat through rtap_ref (met2, 0.5 x 1.1 um). Coordinates are from the first bar's left edge and the bodies' lower end. The error amplifier therefore senses the rail where the route to the coils leaves the block, and the sense-point row holds the tab's metal between its tap and the rail pin. The layout script computes the metal inside the comparison, the sense point's metal and each DC path's current density from its own shapes, and the benches sense_metal and density read them at each resistor corner, because the extraction shorts the plain metal.
 
 Magic's extraction in the kit's tech file adds the met4 to met3 overlap capacitance under every MIM plate (0.084 fF/um2) to the MIM device itself, although the capm plate between them shields it. Every extracted MIM therefore reads about 4.5% above its drawn value (149 fF beside the 41.2 um output MIM, 5.2 pF beside the rail's 64 plates), which detunes the matches slightly in every extracted row. The figures above include it.
 

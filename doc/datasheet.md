@@ -190,13 +190,13 @@ Every analog block but the coils is drawn and passes DRC in KLayout and Magic an
 | ligain_core | 69.7 x 201.6 um | Gain transistors with their replicas, the pass device and the DAC |
 | ligain_ea | 148.4 x 50.9 um | Error amplifier with its Miller MIM |
 | ligain_cmp | 171.1 x 268.9 um | Trim comparator |
-| ligain_sense | 490.0 x 240.2 um | Sense bank and reference chain |
+| ligain_sense | 490.0 x 242.4 um | Sense bank and reference chain |
 | ligain_decap | 280.3 x 311.4 um | Rail and supply decoupling |
 | ligain_rfnet | 169.8 x 94.1 um | MIMs and poly resistors of the RF chain |
 
 Each gain stage returns its sources through its own plates to the core's vss pin, a met3 bar along the core's bottom edge, with 0.24 ohm or less of metal and cuts in series with stage 1's sources and 0.12 ohm with stage 2's at the high resistor corner. Join that bar to the package ground along its whole length under both stages, so that the stages share no return metal outside the core either.
 
-The sense network's figures hold only if you meet its pins where they are drawn. Feed pass_out on the top tab and take the chain's rail from the bottom tab, both at x = 113.9 um from the first bar's left edge, take the comparator's rail from the 1 um met4 stub at x = 231.5 um, and ref from the met3 pad over the chain near (254, 3.1) um. The chain's 6 mA then stays out of the comparison, and the metal left inside it is under 2 mohm against the 25 mohm budget.
+The sense network's figures hold only if you meet its pins where they are drawn. Feed pass_out on the top tab and take the rail to the coils and the decoupling from the bottom tab's outer edge, both at x = 113.9 um from the first bar's left edge. Wire rail_cmp (the m4 pad at x = 231.5 um) to the comparator, rail_ea (the m4 pad below the rail tab) to the error amplifier's non-inverting input, and ref (the met3 pad over the chain near (254, 3.1) um) to the comparator and the 20 uA copy. Each of these inputs reaches its own point on the force path through a metal resistor of the kit, so the chain's 6 mA stays out of the comparison, and the error amplifier senses the rail where the route to the coils leaves the block. That route must stay within 0.1 ohm.
 
 ![ligain_core layout](ligain_core.png) ![ligain_ea layout](ligain_ea.png) ![ligain_cmp layout](ligain_cmp.png)
 
