@@ -153,7 +153,7 @@ def chain_lines(tag):
     for index, vector in enumerate(STAGES, 1):
         lines.append(f"let value = 1000*abs({vector})")
         lines.append(f'echo "figure: {tag}_stage{index} $&value"')
-    lines.append("let value = v(xdut.ref) - v(xdut.rail)")
+    lines.append("let value = v(xdut.ref) - v(xdut.rail_cmp)")
     lines.append(f'echo "figure: {tag}_sense $&value"')
     return lines
 

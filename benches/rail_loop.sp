@@ -5,7 +5,7 @@ ligain rail loop
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
 * analog blocks of ligain, with the amplifier's rail input broken out to xin
-.subckt loop_fixture vdd en c4 c3 c2 c1 c0 tst cmp rail xin
+.subckt loop_fixture vdd en c4 c3 c2 c1 c0 tst cmp rail_ea xin
 
 * supply through the bond wire
 vsupply vbond 0 {vdd}
@@ -30,8 +30,8 @@ rgnd_rf vss_rf_pad 0 0.05
 xcore vdd vss vss_rf iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
 xrf rfin rfout rail g1 d1 d2 vss_rf ligain_rf
 xea vdd vss en xin vrep pass_gate nbias ligain_ea
-xcmp vdd vss tst ref rail cmp nbias ligain_cmp
-xsense pass_out rail ref vss ligain_sense
+xcmp vdd vss tst ref rail_cmp cmp nbias ligain_cmp
+xsense pass_out rail rail_cmp rail_ea ref vss ligain_sense
 xdecap vdd rail vss ligain_decap
 
 * estimated wire loads
@@ -42,11 +42,12 @@ cw_ref ref vss 20f
 cw_pass pass_out vss 100f
 
 * loop break
-* The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC. The drive
+* The loop is broken at the amplifier's sense tap. The 1 kH choke closes the loop at DC only, and the
+* 1 F capacitor drives xin alone in AC. The drive
 * is held against vss_rf, not board ground or vss, because the replica that sets vrep rides on vss_rf:
 * a drive on another ground moves the amplifier's input against vrep with the chain current's drop in
 * vss_rf's 0.05 ohm, which closes a loop of about unity gain at 10 kHz around the break.
-lbreak rail xin 1k
+lbreak rail_ea xin 1k
 cinject xin inject 1
 vinject inject vss_rf dc 0 ac 1
 .ends loop_fixture

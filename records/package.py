@@ -59,10 +59,11 @@ def ground_page(stamp, figures):
     return "\n".join([
         "# Package ground",
         "",
-        "The part's vss returns to the board through the package. Every bench models that return as 0.2 nH and "
-        "0.05 ohm (several downbonds to an exposed paddle), with the RF ports, the supply and the reference on "
-        "board ground. This record trims the part at tt with that ground, then holds the trimmed code on the pins "
-        "and sweeps the ground inductance with the resistance kept at 0.05 ohm, so that you can see how much "
+        "The part's two grounds, vss (bias, trim and decoupling) and vss_rf (the gain stages and the RF returns), "
+        "each return to the board through the package. Every bench models each return as 0.2 nH and 0.05 ohm "
+        "(several downbonds to an exposed paddle), with the RF ports, the supply and the reference on board ground. "
+        "This record trims the part at tt with those grounds, then holds the trimmed code on the pins and sweeps the "
+        "inductance of both grounds together with each resistance kept at 0.05 ohm, so that you can see how much "
         "ground your package may have.",
         "",
         f"The figures come from {common.run_name(stamp)}, with every drawn block (all but the "

@@ -10,12 +10,12 @@ vpass pass_out 0 1.05
 ichain rail 0 6.06m
 icopy ref 0 20u
 
-xsense pass_out rail ref 0 ligain_sense
+xsense pass_out rail rail_cmp rail_ea ref 0 ligain_sense
 
 .control
 echo cmp_sense: operating point
 op
-let rsense = (v(pass_out) - v(rail)) / 6.06m
+let rsense = (v(pass_out) - v(rail_cmp)) / 6.06m
 let rref = (v(pass_out) - v(ref)) / 20u
 let ratio_error_pct = (rref / rsense / 303 - 1) * 100
 let trip_ma = 20u * rref / rsense * 1000

@@ -42,8 +42,8 @@ vpass pass_out 0 1.05
 icopy ref 0 20u
 
 * blocks under test
-xsense pass_out rail ref 0 ligain_sense
-xcmp vdd 0 tst ref rail cmp nbias ligain_cmp
+xsense pass_out rail rail_cmp rail_ea ref 0 ligain_sense
+xcmp vdd 0 tst ref rail_cmp cmp nbias ligain_cmp
 * controller model, with the path that signoff fills in
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 

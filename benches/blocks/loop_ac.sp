@@ -38,7 +38,7 @@ rtst tst_s tst 50
 * bias blocks
 xdac vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias ligain_dac
 xpass vdd pass_gate pass_out ligain_pass
-xsense pass_out rail ref 0 ligain_sense
+xsense pass_out rail rail_cmp rail_ea ref 0 ligain_sense
 xdecap vdd rail 0 ligain_decap
 xea vdd 0 en xin vrep pass_gate nbias ligain_ea
 
@@ -56,8 +56,8 @@ cw_gate pass_gate 0 30f
 cw_ref ref 0 20f
 cw_pass pass_out 0 100f
 
-* loop break at the amplifier's rail input
-lbreak rail xin 1k
+* loop break at the amplifier's sense tap
+lbreak rail_ea xin 1k
 cinject xin inject 1
 vinject inject 0 dc 0 ac 1
 
@@ -77,7 +77,7 @@ foreach k 0 31
   echo "pass_gate_v_code$k = $&gate_v"
   echo "pass_vsd_v_code$k = $&across_v"
   ac dec 40 1k 1g
-  let loop = -v(rail)/v(xin)
+  let loop = -v(rail_ea)/v(xin)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
   meas ac ugf when loop_db=0 fall=1

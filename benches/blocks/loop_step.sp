@@ -38,9 +38,9 @@ rtst tst_s tst 50
 * bias blocks
 xdac vdd 0 iref en c4 c3 c2 c1 c0 tst ref vrep nbias ligain_dac
 xpass vdd pass_gate pass_out ligain_pass
-xsense pass_out rail ref 0 ligain_sense
+xsense pass_out rail rail_cmp rail_ea ref 0 ligain_sense
 xdecap vdd rail 0 ligain_decap
-xea vdd 0 en rail vrep pass_gate nbias ligain_ea
+xea vdd 0 en rail_ea vrep pass_gate nbias ligain_ea
 
 * chain and replica
 vmchain rail rail_m 0
