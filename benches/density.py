@@ -1,5 +1,6 @@
 # Current density of a drawn block's DC paths
 
+import os
 import sys
 from pathlib import Path
 
@@ -23,13 +24,35 @@ def report(record):
     return figures, metal.worst(rated)
 
 
+def same_transistors(record, netlist, cell):
+    """The number of MOS fingers that the record and the extracted netlist both count, failing on any
+    difference, so that the pieces are known to be those of the extracted layout."""
+    drawn = record.get("transistors")
+    if not isinstance(drawn, dict) or not drawn:
+        raise metal.KitError("the record counts no transistors")
+    extracted = metal.transistors(netlist, cell)
+    differ = [f"{key}: {drawn.get(key, 0)} drawn, {extracted.get(key, 0)} extracted"
+              for key in sorted(set(drawn) | set(extracted)) if drawn.get(key, 0) != extracted.get(key, 0)]
+    if differ:
+        raise metal.KitError("the record is not the extraction's layout; " + "; ".join(differ))
+    return sum(drawn.values())
+
+
 def main():
     if len(sys.argv) != 2:
         raise metal.KitError("usage: density.py CELL")
     cell = sys.argv[1]
     print(f"density: pieces of {LAYOUT / (cell + '.gds')}, limits of {metal.TECH_LEF} derated by "
           f"{metal.derating():.3f}")
-    record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds")
+    record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds", "density", list)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise metal.KitError("SIGNOFF_NETLIST, the extracted netlist, is not set")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
+    print(f"density: {same_transistors(record, text, cell)} transistor fingers in {netlist}, as drawn")
     figures, worst = report(record)
     print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "
           f"{worst['limit']:.4g} mA")

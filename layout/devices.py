@@ -125,12 +125,13 @@ class Drawing:
 class Block:
     """A cell and the terminals that its channels strap: up (sources, drains, resistor ends) and down (gates).
     Each terminal that carries a device's DC current is also kept in terminals, keyed by its place and net, with
-    its strap's width, its mcon count and its shares of the devices' currents."""
+    its strap's width, its mcon count and its shares of the devices' currents. transistors counts the drawn MOS
+    fingers other than dummies by model, width and length, as metal.transistors counts an extraction."""
 
     def __init__(self, drawing, name):
         self.cell = drawing.cell(name)
         self.up, self.down, self.drawn = [], [], {}
-        self.terminals = {}
+        self.terminals, self.transistors = {}, {}
         self.width = self.height = self.x = self.y = 0
 
 
@@ -297,6 +298,10 @@ def mos(drawing, row, x, island):
 
     for name, count in island["fingers"].items():
         row.drawn[name] = row.drawn.get(name, 0) + count * width
+    for (drain, source), (_, length) in zip(island["ends"], gates):
+        if drain != source:
+            key = f"{model} w={width / 1000:g} l={length / 1000:g}"
+            row.transistors[key] = row.transistors.get(key, 0) + 1
     return end
 
 
@@ -554,7 +559,7 @@ class Stack:
         self.top = drawing.cell(name)
         self.left, self.right = left, right
         self.track_width, self.trunk_width = track_width or {}, trunk_width or {}
-        self.tracks, self.rails, self.taps = {}, {}, []
+        self.tracks, self.rails, self.taps, self.blocks = {}, {}, [], []
         self.well = self.height = 0
 
     def stack(self, items):
@@ -572,6 +577,7 @@ class Stack:
             else:
                 y = self.channel(item, item.down, y, "down")
                 item.y = y
+                self.blocks.append(item)
                 self.top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(item.x, y)))
                 y = self.channel(item, item.up, y + item.height, "up")
         self.height = y
@@ -669,6 +675,14 @@ class Stack:
             pieces.append({"name": f"{net} trunk", "kind": "met3", "width": trunks[net]["w"],
                            "current": total if net in ports else total / 2})
         return pieces
+
+    def transistors(self):
+        """The stacked blocks' MOS fingers other than dummies, by model, width and length."""
+        found = {}
+        for block in self.blocks:
+            for key, number in block.transistors.items():
+                found[key] = found.get(key, 0) + number
+        return found
 
     def pins(self, ports, trunks):
         """Label each port on its trunk."""

@@ -1,11 +1,13 @@
 # ligain_cmp layout
 
+import json
 import os
 import pathlib
 import re
 
 import klayout.db as db
 
+import metal
 from devices import *
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -13,6 +15,10 @@ INVERTER, TAP_CELL = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"
 PAIR_FINGER, STAGE_FINGER, LOAD_FINGER, MIRROR_FINGER = 10000, 10000, 5000, 2500
 SEGMENTS = 4
 BAR_GAP, HEAD, BAR_MARGIN = 500, 700, 300
+
+# The nmos row's vss track carries the whole block's 0.24 mA, more than one via2 cut takes at 125 C, so the
+# vss trunk is wide enough for two cuts at every joint.
+TRUNK_WIDTH = {"vss": 800}
 
 # rows of the block
 
@@ -152,6 +158,9 @@ def load_bank(drawing, devices):
         drawing.box(block.cell, MET1, middle - STRIP // 2, straps[1][1], middle + STRIP // 2, block.height)
         block.down.append((middle, low))
         block.up.append((middle, high))
+        for net, strap in zip((low, high), straps):
+            mcons = count(drawing, block.cell, MCON, *strap)
+            block.terminals[(middle, net)] = {"strap": STRIP, "mcons": mcons, "shares": [(name, 1.0)]}
         block.drawn[name] = block.drawn.get(name, 0) + piece
     block.bar_width = width
     return block
@@ -171,13 +180,15 @@ def dummy_bar(drawing, block, x, width, piece):
 
 
 def kit_cells(drawing):
-    """Copy the kit's inverter and tap cell into the drawing, and return the inverter's pin order."""
+    """Copy the kit's inverter and tap cell into the drawing, and return the inverter's pin order and
+    transistors."""
     library = db.Layout()
     library.read(str(KIT / "gds/sky130_fd_sc_hd.gds"))
     for name in (INVERTER, TAP_CELL):
         drawing.cell(name).copy_tree(library.cell(name))
     text = (KIT / "spice/sky130_fd_sc_hd.spice").read_text()
-    return re.search(rf"^\.subckt {INVERTER} (.*)$", text, re.M).group(1).split()
+    pins = re.search(rf"^\.subckt {INVERTER} (.*)$", text, re.M).group(1).split()
+    return pins, metal.transistors(text, INVERTER)
 
 
 def inverter_block(drawing, devices):
@@ -186,10 +197,12 @@ def inverter_block(drawing, devices):
     names = [name for name, (kind, nets, sizes) in devices.items() if kind == INVERTER]
     if len(names) != 1:
         raise SystemExit(f"ligain_cmp: {len(names)} instances of {INVERTER}")
-    pins = dict(zip(kit_cells(drawing), devices[names[0]][1]))
+    order, transistors = kit_cells(drawing)
+    pins = dict(zip(order, devices[names[0]][1]))
     if pins["VNB"] != pins["VGND"] or pins["VPB"] != pins["VPWR"]:
         raise SystemExit(f"{names[0]}: its wells must sit on its rails")
     block = Block(drawing, "inverter_row")
+    block.transistors = transistors
     cell, base, tap_width = block.cell, 240, 460
     cell.insert(db.CellInstArray(drawing.layout.cell(TAP_CELL).cell_index(), db.Trans(0, base)))
     cell.insert(db.CellInstArray(drawing.layout.cell(INVERTER).cell_index(), db.Trans(tap_width, base)))
@@ -247,7 +260,7 @@ def main():
 
     # stack the rows, nmos below the well
     left, right = -3000, width + 3000
-    top = Stack(drawing, "ligain_cmp", left, right)
+    top = Stack(drawing, "ligain_cmp", left, right, trunk_width=TRUNK_WIDTH)
     top.stack([("p", "vss"), bank, ("p", "vss"), pair, ("p", "vss"), nmos, ("p", "vss"), inverter, ("p", "vss"), "well", ("n", "vdd"), pmos, ("n", "vdd")])
 
     # place the trunks, the supplies at the edges
@@ -260,7 +273,18 @@ def main():
 
     # label the ports on their trunks
     top.pins(ports, trunks)
-    drawing.write(top.top, args.out, args.png)
+
+    # rate the DC paths, the load bars' heads among the rows' terminals
+    pieces = top.density(metal.block_currents("ligain_cmp"), ports, trunks)
+    worst = metal.worst(metal.density(pieces))
+    print(f"ligain_cmp: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
+          f"({worst['current']:.4f} mA)")
+
+    # write the GDS and the pieces beside it
+    out = pathlib.Path(args.out)
+    drawing.write(top.top, out, args.png)
+    record = {"gds": metal.digest(out), "transistors": top.transistors(), "density": pieces}
+    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 # ligain_ea layout
 
+import json
 import pathlib
 
+import metal
 from devices import *
 
 PAIR_FINGER, MIRROR_FINGER, STAGE_FINGER = 5000, 2000, 4000
@@ -158,10 +160,19 @@ def main():
     core.draw(trunks)
 
     # draw the nulling resistor, one end strapped in m2 to the out trunk, the other in m3 to the bottom plate
+    currents = metal.block_currents("ligain_ea")
     straps = poly_bar(drawing, core.top, bar_x, bar_y, bar_width, bar_length, vertical=True)
+    heads = []
     for net, (x1, y1, x2, y2), away in zip(ea[resistor][1], straps, (-1, 1)):
         centre_x, centre_y = snap((x1 + x2) / 2), snap((y1 + y2) / 2)
         drawing.box(core.top, VIA1, centre_x - 75, centre_y - 75, centre_x + 75, centre_y + 75)
+        where = f"{resistor} {net} head"
+        contacts = count(drawing, core.top, MCON, x1, y1, x2, y2)
+        heads += [{"name": f"{where} contacts", "kind": "mcon", "cuts": contacts},
+                  {"name": f"{where} strap", "kind": "met1", "width": y2 - y1},
+                  {"name": f"{where} via1", "kind": "via1", "cuts": 1},
+                  {"name": f"{where} m2 strap", "kind": "met2", "width": 400},
+                  {"name": f"{where} via2", "kind": "via2", "cuts": 1}]
         if net == out_net:
             trunk = trunks[out_net]["x"]
             drawing.box(core.top, MET2, trunk - 200, centre_y - 200, centre_x + 200, centre_y + 200)
@@ -171,6 +182,7 @@ def main():
             drawing.box(core.top, MET2, centre_x - 200, centre_y - away * 200, centre_x + 200, far)
             drawing.box(core.top, VIA2, centre_x - 100, far - away * 500, centre_x + 100, far - away * 300)
             drawing.box(core.top, MET3, centre_x - 200, far - away * 600, plate_x, far)
+            heads.append({"name": f"{where} m3 strap", "kind": "met3", "width": 600})
             if not plate_y < min(far, far - away * 600) < plate_y + plate_l:
                 raise SystemExit(f"{resistor}: its {net} end misses the plate")
 
@@ -188,7 +200,19 @@ def main():
 
     # label the ports on their trunks
     core.pins(ports, trunks)
-    drawing.write(core.top, args.out, args.png)
+
+    # rate the DC paths, the nulling resistor at its recorded current (none)
+    pieces = core.density(currents, ports, trunks)
+    pieces += [{**piece, "current": currents[resistor]} for piece in heads]
+    worst = metal.worst(metal.density(pieces))
+    print(f"ligain_ea: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
+          f"({worst['current']:.4f} mA)")
+
+    # write the GDS and the pieces beside it
+    out = pathlib.Path(args.out)
+    drawing.write(core.top, out, args.png)
+    record = {"gds": metal.digest(out), "transistors": core.transistors(), "density": pieces}
+    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

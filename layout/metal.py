@@ -130,16 +130,17 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def load(record, gds):
-    """The paths that the layout script wrote beside the GDS file, checked against that file."""
+def load(record, gds, key="paths", kind=dict):
+    """The paths (or what key names, of type kind) that the layout script wrote beside the GDS file, checked
+    against that file."""
     try:
         data = json.loads(Path(record).read_text())
     except (OSError, ValueError) as error:
         raise KitError(f"{record}: cannot be read ({error})") from None
     if not Path(gds).exists() or data.get("gds") != digest(gds):
         raise KitError(f"{record} was not written with {gds}; run make layout")
-    if not isinstance(data.get("paths"), dict):
-        raise KitError(f"{record}: no paths")
+    if not isinstance(data.get(key), kind):
+        raise KitError(f"{record}: no {key}")
     return data
 
 
@@ -232,3 +233,23 @@ def worst(pieces):
     if not pieces:
         raise KitError("no current-density pieces")
     return max(pieces, key=lambda piece: piece["ratio"])
+
+
+def transistors(netlist, cell):
+    """Count the MOS fingers of .subckt CELL by model, width and length (um), leaving out dummies, whose drain
+    and source are one net. Sizes may be plain um, as Magic writes them, or carry the kit netlists' u suffix."""
+    found = {}
+    for line in subcircuit(netlist, cell).splitlines()[1:]:
+        words = line.split()
+        if len(words) < 6 or not words[0][0] in "xX" or "fet" not in words[5]:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width, length = (round(float(sizes[key][:-1]) / 1000) if sizes[key].endswith("u")
+                             else round(float(sizes[key]) * 1000) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise KitError(f"{cell}: a transistor without a readable w and l: {line.strip()}") from None
+        if words[1] != words[3]:
+            key = f"{words[5]} w={width / 1000:g} l={length / 1000:g}"
+            found[key] = found.get(key, 0) + 1
+    return found
