@@ -376,7 +376,8 @@ def main():
     print(f"ligain_sense: feed at {feed / 1000:.3f} um, taps at {tap / 1000:.3f} um")
     drawing.write(top, out, args.png)
     record = {"gds": metal.digest(out), "units": {"bank": len(bank), "chain": len(chain), "taps": len(taps)},
-              "ratio": len(bank) * len(chain), "rail_ma": rail_ma, "paths": paths, "density": pieces}
+              "ratio": len(bank) * len(chain), "rail_ma": rail_ma, "paths": paths, "density": pieces,
+              "transistors": {}}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
