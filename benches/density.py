@@ -24,6 +24,19 @@ def report(record):
     return figures, metal.worst(rated)
 
 
+def extracted(cell, netlist):
+    """The text of the netlist that signoff simulates at this corner; stops unless it holds the cell that the
+    record was drawn for."""
+    if not netlist:
+        raise metal.KitError("no $SIGNOFF_NETLIST; the bench runs as a command bench of signoff")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
+    metal.subcircuit(text, cell)
+    return text
+
+
 def same_transistors(record, netlist, cell):
     """The number of MOS fingers that the record and the extracted netlist both count, failing on any
     difference, so that the pieces are known to be those of the extracted layout."""
@@ -46,13 +59,7 @@ def main():
           f"{metal.derating():.3f}")
     record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds", "density", list)
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise metal.KitError("SIGNOFF_NETLIST, the extracted netlist, is not set")
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
-    metal.subcircuit(text, cell)
+    text = extracted(cell, netlist)
     print(f"density: {same_transistors(record, text, cell)} transistor fingers in {netlist}, as drawn")
     figures, worst = report(record)
     print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "

@@ -14,7 +14,7 @@ def instances(cell):
     """Instance lines of a cell file as {name: (nodes, model, parameters)}."""
     found = {}
     for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-        line = line.split("$", 1)[0].strip()
+        line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
         if not line or line[0] in "*." or line[0].lower() not in "xrc":
             continue
         words = line.split()
@@ -128,5 +128,8 @@ def test_topology():
     gm = instances("ligain_gm")
     assert rf["xl1"][0] == ["rail", "d1"] and rf["xl2"][0] == ["rail", "d2"]
     assert rf["xrf1"][0] == ["d1", "g1"] and rf["xrf2"][0] == ["d2", "d1"]
-    assert rf["xcin"][0] == ["rfin", "g1"] and rf["xcout"][0] == ["d2", "rfout"]
-    assert gm["xm1"][0] == ["d1", "g1", "vss", "vss"] and gm["xm2"][0] == ["d2", "d1", "vss", "vss"]
+    # the input MIM's top plate on the gate, its bottom plate on the 50 ohm side
+    assert rf["xcin"][0] == ["g1", "rfin"] and rf["xcout"][0] == ["d2", "rfout"]
+    assert rf["xrdamp"][0] == ["g1", "gdamp"] and rf["xcdamp"][0] == ["gdamp", "vss_rf"]
+    assert rf["xcgate"][0] == ["railg", "vss_rf"]
+    assert gm["xm1"][0] == ["d1", "g1", "vss_rf", "vss_rf"] and gm["xm2"][0] == ["d2", "d1", "vss_rf", "vss_rf"]
