@@ -5,7 +5,7 @@ ligain rail loop
 .model ligain_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ligain_ctrl.vvp"] delay=200p
 
 * analog blocks of ligain, with the amplifier's rail input broken out to xin
-.subckt loop_fixture vdd en c4 c3 c2 c1 c0 tst cmp rail xin
+.subckt loop_fixture vdd en c4 c3 c2 c1 c0 tst cmp rail_ea xin
 
 * supply through the bond wire
 vsupply vbond 0 {vdd}
@@ -21,15 +21,17 @@ ciref iref 0 2p
 rsrc rfin 0 50
 rload rfout 0 50
 
-* package ground, the downbonds to the exposed paddle
+* package grounds, each its own downbonds to the exposed paddle
 lgnd vss vss_pad 0.2n
 rgnd vss_pad 0 0.05
+lgnd_rf vss_rf vss_rf_pad 0.2n
+rgnd_rf vss_rf_pad 0 0.05
 
-xcore vdd vss iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
-xrf rfin rfout rail g1 d1 d2 vss ligain_rf
+xcore vdd vss vss_rf iref en c4 c3 c2 c1 c0 tst ref vrep nbias pass_gate pass_out g1 d1 d2 ligain_core
+xrf rfin rfout rail g1 d1 d2 vss_rf ligain_rf
 xea vdd vss en xin vrep pass_gate nbias ligain_ea
-xcmp vdd vss tst ref rail cmp nbias ligain_cmp
-xsense pass_out rail ref vss ligain_sense
+xcmp vdd vss tst ref rail_cmp cmp nbias ligain_cmp
+xsense pass_out rail rail_cmp rail_ea ref vss ligain_sense
 xdecap vdd rail vss ligain_decap
 
 * estimated wire loads
@@ -40,13 +42,14 @@ cw_ref ref vss 20f
 cw_pass pass_out vss 100f
 
 * loop break
-* The 1 kH choke closes the loop at DC only, and the 1 F capacitor drives xin alone in AC. The drive
-* is held against vss, not board ground, because the amplifier and the replica ride on vss: a drive
-* on board ground moves the amplifier's input with the package ground's drop and adds a loop through
-* the ground that the circuit does not have.
-lbreak rail xin 1k
+* The loop is broken at the amplifier's sense tap. The 1 kH choke closes the loop at DC only, and the
+* 1 F capacitor drives xin alone in AC. The drive
+* is held against vss_rf, not board ground or vss, because the replica that sets vrep rides on vss_rf:
+* a drive on another ground moves the amplifier's input against vrep with the chain current's drop in
+* vss_rf's 0.05 ohm, which closes a loop of about unity gain at 10 kHz around the break.
+lbreak rail_ea xin 1k
 cinject xin inject 1
-vinject inject vss dc 0 ac 1
+vinject inject vss_rf dc 0 ac 1
 .ends loop_fixture
 
 * digital pins from 50 ohm sources, normal mode, trim code 0
@@ -90,7 +93,7 @@ ccmp_high cmp_high 0 5f
 
 .control
 set num_threads=1
-save v(rail_low) v(xin_low) v(rail_high) v(xin_high) v(xlow.vss) v(xhigh.vss)
+save v(rail_low) v(xin_low) v(rail_high) v(xin_high) v(xlow.vss_rf) v(xhigh.vss_rf)
 echo "rail_loop: loop gain at codes 0 and 31"
 ac dec 40 1k 1g
 
@@ -101,8 +104,8 @@ let phu_low = -180
 let ugf_high = 0
 let phu_high = -180
 
-* loop gain T = -rail/xin against vss, code 0
-let loop_low = -(v(rail_low)-v(xlow.vss))/(v(xin_low)-v(xlow.vss))
+* loop gain T = -rail/xin against vss_rf, code 0
+let loop_low = -(v(rail_low)-v(xlow.vss_rf))/(v(xin_low)-v(xlow.vss_rf))
 let db_low = db(loop_low)
 let ph_low = 180/pi*cph(loop_low)
 meas ac ugf_low when db_low=0 fall=1
@@ -117,7 +120,7 @@ echo "loop_phase_10k_deg_code0 = $&ph10k_low"
 echo "pm_deg_code0 = $&pm_low"
 
 * code 31
-let loop_high = -(v(rail_high)-v(xhigh.vss))/(v(xin_high)-v(xhigh.vss))
+let loop_high = -(v(rail_high)-v(xhigh.vss_rf))/(v(xin_high)-v(xhigh.vss_rf))
 let db_high = db(loop_high)
 let ph_high = 180/pi*cph(loop_high)
 meas ac ugf_high when db_high=0 fall=1

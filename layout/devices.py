@@ -17,6 +17,7 @@ NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, MET4_RES = (70, 20), (70, 44), (71, 20), (71, 13)
 CAPM = (89, 44)
+SUBCUT = (81, 53)
 MET3_LABEL = (70, 5)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
@@ -126,12 +127,13 @@ class Drawing:
 class Block:
     """A cell and the terminals that its channels strap: up (sources, drains, resistor ends) and down (gates).
     Each terminal that carries a device's DC current is also kept in terminals, keyed by its place and net, with
-    its strap's width, its mcon count and its shares of the devices' currents."""
+    its strap's width, its mcon count and its shares of the devices' currents. transistors counts the drawn MOS
+    fingers other than dummies by model, width and length, as metal.transistors counts an extraction."""
 
     def __init__(self, drawing, name):
         self.cell = drawing.cell(name)
         self.up, self.down, self.drawn = [], [], {}
-        self.terminals = {}
+        self.terminals, self.transistors = {}, {}
         self.width = self.height = self.x = self.y = 0
 
 
@@ -301,6 +303,10 @@ def mos(drawing, row, x, island):
 
     for name, count in island["fingers"].items():
         row.drawn[name] = row.drawn.get(name, 0) + count * width
+    for (drain, source), (_, length) in zip(island["ends"], gates):
+        if drain != source:
+            key = f"{model} w={width / 1000:g} l={length / 1000:g}"
+            row.transistors[key] = row.transistors.get(key, 0) + 1
     return end
 
 
@@ -560,7 +566,7 @@ class Stack:
         self.top = drawing.cell(name)
         self.left, self.right = left, right
         self.track_width, self.trunk_width = track_width or {}, trunk_width or {}
-        self.tracks, self.rails, self.taps = {}, {}, []
+        self.tracks, self.rails, self.taps, self.blocks = {}, {}, [], []
         self.well = self.height = 0
 
     def stack(self, items):
@@ -578,6 +584,7 @@ class Stack:
             else:
                 y = self.channel(item, item.down, y, "down")
                 item.y = y
+                self.blocks.append(item)
                 self.top.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(item.x, y)))
                 y = self.channel(item, item.up, y + item.height, "up")
         self.height = y
@@ -683,6 +690,14 @@ class Stack:
             pieces.append({"name": f"{net} trunk", "kind": "met3", "width": trunks[net]["w"],
                            "current": total if net in ports else total / 2})
         return pieces
+
+    def transistors(self):
+        """The stacked blocks' MOS fingers other than dummies, by model, width and length."""
+        found = {}
+        for block in self.blocks:
+            for key, number in block.transistors.items():
+                found[key] = found.get(key, 0) + number
+        return found
 
     def pins(self, ports, trunks):
         """Label each port on its trunk."""

@@ -452,7 +452,8 @@ def main():
     # write the GDS and the paths beside it
     out = pathlib.Path(args.out)
     drawing.write(core.top, out, args.png)
-    record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths, "density": rated}
+    record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths, "transistors": core.transistors(),
+              "density": rated}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 

@@ -124,17 +124,30 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 | Block | Size | Matching and routes | Its own row (CI run of commit 86e179c) |
 |---|---|---|---|
 | ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 (`signoff run signoff/ligain_core.toml` on commit 4672395) |
-| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast |
-| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV |
-| ligain_sense | 490.0 x 240.2 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
+| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast. current_density: at most 1; 0.881, the enable switch xm7e's single via1 cuts (`signoff run signoff/ligain_ea.toml` on commit 5b59f15) |
+| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV. current_density: at most 1; 0.926, a load bar's single via1 cut in test mode (`signoff run signoff/ligain_cmp.toml` on commit 5b59f15) |
+| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
 | ligain_decap | 280.3 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
 | ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
+The core's, the error amplifier's and the comparator's scripts rate every drawn piece that carries DC current against the kit's limit. Each device's current comes from layout/dc_currents.json (code 31, fast corner, the larger of normal and test mode), and the limits are the technology LEF's at 90 C derated to 125 C by Black's equation (n = 2, Ea = 0.7 eV, a factor of 0.374). Li and licon have no limit in the LEF, so they are not rated. The pieces are written beside the GDS with a count of the drawn transistor fingers, and the bench density fails unless the extraction counts the same fingers. Its row current_density holds the worst piece at 1 or less. The comparator's vss trunk is 0.8 um wide because one via2 cut could not take the nmos row's 0.24 mA (doc/failures/cmp_vss_joint_density.md).
+
 The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. The gain stages and their replicas have a ground of their own, vss_rf. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss_rf pin, a met3 bar 4 um tall along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the RF stages' package ground along that bar. The gain row's two tap strips are tied to vss_rf and drawn under the kit's substrate marker (GDS 81/53), so that the extraction keeps that substrate region apart from the rest of the core (doc/failures/layout_rf_ground_substrate.md). The DAC, the mirrors and the logic stay on vss, whose pin is its trunk at the core's left edge. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker, each end joined to its trunk through four via3 cuts. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
 
-Every track, trunk, strap and cut array of the core that carries DC current is sized for the kit's DC current limits (technology LEF, 90 C junction), derated to 125 C by Black's equation with n = 2 and Ea = 0.7 eV (a factor of 0.374), at each device's current at code 31 and the fast corner from layout/dc_currents.json. The widest are the pass row's vdd track (8 um of met2, 7.5 mA at its joint), the pass_out track (4.4 um), the d1 and d2 tracks above the gain row (3.2 and 3 um) and the vdd and pass_out trunks (4 um of met3). The gain drains' m1 straps are 0.32 um wide (doc/failures/density_gain_drains.md). The script writes every piece with its current and derated limit beside the GDS and prints the worst, and the bench density prints the worst ratio and the worst of each layer and cut.
+In the core the widest are the pass row's vdd track (8 um of met2, 7.5 mA at its joint to the trunk), the pass_out track (4.4 um), the d1 and d2 tracks above the gain row (3.2 and 3 um) and the vdd and pass_out trunks (4 um of met3), and the gain drains' m1 straps are 0.32 um wide (doc/failures/density_gain_drains.md). The core's own pieces add the stages' returns (source straps, via1 cuts, both plates, their via2 cuts and the vss_rf pin bar, which is rated for both stages' current) and the met4 lifts with their via3 pads.
 
-The sense network's Kelvin taps hold only where the top level meets its pins as drawn: pass_out on the top tab and the chain's rail on the bottom tab, both at x = 113.9 um from the first bar's left edge, the comparator's rail on the 1 um m4 stub at x = 231.5 um, and ref on the m3 pad over a chain unit near (254, 3.1) um. The layout script computes the metal inside the comparison from its own shapes, and the bench sense_metal reads it with the kit's sheet resistances at each resistor corner, because the extraction shorts it.
+The sense network's Kelvin connections are nets of their own. Each reaches its point on the force path through a short metal resistor drawn under the kit's marker, so the schematic says where each input senses and LVS holds it:
+
+| Port | Role | Pin | Tap |
+|---|---|---|---|
+| pass_out | force, from the pass device | m4 top tab at (113.9, 220.0) um | |
+| rail | force, to the coils and the decoupling | m4 bottom tab, outer edge at (113.9, -15.4) um | |
+| rail_cmp | the comparator's rail-side input | m4 pad at (231.5, -13.9) um | rtap_cmp, met4 1 x 2 um, from the rail bus at the chain's seat |
+| rail_ea | the error amplifier's non-inverting input | m4 pad at (113.9, -18.9) um | rtap_ea, met4 1 x 2 um, from the rail tab's outer edge beside the rail pin |
+| ref | the reference chain's bottom, to the comparator and the 20 uA copy | m3 pad at (254.0, 3.1) um | |
+| vss | substrate tap only | m3 strip at (245.0, -17.4) um | |
+
+The reference chain's top (pass_ref, inside the block) meets the pass_out bus at the chain's own seat through rtap_ref (met2, 0.5 x 1.1 um). Coordinates are from the first bar's left edge and the bodies' lower end. The error amplifier therefore senses the rail where the route to the coils leaves the block, and the sense-point row holds the tab's metal between its tap and the rail pin. The layout script computes the metal inside the comparison, the sense point's metal and each DC path's current density from its own shapes, and the benches sense_metal and density read them at each resistor corner, because the extraction shorts the plain metal.
 
 Magic's extraction in the kit's tech file adds the met4 to met3 overlap capacitance under every MIM plate (0.084 fF/um2) to the MIM device itself, although the capm plate between them shields it. Every extracted MIM therefore reads about 4.5% above its drawn value (149 fF beside the 41.2 um output MIM, 5.2 pF beside the rail's 64 plates), which detunes the matches slightly in every extracted row. The figures above include it.
 

@@ -6,4 +6,4 @@ The first run of the density bench in signoff/ligain_core.toml gave no value: si
 
 ## Fix
 
-benches/density.py checks that the extraction it is given holds the block before it reads the block's record, and fails otherwise. The bench carries no_corners, because its currents are the fast corner's at code 31 from the committed record and its limits are the kit's derated to 125 C.
+benches/density.py reads the extraction it is given and fails unless it holds the block and the same transistor fingers as the drawing. The bench carries no_corners, because its currents are the fast corner's at code 31 from the committed record and its limits are the kit's derated to 125 C.
