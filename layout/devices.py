@@ -127,8 +127,9 @@ class Drawing:
 class Block:
     """A cell and the terminals that its channels strap: up (sources, drains, resistor ends) and down (gates).
     Each terminal that carries a device's DC current is also kept in terminals, keyed by its place and net, with
-    its strap's width, its mcon count and its shares of the devices' currents. transistors counts the drawn MOS
-    fingers other than dummies by model, width and length, as metal.transistors counts an extraction."""
+    its strap's width, its mcon count, its shares of the devices' currents and, for a MOS region, the side of its
+    track, since a gate of the same net can sit at the same place. transistors counts the drawn MOS fingers other
+    than dummies by model, width and length, as metal.transistors counts an extraction."""
 
     def __init__(self, drawing, name):
         self.cell = drawing.cell(name)
@@ -269,7 +270,8 @@ def mos(drawing, row, x, island):
                 if drain != source and net in (drain, source):
                     shares.append((island["names"][finger], island["shares"][finger]))
         if shares:
-            row.terminals[(centre, net)] = {"strap": 2 * half, "mcons": mcons * len(mcon_columns), "shares": shares}
+            row.terminals[(centre, net)] = {"strap": 2 * half, "mcons": mcons * len(mcon_columns), "shares": shares,
+                                            "side": "up"}
             if net in island.get("straps", {}):
                 row.terminals[(centre, net)]["drop"] = 2 * half
 
@@ -633,8 +635,9 @@ class Stack:
                 end = y + reach if track["side"] == "up" else y - reach
                 track["via1"] = rows
                 for x in xs:
-                    terminal = block.terminals.get((x - block.x, net), {}) if track["side"] == "up" else {}
-                    half = terminal.get("drop", STRIP) // 2
+                    terminal = block.terminals.get((x - block.x, net), {})
+                    half = (terminal.get("drop", STRIP) if terminal.get("side", track["side"]) == track["side"]
+                            else STRIP) // 2
                     drawing.box(top, MET1, x - half, edge, x + half, end)
                     for row in range(rows):
                         middle = y + (2 * row - rows + 1) * 160
@@ -658,8 +661,8 @@ class Stack:
                 loads = []
                 for x in track["xs"]:
                     # a gate pad can sit under a drain of its own net, as in a diode, and carries no current
-                    terminal = block.terminals.get((x - block.x, net)) if track["side"] == "up" else None
-                    if terminal is None:
+                    terminal = block.terminals.get((x - block.x, net))
+                    if terminal is None or terminal.get("side", track["side"]) != track["side"]:
                         continue
                     missing = [name for name, _ in terminal["shares"] if name not in currents]
                     if missing:

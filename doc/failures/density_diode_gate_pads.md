@@ -6,4 +6,4 @@ The stack's density pieces look a terminal up by its place and net. A replica is
 
 ## Fix
 
-Only the tracks above a block (sources, drains and resistor ends) take currents. A test holds a two-finger diode to 1 mA in its drain's drop and nothing on its gate track.
+A MOS region's terminal names the side of its track, and only a track on that side takes its current. A test holds a two-finger diode to 1 mA in its drain's drop and nothing on its gate track.
