@@ -123,7 +123,7 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 
 | Block | Size | Matching and routes | Its own row (CI run of commit 86e179c) |
 |---|---|---|---|
-| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 (`signoff run signoff/ligain_core.toml` on commit 6c4557d) |
+| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 (`signoff run signoff/ligain_core.toml` on commit d650f88) |
 | ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast. current_density: at most 1; 0.881, the enable switch xm7e's single via1 cuts (`signoff run signoff/ligain_ea.toml` on commit 5b59f15) |
 | ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV. current_density: at most 1; 0.926, a load bar's single via1 cut in test mode (`signoff run signoff/ligain_cmp.toml` on commit 5b59f15) |
 | ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
@@ -168,7 +168,7 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 | F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 86e179c: the rail latches and the margin counts as 0 deg at every corner |
 | F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.30 to 10.10 dB on the network drawn from the patched cell |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
-| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in `signoff run signoff/ligain_core.toml` on commit 6c4557d: 29.3 |
+| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in `signoff run signoff/ligain_core.toml` on commit d650f88: 29.3 |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
 | F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the same run: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
 | The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.57 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
