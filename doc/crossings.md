@@ -10,29 +10,29 @@ The locked rows hold at tt, slow (ss, 1.62 V, -40 C, high R and C) and fast (ff,
 | ss_hot_low_rc | ss, 1.62 V, 125 C, R and C low |
 | ff_cold_high_rc | ff, 1.98 V, -40 C, R and C high |
 
-The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_dac loop_ac loop_step cmp_sense cmp_offset cmp_speed logic_static logic_search rail_loop startup --corner ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc -j 2 --out build/records/crossings` on commit 9442788 (2026-12-22), 5.2 minutes of wall time, on the schematic (transistors with estimated wire loads). You can renew them with `make crossings`. A limit is the locked row's where one covers the figure, and otherwise the block's design target from the architecture's budgets.
+The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_dac loop_ac loop_step cmp_sense cmp_offset cmp_speed logic_static logic_search rail_loop startup --corner ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc -j 2 --out build/records/crossings` on commit fa3095a (2026-12-23), 10.5 minutes of wall time, on the schematic (transistors with estimated wire loads). You can renew them with `make crossings`. A limit is the locked row's where one covers the figure, and otherwise the block's design target from the architecture's budgets.
 
 ## Results
 
 | Bench | Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_hot_low_rc | ff_cold_high_rc | Status |
 |---|---|---|---|---|---|---|---|
-| rf_chain | S21 at 2.45 GHz after a 27 C trim to 6.0 mA (locked row s21) | at least 12 dB | 17.31 | 15.12 | 13.99 | 17.64 | met on the schematic |
-| rf_chain | S11 from 2.4 to 2.5 GHz (locked row s11) | at most -7 dB | -11.22 | -15.09 | -13.27 | -11.28 | met on the schematic |
-| rf_chain | Rollett K from 0.1 to 10 GHz, lowest (locked row k_factor) | at least 1 | 1.681 | 1.918 | 2.094 | 1.64 | met on the schematic |
+| rf_chain | S21 at 2.45 GHz after a 27 C trim to 6.0 mA (locked row s21) | at least 12 dB | 17.01 | 14.92 | 13.76 | 17.37 | met on the schematic |
+| rf_chain | S11 from 2.4 to 2.5 GHz (locked row s11) | at most -7 dB | -10.44 | -15.36 | -14.71 | -10.29 | met on the schematic |
+| rf_chain | Rollett K from 0.1 to 10 GHz, lowest (locked row k_factor) | at least 1 | 2.189 | 2.374 | 2.66 | 2.11 | met on the schematic |
 | rf_chain | Rollett \|delta\| from 0.1 to 10 GHz, highest (locked row delta) | at most 1 | 0.9954 | 0.9971 | 0.9971 | 0.9954 | met on the schematic |
 | rf_chain | Chain current after a 27 C trim to 6.0 mA, at the crossing's temperature (locked row current) | at least 5.64, at most 6.36 mA | 6.019 | 6.003 | 5.989 | 6.007 | met on the schematic |
 | loop_dac | DAC step as a share of the code-16 current (architecture, at most 2%) | at most 2 % | 1.664 | 1.659 | 1.656 | 1.664 | met |
 | loop_dac | Replica current at code 16 from 1.62 to 1.98 V (the project's supply_drift row) | at least -1.7, at most 1.7 % | 0.4766 | 0.5242 | 0.511 | 0.5195 | met |
 | loop_dac | 20 uA copy for the comparator's reference branch (1.2% term of the current budget) | at least 19.76, at most 20.24 uA | 20 | 20 | 20 | 20 | met |
-| loop_ac | Rail loop phase margin at code 0, block bench (locked row rail_pm) | at least 50 deg | 93.22 | 81.11 | 79.84 | 91.71 | met on the schematic |
-| loop_ac | Rail loop phase margin at code 31, block bench (locked row rail_pm) | at least 50 deg | 94.41 | 81.16 | 79.66 | 92.64 | met on the schematic |
-| loop_ac | Rail loop unity-gain frequency at code 0 (architecture, 3 to 10 MHz) | at least 3, at most 10 MHz | 8.452 | 4.793 | 6.044 | 6.507 | met on the schematic |
-| loop_ac | Rail loop unity-gain frequency at code 31 (architecture, 3 to 10 MHz) | at least 3, at most 10 MHz | 9.374 | 5.251 | 6.719 | 7.058 | met on the schematic |
+| loop_ac | Rail loop phase margin at code 0, block bench (locked row rail_pm) | at least 50 deg | 93.23 | 81.13 | 79.86 | 91.73 | met on the schematic |
+| loop_ac | Rail loop phase margin at code 31, block bench (locked row rail_pm) | at least 50 deg | 94.41 | 81.18 | 79.68 | 92.66 | met on the schematic |
+| loop_ac | Rail loop unity-gain frequency at code 0 (architecture, 3 to 10 MHz) | at least 3, at most 10 MHz | 8.462 | 4.794 | 6.047 | 6.511 | met on the schematic |
+| loop_ac | Rail loop unity-gain frequency at code 31 (architecture, 3 to 10 MHz) | at least 3, at most 10 MHz | 9.384 | 5.252 | 6.722 | 7.063 | met on the schematic |
 | loop_ac | Pass device source-drain voltage at code 31 (architecture's headroom table, at least 0.45 V) | at least 0.45 V | 0.7401 | 0.5072 | 0.4308 | 0.8274 | missed on the schematic |
-| loop_step | Rail within 1% of final after enable, block bench (locked row rail_settle) | at most 2 us | 0.2326 | 0.3567 | 0.3409 | 0.242 | met on the schematic |
-| loop_step | Rail within 0.1 mV after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.1603 | 0.2436 | 0.2228 | 0.1626 | met on the schematic |
-| loop_step | Chain current within 0.07% after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.1629 | 0.2398 | 0.2153 | 0.1689 | met on the schematic |
-| cmp_sense | Rref to Rsense against 303 (0.9% ratio term of the current budget) | at least -0.9, at most 0.9 % | -5.551e-14 | 0 | -1.554e-13 | 6.661e-14 | met on the schematic |
+| loop_step | Rail within 1% of final after enable, block bench (locked row rail_settle) | at most 2 us | 0.2327 | 0.3567 | 0.341 | 0.242 | met on the schematic |
+| loop_step | Rail within 0.1 mV after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.16 | 0.2436 | 0.2228 | 0.1621 | met on the schematic |
+| loop_step | Chain current within 0.07% after the MSB step, inside the 600 ns that the search allows a bit | at most 0.6 us | 0.1626 | 0.2398 | 0.2153 | 0.1684 | met on the schematic |
+| cmp_sense | Rref to Rsense against 303 (0.9% ratio term of the current budget) | at least -0.9, at most 0.9 % | 0.003414 | 0.004296 | 0.004248 | 0.003452 | met on the schematic |
 | cmp_offset | Systematic comparator offset at a 0.9 V common mode (within the budget's 0.5 mV sigma) | at least -0.5, at most 0.5 mV | 0.1069 | 0.05548 | 0.08646 | 0.1016 | met on the schematic |
 | cmp_offset | Systematic comparator offset at a 0.85 V common mode | at least -0.5, at most 0.5 mV | 0.1081 | 0.05589 | 0.08727 | 0.1026 | met on the schematic |
 | cmp_offset | Systematic comparator offset at a 1.0 V common mode | at least -0.5, at most 0.5 mV | 0.1051 | 0.05485 | 0.08532 | 0.1001 | met on the schematic |
@@ -44,10 +44,10 @@ The figures come from `signoff sim records/ligain_crossings.toml rf_chain loop_d
 | logic_search | Search done by 7.5 us with the loop stand-in | at least 1 | 1 | 1 | 1 | 1 | met on the schematic |
 | logic_search | Code found against the stand-in's expected code | at least 0, at most 0 | 0 | 0 | 0 | 0 | met on the schematic |
 | logic_search | done cleared after test_en falls during a search | at most 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| rail_loop | Rail loop phase margin, whole circuit, codes 0 and 31 (locked row rail_pm) | at least 50 deg | 93.04 | 81.01 | 79.53 | 91.59 | met on the schematic |
-| startup | Rail within 1% of final after enable, whole circuit, codes 0 and 31 (locked row rail_settle) | at most 2 us | 0.2554 | 0.3912 | 0.3796 | 0.2658 | met on the schematic |
+| rail_loop | Rail loop phase margin, whole circuit, codes 0 and 31 (locked row rail_pm) | at least 50 deg | 93.02 | 81.01 | 79.53 | 91.59 | met on the schematic |
+| startup | Rail within 1% of final after enable, whole circuit, codes 0 and 31 (locked row rail_settle) | at most 2 us | 0.2552 | 0.391 | 0.3794 | 0.2656 | met on the schematic |
 
-S21 of the chain block runs from 13.99 to 17.64 dB over the crossings, a spread of 3.65 dB, within the specification's 4 dB, which applies at the crossings as at the corners. The sizing search holds the two crossed-passive points beside the nine of the locked corners.
+S21 of the chain block runs from 13.76 to 17.37 dB over the crossings, a spread of 3.61 dB, within the specification's 4 dB, which applies at the crossings as at the corners. The sizing search holds the two crossed-passive points beside the nine of the locked corners.
 
 ## Misses
 
