@@ -9,8 +9,11 @@ reader working through the later steps against the circuit as built, and H1 keep
 device's headroom at the slow corner. Cases D1 to D10 come from a review of the built
 specification, which found figures that held only under conditions a packaged part does
 not have. Cases B1 to B8 come from drawing every analog block but the coils, when
-every whole-circuit row began to simulate them extracted. The last column names
-the run that covers the case, and a case whose check still misses stands in signoff/pending.
+every whole-circuit row began to simulate them extracted. Cases E1 to E7 come from a review
+of the drawn blocks, which looked for what a capacitance-only extraction and the benches
+cannot see. E2 and E4 belong to the drawing of the top level and are marked for it. The last
+column names the run that covers the case, and a case whose check still misses stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +378,81 @@ the run that covers the case, and a case whose check still misses stands in sign
        measuring decks at 1e-4, and the failure-mode cases side by side
        (doc/failures/cmp_load_segments.md).
      - CI run of commit 86e179c, 18.5 minutes
+   * - E1
+     - No check read current density, and the drawn core broke the kit's limits:
+       stage 2's drain current left the core through 2 via2 cuts and a 0.6 um
+       met2 track, stage 1's through 2 via2 cuts, and both stages' 6 mA through a
+       met3 pin bar 0.4 um tall, at a 125 C part where the kit's limits are
+       given for 90 C.
+     - serious
+     - Each block script that carries DC current rates every drawn path, layer
+       and cut against the technology LEF's limit derated to 125 C by Black's
+       equation (n = 2, Ea = 0.7 eV, 0.374), at each device's current at code 31
+       and the fast corner (layout/dc_currents.json). The core's tracks, trunks,
+       drain straps and pin bar were widened and its cuts multiplied, and the
+       comparator's vss trunk widened; no device changed. A planted fault
+       leaves stage 2's return plate one via2 cut.
+     - current_density in the core's, the error amplifier's, the comparator's
+       and the sense network's configurations, and the fault
+       core_via_single_cut, CI run of commit 3cefbe0
+   * - E2
+     - The top level between the blocks is not drawn, so the rail route, the
+       ground joins, the 6 mA path through the sense network and the routes to
+       the coils have no metal.
+     - serious
+     - Marked for the drawing of the top level, ligain_analog.
+     - not yet covered; the top level is not drawn
+   * - E3
+     - The sense network's Kelvin taps were a label: the comparator, the error
+       amplifier, the chain and the decoupling met on one node rail, so LVS
+       could not tell a tap from a force connection.
+     - serious
+     - The comparator's rail input (rail_cmp), the error amplifier's input
+       (rail_ea) and the reference chain's top are nets of their own, each
+       joined to its point on the force path through a drawn met4 or met2
+       resistor under the kit's marker. The error amplifier senses the rail on
+       the rail tab's outer edge, where the route to the coils leaves the block.
+     - LVS of ligain_sense, sense_metal and sense_point_drop in
+       signoff/ligain_sense.toml, CI run of commit 3cefbe0
+   * - E4
+     - The sizing search tuned the matches with 20 fF of wiring on each RF node,
+       and rfnet_shunt charges it all to the RF network.
+     - moderate
+     - Marked for the drawing of the top level, whose routes take their share.
+     - not yet covered; the top level is not drawn
+   * - E5
+     - The records were made with only the core extracted, and the datasheet's
+       ground requirement was false: on the drawn blocks K fell to 0.86 at
+       0.5 nH of ground at slow, a dip near 5 GHz. With the RF stages on a ground
+       of their own the dip deepened to K = 0.38 (schematic, slow, code 31),
+       because both stages return through the one inductance of vss_rf.
+     - serious
+     - A poly resistor of about 200 ohm and a 0.1 pF MIM from g1 to vss_rf damp
+       the gate above the band at a cost of about 0.5 dB in it
+       (doc/failures/ground_inductance_dip.md). The ground and crossings records
+       were run again on the drawn part, and the datasheet states the ground that
+       the ground record measured.
+     - k_ground in signoff/ligain.toml, CI run of commit 3cefbe0; doc/ground.md and
+       doc/crossings.md
+   * - E6
+     - The chain current was read from the drain coils' inductor branches and
+       missed their parallel loss; the input MIM's bottom plate sat on g1, the
+       high-impedance side; the error amplifier's sense point was not defined.
+     - minor
+     - The chain current is the sum of the three coils' whole currents, each
+       with its loss resistor. The input MIM's bottom plate is on rfin, and g1's
+       parasitic in the RF network read 2.8 fF in a run of rfnet_parasitic
+       before the damper was added, against 12.4 fF. The sense point is
+       defined under E3.
+     - trimmed and rfnet_shunt, CI run of commit 3cefbe0
+   * - E7
+     - A ripple on the supply behind its bond wire reached rfout only 3.0 to
+       4.7 dB down in the band, because the decoupling's current returned
+       through the package ground that the gain stages share.
+     - serious
+     - The gain stages, their replicas and the RF returns are on a ground pin of
+       their own, vss_rf, with its own 0.2 nH and 0.05 ohm in every bench. The
+       core's gain row and the RF network are drawn under the kit's substrate
+       marker, tapped to vss_rf, so that a level above keeps the two grounds
+       apart (doc/failures/shared_ground_ripple.md).
+     - supply_ripple in signoff/ligain.toml, CI run of commit 3cefbe0

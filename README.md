@@ -19,45 +19,49 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 86e179c on a clean clone. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. Every bench returns vss to board ground through the package ground, 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 3cefbe0 on a clean clone. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. The part has two grounds, vss for the bias, trim and decoupling and vss_rf for the gain stages and the RF returns, and every bench returns each to board ground through its own package ground of 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
-| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.85 to 17.38 dB | 13.96 dB (slow, 125 C) | trimmed |
-| S21 spread over every corner and temperature | at most 4 dB | | 3.50 dB (13.96 to 17.46 dB) | trimmed |
-| S11, 2.4 to 2.5 GHz | below -7 dB | -11.26 dB | -9.96 dB (slow) | trimmed |
-| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -14.48 dB | -14.30 dB (fast) | trimmed |
-| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 1.68 | 1.62 (fast, -40 C) | stability |
-| Rollett \|delta\| | below 1 | 0.9957 | 0.9965 (fast, -40 C) | stability |
-| Chain current after trim, -40 to 125 C | 5.64 to 6.36 mA | 5.96 to 5.98 mA (code 16) | 5.93 to 6.05 mA | trimmed |
-| Chain current after trim, 8 mismatch samples at -40, 27 and 125 C | 5.64 to 6.36 mA | 5.92 to 6.08 mA | | trimmed |
-| Chain current error before trim, 8 mismatch samples | printed | -3.49 to +3.81% | | trimmed |
+| S21 at 2.45 GHz after trim, -40 to 125 C | at least 12 dB | 14.10 to 16.71 dB | 13.10 dB (slow, 125 C) | trimmed |
+| S21 spread over every corner and temperature | at most 4 dB | | 3.62 dB (13.10 to 16.72 dB) | trimmed |
+| S11, 2.4 to 2.5 GHz | below -7 dB | -10.64 dB | -9.97 dB (slow) | trimmed |
+| S22, 2.4 to 2.5 GHz (the project's own row) | below -10 dB | -13.80 dB | -13.63 dB (fast) | trimmed |
+| Rollett K, 0.1 to 10 GHz, codes 0, 16 and 31, at -40 and 125 C | above 1 | 1.93 | 1.79 (fast, -40 C) | stability |
+| Rollett K with 0.5 nH on each ground, codes 0, 16 and 31, at -40 and 125 C (the project's own row) | above 1 | 1.25 | 1.17 (fast, -40 C) | stability_ground |
+| Rollett \|delta\| | below 1 | 0.9957 | 0.9966 (fast, -40 C) | stability |
+| Chain current after trim, -40 to 125 C | 5.64 to 6.36 mA | 5.98 to 5.99 mA (code 16) | 5.96 to 6.06 mA | trimmed |
+| Chain current after trim, 8 mismatch samples at -40, 27 and 125 C | 5.64 to 6.36 mA | 5.93 to 6.14 mA | | trimmed |
+| Chain current error before trim, 8 mismatch samples | printed | -4.49 to +2.61% | | trimmed |
 | Trimmed current, 1.8 V to the corner's supply at 27 C (the project's own row) | within 1.7% | 0% | -0.28% (slow), +0.22% (fast) | trimmed |
-| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.54% (fast, 125 C) | trimmed |
+| Trimmed current, 27 C to -40 and 125 C at 1.8 V (the project's own row) | within 1.5% | | +0.60% (fast, 125 C) | trimmed |
 | Rail loop phase margin, codes 0 and 31 | at least 50 deg | 83.2 deg | 79.5 deg (fast) | rail_loop |
 | Rail within 1% of final after enable, codes 0 and 31 | at most 2 us | 0.32 us | 0.39 us (fast) | startup |
 | Power from 1.8 V at code 31, test mode off | at most 24 mW | 15.06 mW | | power |
-| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 16.08 dB (code 16) | 15.34 dB (fast) | function |
+| Ripple at rfout, 2.4 to 2.5 GHz, relative to the supply source's, code 16 (the project's own row) | at most -20 dB | -36.2 dB | -33.9 dB (fast) | supply_ripple |
+| Whole circuit, self-trimmed, gain of a -40 dBm tone | at least 12 dB | 15.38 dB (code 16) | 14.76 dB (fast) | function |
 | Failure modes at tt (the project's own rows) | see doc/failure_modes.md | all met | | failure_modes |
 | Supply current with enable low (the project's own rows) | at most 1 uA at tt and slow, 15 uA everywhere | 0.004 uA | 7.60 uA (fast) | idle |
 | Chain current's sensitivity to iref, 5% step from a 1 Mohm source (the project's own row) | 0.9 to 1.1 | 0.988 | 0.986 (fast) | reference |
-| Output 1 dB compression (stretch) | above -5 dBm | -4.05 dBm, read 6 ns into each step | | p1db |
-| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 3.78 dB | | noise |
-| Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.12 dB | 0.13 dB (fast) | model |
-| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 14.74 dB (125 C) | 13.86 dB (slow, 125 C) | model |
+| Output 1 dB compression (stretch) | above -5 dBm | -3.88 dBm, read 6 ns into each step | | p1db |
+| Noise figure at code 16, estimated from .noise (stretch) | below 6 dB | 4.34 dB | | noise |
+| Model S21 against the transistors' at the trimmed code, at -10 and 85 C | within 1 dB | 0.11 dB | 0.12 dB (fast) | model |
+| Model S21 after a 27 C trim, -40 to 125 C in 5 C steps | at least 12 dB | 13.99 dB (125 C) | 13.01 dB (slow, 125 C) | model |
 | Trim search bench, failed checks, on the fitted sets of every corner | 0 | 0 | | logic_bench |
 | Unknown outputs after reset, clock running and stopped | 0 | 0 | | logic_bench |
 | Worst setup slack of ligain_ctrl at 10 MHz, slow and fast | at least 0 ns | | 56.20 ns (ss_n40C_1v60) | logic_flow |
 | Worst hold slack, slow and fast | at least 0 ns | | 0.095 ns (ff_n40C_1v95) | logic_flow |
 | Routing and DRC violations of the routed logic | 0 | 0 | | logic_flow |
 
-Each drawn block passes its own configuration in the same CI run, with zero DRC errors in KLayout and Magic, an LVS match and its own rows, and every one ends SIGNOFF PASS. The error amplifier's open-loop gain reads 71.69 dB at tt and 65.72 dB at fast against 65.3 dB, the comparator's offset sigma 0.415 mV over 40 samples against 0.5 mV, the decoupling 108.1 pF on the rail at fast against 100 pF, and the RF network puts at most 12.4 fF on g1, d1 or d2 against 20 fF. In the sense network the metal left inside the comparison is -1.6 to -1.8 mohm against 25 mohm, the systematic ratio error is zero to the simulator's precision against 0.1%, and the ratio's three-sigma spread over 100 samples is 0.88% against 0.9%. The core's largest DAC step is 1.67% of the code-16 current against 2%. The metal and cuts in series with stage 1's sources are 0.238 ohm at the high resistor corner and stage 2's 0.122 ohm, against 0.3 ohm, and the stages share no return metal inside the core (0 against 0.1 ohm). The g1 route carries 1.9 to 5.0 ohm, which has no budget of its own.
+Each drawn block passes its own configuration in the same CI run, with zero DRC errors in KLayout and Magic, an LVS match and its own rows, and every one ends SIGNOFF PASS. The error amplifier's open-loop gain reads 71.69 dB at tt and 65.72 dB at fast against 65.3 dB, the comparator's offset sigma 0.415 mV over 40 samples against 0.5 mV, the decoupling 108.1 pF on the rail at fast against 100 pF, and the RF network puts at most 12.4 fF beyond its schematic on g1, d1 or d2 against 20 fF. In the sense network the metal left inside the comparison is -2.4 to -2.8 mohm against 25 mohm, the systematic ratio error 0.003 to 0.004% against 0.1%, the ratio's three-sigma spread over 100 samples 0.77% against 0.9%, and the metal from the error amplifier's sense point to the rail pin 2.0 to 2.6 mohm against 0.1 ohm. The core's largest DAC step is 1.67% of the code-16 current against 2%. The metal and cuts in series with stage 1's sources are 0.238 ohm at the high resistor corner and stage 2's 0.122 ohm, against 0.3 ohm, and the stages share no return metal inside the core (0 against 0.1 ohm). Every block that carries DC current holds its worst drawn path within the kit's derated current limit: the core at 0.892 of it (the pass row's vdd track), the error amplifier at 0.881, the comparator at 0.926 and the sense network at 0.295.
 
-The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail loop is broken against vss, because the amplifier and the replica ride on vss while the package ground carries the chain's current (doc/failures/rail_loop_ground_reference.md). At the slow corner and code 31 the pass device keeps 0.38 V across it with its gate at 0.47 V, and the rail settles within 0.08 mV of vrep. The stretch row s21_peak (at most 16 dB) reads 17.46 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
+The loop-gain phase at 10 kHz shows negative feedback at every corner. The rail loop is broken at the error amplifier's sense tap and driven against vss_rf, because the replica that sets vrep rides on vss_rf while its package ground carries the chain's current (doc/failures/rail_loop_ground_reference.md). The stretch row s21_peak (at most 16 dB) reads 16.72 dB at slow and -40 C. It gates nothing and only feeds the spread goal.
 
-Every bench has held the package ground since the CI run of commit dd74746. On the circuit before it, the same ground cut S21 by 1.0 to 1.5 dB, so the sizing search now holds the ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The ground record (doc/ground.md, `make ground`) sweeps the ground inductance at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and K falls to 0.85 at 1 nH.
+The gain stages, their replicas and the RF returns have a ground of their own, vss_rf, because with one ground a ripple on the supply reached rfout only 2 to 5 dB down in the band (doc/failures/shared_ground_ripple.md). The bench supply_ripple drives the supply source behind its bond wire: rfout now sits 33.9 to 38.8 dB below it from 2.4 to 2.5 GHz, and the rail, read against vss_rf, 50.97 to 54.75 dB below it at 10 kHz, 32.2 to 34.6 dB at 1 MHz and at least 14.75 dB up to 100 MHz, worst near 25 to 40 MHz. With 0.5 nH on each ground the two stages' shared return first gave the gate a negative resistance near 5 to 6 GHz, so a resistor of about 200 ohm and a 0.1 pF MIM from g1 to vss_rf now damp it, at a cost of about 0.5 dB in the band (doc/failures/ground_inductance_dip.md). The chain current is read as the sum of the three coils' whole currents, each with its parallel loss, and the input MIM's bottom plate sits on rfin.
 
-Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). They were run before the other blocks were drawn, with only the core extracted, and have not been run again on the drawn blocks; the datasheet record (doc/datasheet_figures.md) has. Over the 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.23% (-7.02 to +6.63%), the codes found span 12 to 20 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV. Each sample is trimmed at 27 C and measured at -40, 27 and 125 C, and the trimmed current spans 5.90 to 6.11 mA over all of them. What the 27 C search leaves at the ends of the range, the drift with mismatch, is -0.93 to +1.13% (trimmed bench on commit 44d6b23, offset bench on commit 2d5214d, both recorded in doc/mismatch.md). The current budget then reads as follows.
+Every bench has held the package ground since the CI run of commit dd74746, and both grounds since that of commit 3cefbe0. On the circuit before dd74746, the ground cut S21 by 1.0 to 1.5 dB, so the sizing search holds one ground and the crossed passives, and resized the chain (stage 1 of 20 fingers with light feedback, stage 2 of 40 with strong feedback). The sizing search's network has one ground and no gate damper, and the pick's check passes without them. The ground record (doc/ground.md, `make ground`, commit fa3095a) sweeps the inductance of both grounds together at tt. K stays above 1 and S21 at least 12 dB up to 0.7 nH, and both fail at 1 nH (K 0.74, S21 11.75 dB).
+
+Records too long for CI are kept in doc/ with the runs that made them: the crossings outside the locked corners (doc/crossings.md), a 50-sample mismatch run of the trimmed bench at -40, 27 and 125 C with the comparator's offset (doc/mismatch.md), the failure-mode bench at slow and fast (doc/failure_modes.md), the package ground sweep (doc/ground.md) and the coils' self-resonance sweep (doc/coils.md). The crossings, ground, coil, failure-mode and datasheet records were run again on the design with two grounds. The mismatch record was run before the other blocks were drawn, with only the core extracted and one ground, and has not been run again. Over its 50 fixed-seed samples at tt the chain current's error before trim has a sigma of 3.23% (-7.02 to +6.63%), the codes found span 12 to 20 with none on the reject codes 0 and 31, and the comparator's offset has a sigma of 0.373 mV. Each sample is trimmed at 27 C and measured at -40, 27 and 125 C, and the trimmed current spans 5.90 to 6.11 mA over all of them. What the 27 C search leaves at the ends of the range, the drift with mismatch, is -0.93 to +1.13% (trimmed bench on commit 44d6b23, offset bench on commit 2d5214d, both recorded in doc/mismatch.md). The current budget then reads as follows.
 
 | Source | Error | From |
 |---|---|---|
@@ -72,24 +76,26 @@ What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit 86e179c, with every drawn block extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores and the blocks' configurations ran beside it. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item. That whole CI run on a clean clone took 18.5 minutes on 8 cores, timed with `time` (1111 s by .ci/run's own clock): the spec section of signoff/ligain.toml took 914 s and its faults 163 s. The CI run before it, of commit a8a622c, took 41 minutes with the comparator's loads in eight bars each and the search at reltol 1e-4 (spec section 2261 s), with the same verdicts.
+Each bench was timed in the CI run of commit 3cefbe0, with every drawn block extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores and the blocks' configurations ran beside it. For its first 15 minutes the crossings and datasheet records ran on the same cores too, so these times are longer than a quiet machine gives: that run took 41.4 minutes by `time` (2483 s by .ci/run's clock, spec section 2192 s, faults 215 s), and the search deck of trimmed at tt takes 95 s alone against 64 s on the design with one ground. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt x 4 temperatures | 71 to 143 s |
-| p1db | tt | 344 s |
-| function | 3 corners | 275 to 297 s |
-| failure_modes | tt (three cases side by side) | 157 s |
-| logic_flow | once (OpenROAD on 2 cores) | 89 s |
-| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 62 to 80 s |
-| startup | 3 corners | 25 to 35 s |
-| reference | 3 corners | 16 to 20 s |
-| power | tt | 18 s |
-| idle | 3 corners | 12 to 13 s |
-| stability | 3 corners x 2 temperatures | 9 to 11 s |
-| rail_loop | 3 corners, and the fault ea_inputs_swapped | 6 to 9 s |
-| logic_bench | once, and the fault search_keeps_bit | 4 s |
-| noise | tt | 3 s |
+| trimmed | 3 corners x 4 temperatures, and 8 mismatch samples at tt x 4 temperatures | 174 to 333 s |
+| p1db | tt | 853 s |
+| function | 3 corners | 605 to 630 s |
+| failure_modes | tt (three cases side by side) | 312 s |
+| logic_flow | once (OpenROAD on 2 cores) | 179 s |
+| model | 3 corners, and the faults mims_exchanged and drain_coils_exchanged at 3 corners each | 140 to 166 s |
+| startup | 3 corners | 66 to 80 s |
+| power | tt | 48 s |
+| reference | 3 corners | 42 to 43 s |
+| idle | 3 corners | 27 to 33 s |
+| stability | 3 corners x 2 temperatures | 16 to 31 s |
+| stability_ground | 3 corners x 2 temperatures | 16 to 23 s |
+| rail_loop | 3 corners, and the fault ea_inputs_swapped | 11 to 28 s |
+| supply_ripple | 3 corners | 11 to 13 s |
+| logic_bench | once, and the fault search_keeps_bit | 9 s |
+| noise | tt | 5 s |
 
 The extracted core holds 368 transistors against 163 in the schematic, because every finger is a device of its own, and a whole-circuit time step costs about three times the schematic's. The start wait of the search was cut from 24 to 12 clocks to pay for it. With every block extracted, the comparator's loads first came in eight short bars each, whose joins doubled the time of every search, and CI took 41 minutes (doc/failures/cmp_load_segments.md). The loads now take four bars each, the search transient of trimmed runs at ngspice's default reltol of 1e-3 (its result is a code, and the decks that measure the trimmed part keep 1e-4), and the three cases of failure_modes run side by side.
 
@@ -99,12 +105,12 @@ The extracted core holds 368 transistors against 163 in the schematic, because e
 |---|---|---|
 | ligain_gm | Two common-source stages of nfet_01v8 with 2 um fingers at L = 0.15 um (20 and 40 fingers) and a diode-connected replica of a tenth of each stage (2 and 4 fingers) at the same 50 uA/um. Each replica is fed from vrep through the kit's met4 resistor (w 0.4 um, 153 and 447 um), which lifts it by its own stage's gate drop across the coils' metal. | in ligain_core (layout/ligain_core.py, signoff/ligain_core.toml) |
 | ligain_rf | The RF chain's network (ligain_rfnet) with the three coils around it: 6.95 nH at the input, 9.85 nH and 7.0 nH on the drains | parent only; the coils stay lumped models |
-| ligain_rfnet | Input series MIM (18 um), drain MIMs to the rail (12.3 and 11.1 um), the gate-bias filter of poly and a 70.6 um MIM, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), and the 41.2 um output series MIM of the output match | yes (layout/ligain_rfnet.py, signoff/ligain_rfnet.toml) |
+| ligain_rfnet | Input series MIM (18 um) with its bottom plate on rfin, drain MIMs to the rail (12.3 and 11.1 um), the gate-bias filter of poly and a 70.6 um MIM to vss_rf, shunt feedback of poly on both stages (light on stage 1, strong on stage 2), a gate damper of about 200 ohm of poly and 0.1 pF of MIM to vss_rf, and the 41.2 um output series MIM of the output match | yes (layout/ligain_rfnet.py, signoff/ligain_rfnet.toml) |
 | ligain_ind | Coil model with 1 ohm per nH of metal in series, written as the kit's met5 resistor (w 1.6 um), so that it follows the resistor corners and temperature coefficients of the met4 lift, and a parallel loss for a Q of 10 at 2.45 GHz | no, a lumped model as the specification has it |
 | ligain_dac | iref mirror with wide-swing cascodes, 44 fixed and 31 switched PMOS units of 10 uA (w 6 um, l 1.5 um) into the replicas, 441, 601 and 750 uA at codes 0, 16 and 31 (an LSB of 1.66%, block bench loop_dac at tt), and the 20 uA copy for the comparator's reference branch | in ligain_core |
 | ligain_ea | Two-stage Miller amplifier with an lvt input pair, the rail on the non-inverting input, and a 5.0 pF Miller MIM | yes (layout/ligain_ea.py, signoff/ligain_ea.toml) |
 | ligain_pass | 1200 um of pfet_01v8 at L = 0.17 um, twelve cells of 10 fingers. The channel is longer than the minimum because at 0.15 um the device alone leaks 61 uA at ff and 125 C with enable low | in ligain_core |
-| ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303, and a vss pin that only taps the substrate | yes (layout/ligain_sense.py, signoff/ligain_sense.toml) |
+| ligain_sense | 101 parallel units (25 ohm) and 3 series units (7575 ohm) of one res_generic_po unit, a ratio of exactly 303, the comparator's, the error amplifier's and the reference chain's sense taps as nets of their own through drawn metal resistors, and a vss pin that only taps the substrate | yes (layout/ligain_sense.py, signoff/ligain_sense.toml) |
 | ligain_cmp | lvt preamplifier with poly loads, a second stage and a kit inverter, held low while off, and a weak keeper of under 1 uA that holds it low while it has no bias, so that a missing reference ends the search on code 31 | yes (layout/ligain_cmp.py, signoff/ligain_cmp.toml) |
 | ligain_decap | 103 pF of MIM on the rail at the low cap corner, and 16 plates on vdd, twelve of them behind 8 ohm of poly that damps the bond wire's resonance near 1 GHz | yes (layout/ligain_decap.py, signoff/ligain_decap.toml) |
 | ligain_logic | rtl/ligain_ctrl.sv in d_cosim (Icarus), kit buffers on every pin, and the code mux repeated in kit cells so that an operating point sees the trim pins | ligain_ctrl is placed and routed by the OpenROAD flow (logic_flow); the pin buffers are kit cells |
@@ -119,16 +125,16 @@ The trim logic has a self-checking Icarus testbench (benches/logic/) around liga
 
 ### Layout
 
-Every analog block but the coils is drawn, each by a short klayout.db script under layout/ that reads its devices, sizes and nets from its cell and stops if a drawn size differs from the schematic. The scripts share the device primitives in layout/devices.py (MOS islands, taps, poly and met4 resistors, MIM plates, the stacking of rows between routing channels). `make layout` draws every block into build/layout/, and `make layout-png` also draws each block's picture into doc/. Each block has an analog configuration of its own in signoff/ (the three corners, DRC in KLayout and Magic, LVS against its cell, capacitance-only extraction and one row of the project's own on the block alone), and signoff/ligain.toml simulates every drawn block as Magic extracts it, with its wiring capacitance. Each block taps its substrate to vss, so no extracted capacitance returns to an untied node (doc/failures/untied_substrate.md). The top level is not drawn: the routes between the blocks keep their estimated loads in cells/ligain.spice (200 fF on the rail, 100 fF on pass_out, 30 fF on the pass gate, and 20 fF each on vrep and ref).
+Every analog block but the coils is drawn, each by a short klayout.db script under layout/ that reads its devices, sizes and nets from its cell and stops if a drawn size differs from the schematic. The scripts share the device primitives in layout/devices.py (MOS islands, taps, poly and met4 resistors, MIM plates, the stacking of rows between routing channels). `make layout` draws every block into build/layout/, and `make layout-png` also draws each block's picture into doc/. Each block has an analog configuration of its own in signoff/ (the three corners, DRC in KLayout and Magic, LVS against its cell, capacitance-only extraction and one row of the project's own on the block alone), and signoff/ligain.toml simulates every drawn block as Magic extracts it, with its wiring capacitance. Each block taps its substrate, so no extracted capacitance returns to an untied node (doc/failures/untied_substrate.md). The core's gain row and the whole RF network are tapped to vss_rf and drawn under the kit's substrate marker (81/53), and every other substrate is tapped to vss, so that an extraction of the top level will keep the two grounds apart. The top level is not drawn: the routes between the blocks keep their estimated loads in cells/ligain.spice (200 fF on the rail, 100 fF on pass_out, 30 fF on the pass gate, and 20 fF each on vrep and ref).
 
-| Block | Size | Matching and routes | Its own row (CI run of commit 86e179c) |
+| Block | Size | Matching and routes | Its own rows (CI run of commit 3cefbe0) |
 |---|---|---|---|
-| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 (`signoff run signoff/ligain_core.toml` on commit d650f88) |
-| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast. current_density: at most 1; 0.881, the enable switch xm7e's single via1 cuts (`signoff run signoff/ligain_ea.toml` on commit 5b59f15) |
-| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV. current_density: at most 1; 0.926, a load bar's single via1 cut in test mode (`signoff run signoff/ligain_cmp.toml` on commit 5b59f15) |
-| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift (Kelvin taps) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; -1.6 to -1.8 mohm, 0%, and 0.88% |
+| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 |
+| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast. current_density: at most 1; 0.881, the enable switch xm7e's single via1 cuts |
+| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV. current_density: at most 1; 0.926, a load bar's single via1 cut in test mode |
+| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift, and the Kelvin taps as drawn metal resistors (below) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; sense_point_drop: metal from the error amplifier's sense point to the rail pin, at most 0.1 ohm; current_density: at most 1; -2.4 to -2.8 mohm, 0.003 to 0.004%, 0.77%, 2.0 to 2.6 mohm and 0.295 |
 | ligain_decap | 280.3 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
-| ligain_rfnet | 169.8 x 94.1 um | Plates in signal order with their tops aligned, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss on g1, d1 and d2, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
+| ligain_rfnet | 187.8 x 100.7 um | Plates in signal order with their tops aligned, the damper's beside the input MIM, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss_rf on g1, d1 and d2 beyond the schematic, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
 The core's, the error amplifier's and the comparator's scripts rate every drawn piece that carries DC current against the kit's limit. Each device's current comes from layout/dc_currents.json (code 31, fast corner, the larger of normal and test mode), and the limits are the technology LEF's at 90 C derated to 125 C by Black's equation (n = 2, Ea = 0.7 eV, a factor of 0.374). Li and licon have no limit in the LEF, so they are not rated. The pieces are written beside the GDS with a count of the drawn transistor fingers, and the bench density fails unless the extraction counts the same fingers. Its row current_density holds the worst piece at 1 or less. The comparator's vss trunk is 0.8 um wide because one via2 cut could not take the nmos row's 0.24 mA (doc/failures/cmp_vss_joint_density.md).
 
@@ -165,13 +171,13 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
-| F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 86e179c: the rail latches and the margin counts as 0 deg at every corner |
-| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the same run. Since the resize for the package ground the two MIMs are 18 and 41.2 um squares, and the model's lowest S21 falls to 9.30 to 10.10 dB on the network drawn from the patched cell |
-| F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the same run |
-| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in `signoff run signoff/ligain_core.toml` on commit d650f88: 29.3 |
-| F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the same run: 57 failed checks, 19 on each corner's parameter set |
-| F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the same run: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
-| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 13.57 dB at slow (same run). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
+| F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 3cefbe0: the rail latches and the margin counts as 0 deg at every corner |
+| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in `signoff run signoff/ligain.toml --only faults` on commit a5f3499: the model's lowest S21 falls to 9.40 to 10.04 dB on the network drawn from the patched cell. In the CI run of commit 3cefbe0 its patch no longer applied to the cell with the input MIM's plates exchanged, and that run failed; the patch now follows the cell |
+| F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the CI run of commit 3cefbe0 |
+| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in the CI run of commit 3cefbe0: 29.3 |
+| F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the CI run of commit 3cefbe0: 57 failed checks, 19 on each corner's parameter set |
+| F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the CI run of commit 3cefbe0: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
+| The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 12.32 dB at slow (CI run of commit 3cefbe0). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
 
 ## Pins
 
@@ -179,7 +185,8 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 |---|---|---|
 | rfin | input | 50 ohm RF input, DC-blocked by the input series capacitor |
 | rfout | output | 50 ohm RF output through the lumped output match, DC-blocked |
-| vdd, vss | supply | 1.62 to 1.98 V, and ground |
+| vdd, vss | supply | 1.62 to 1.98 V, and the ground of the bias, trim and decoupling |
+| vss_rf | supply | Ground of the gain stages, their replicas and the RF returns, joined to vss only on the board |
 | iref | input | 20 uA reference current, sunk into vss at 1.14 to 1.35 V; it keeps flowing while enable is low |
 | clk | input | Test clock, 10 MHz, used only in test mode |
 | enable | input | High turns the rail and the chain on; low holds the logic in reset |

@@ -3,7 +3,7 @@
 
 The coils are lumped models (ligain_ind) with no winding capacitance. This record adds a capacitance across every coil that resonates it at the self-resonant frequency in the first column, trims the part at tt with the coils as drawn, holds the trimmed code on the pins, and reads stability and gain. The row at 1000 GHz stands for coils without self-resonance.
 
-The figures come from `signoff sim records/ligain_datasheet.toml coils --corner tt --out build/records/coils` on commit 44d6b23 (2026-12-23), 2.7 minutes of wall time, with the core (ligain_core) as Magic extracts it and the other blocks on the schematic, at tt (1.8 V, 27 C), trim code 16, with the package ground of 0.2 nH. You can renew the record with `make coils`.
+The figures come from `signoff sim records/ligain_datasheet.toml coils --corner tt --out build/records/coils` on commit a5f3499 (2026-12-23), 5.5 minutes of wall time, with every drawn block (all but the coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code 16, with the package ground of 0.2 nH. You can renew the record with `make coils`.
 
 | Coil | Role | Inductance (nH) | Q at 2.45 GHz |
 |---|---|---|---|
@@ -15,16 +15,16 @@ Each coil's series metal is the kit's met5 resistor at 1 ohm per nH (tt, 27 C), 
 
 | Self-resonance of every coil (GHz) | Lowest K | Highest \|delta\| | S21 at 2.45 GHz (dB) | Worst S11, 2.4 to 2.5 GHz (dB) |
 |---|---|---|---|---|
-| 1000 | 2.053 | 0.9952 | 16.21 | -12.25 |
-| 40 | 2.059 | 0.9952 | 16.21 | -12.19 |
-| 30 | 2.064 | 0.9952 | 16.21 | -12.14 |
-| 20 | 2.078 | 0.9952 | 16.21 | -12.00 |
-| 15 | 1.950 | 0.9952 | 16.22 | -11.79 |
-| 12 | 1.804 | 0.9952 | 16.22 | -11.48 |
-| 10 | 1.673 | 0.9952 | 16.21 | -11.08 |
-| 8 | 1.511 | 0.9952 | 16.18 | -10.29 |
-| 6 | 1.325 | 0.9952 | 16.05 | -8.55 |
-| 5 | 1.231 | 0.9952 | 15.80 | -6.96 |
-| 4 | 1.142 | 0.9952 | 15.03 | -4.67 |
+| 1000 | 2.424 | 0.9950 | 15.41 | -10.64 |
+| 40 | 2.429 | 0.9950 | 15.40 | -10.54 |
+| 30 | 2.434 | 0.9950 | 15.40 | -10.46 |
+| 20 | 2.446 | 0.9950 | 15.39 | -10.24 |
+| 15 | 2.465 | 0.9950 | 15.37 | -9.93 |
+| 12 | 2.488 | 0.9950 | 15.35 | -9.55 |
+| 10 | 2.516 | 0.9950 | 15.31 | -9.10 |
+| 8 | 2.570 | 0.9950 | 15.23 | -8.32 |
+| 6 | 2.688 | 0.9950 | 14.99 | -6.87 |
+| 5 | 2.811 | 0.9950 | 14.65 | -5.67 |
+| 4 | 3.047 | 0.9950 | 13.77 | -3.99 |
 
-K stays above 1 and S21 at least 12 dB over the whole sweep, down to a self-resonance of 4 GHz. S11 stays below -7 dB down to 6 GHz, so for the input match every coil must resonate at 6 GHz or above.
+K stays above 1 and S21 at least 12 dB over the whole sweep, down to a self-resonance of 4 GHz. S11 stays below -7 dB down to 8 GHz, so for the input match every coil must resonate at 8 GHz or above.

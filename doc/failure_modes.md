@@ -9,7 +9,7 @@ The trim search must end in a state that the tester can read, and the part must 
 | test_en dropped during a search | done falls, and the chain current returns to that of the code on the trim pins (code 5). A whole search follows when test_en rises again, and gives the reference code. |
 | enable dropped for 0.5 us during a search | The search starts again once enable returns, and ends with done high and the reference code. |
 
-The figures come from `signoff sim signoff/ligain.toml failure_modes --corner tt,slow,fast -j 2 --out build/records/failure_modes` on commit f8ae488 (2026-12-23), 10.7 minutes of wall time, with the core (ligain_core) as Magic extracts it and the other blocks on the schematic (transistors with estimated wire loads). signoff's status column says "on the schematic" whenever any block is. You can renew them with `make failure-modes`.
+The figures come from `signoff sim signoff/ligain.toml failure_modes --corner tt,slow,fast -j 2 --out build/records/failure_modes` on commit a5f3499 (2026-12-23), 11.4 minutes of wall time, with every drawn block (all but the coils) as Magic extracts it and the coils as lumped models. signoff's status column says "on the schematic" whenever any cell is a schematic, as the coils are. You can renew them with `make failure-modes`.
 
 ## Rows
 
@@ -17,9 +17,9 @@ The figures come from `signoff sim signoff/ligain.toml failure_modes --corner tt
 |---|---|---|---|---|---|
 | iref open in test mode: done high at the end of the search (case R7) | at least 1 | 1 | 1 | 1 | met on the schematic |
 | iref open in test mode: the search ends on a reject code, 0 or 31 (case R7) | at least 1 | 1 | 1 | 1 | met on the schematic |
-| iref open in test mode: chain current at the end of the search, far below its 6 mA, so the loop has not run away (case L10) | at most 1 mA | 7.324e-06 | 5.937e-06 | 0.004635 | met on the schematic |
+| iref open in test mode: chain current at the end of the search, far below its 6 mA, so the loop has not run away (case L10) | at most 1 mA | 7.206e-06 | 5.439e-06 | 0.004637 | met on the schematic |
 | test_en dropped during a search: done low (case R8) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| test_en dropped during a search: chain current back to that of the trim pins' code, within a third of an LSB (case R8) | at least -0.5, at most 0.5 % | 0.154 | 0.1249 | 0.2202 | met on the schematic |
+| test_en dropped during a search: chain current back to that of the trim pins' code, within a third of an LSB (case R8) | at least -0.5, at most 0.5 % | 0.1559 | 0.1265 | 0.2225 | met on the schematic |
 | enable dropped during a search: the search starts again and ends with done high | at least 1 | 1 | 1 | 1 | met on the schematic |
 | enable dropped during a search: the code found against that of an undisturbed search | at least 0, at most 0 | 0 | 0 | 0 | met on the schematic |
 
@@ -32,9 +32,9 @@ The figures come from `signoff sim signoff/ligain.toml failure_modes --corner tt
 | iref_open_done | 1 | 1 | 1 |
 | iref_open_code | 31 | 31 | 31 |
 | iref_open_rejected | 1 | 1 | 1 |
-| iref_open_chain_ma | 7.324e-06 | 5.937e-06 | 0.004635 |
-| iref_open_supply_ma | 0.0001226 | 9.13e-05 | 0.008934 |
-| iref_open_rail_v | 0.1827 | 0.3144 | 0.3651 |
+| iref_open_chain_ma | 7.206e-06 | 5.439e-06 | 0.004637 |
+| iref_open_supply_ma | 0.0001207 | 9.098e-05 | 0.008946 |
+| iref_open_rail_v | 0.1827 | 0.3144 | 0.365 |
 
 ### test_en dropped during a search
 
@@ -42,10 +42,10 @@ The figures come from `signoff sim signoff/ligain.toml failure_modes --corner tt
 |---|---|---|---|
 | abort_done | 0 | 0 | 0 |
 | abort_trim_code | 0 | 0 | 0 |
-| abort_trim_pins_ma | 4.877 | 4.877 | 4.944 |
-| abort_searching_ma | 6.357 | 6.359 | 6.442 |
-| abort_current_ma | 4.885 | 4.883 | 4.955 |
-| abort_current_error_pct | 0.154 | 0.1249 | 0.2202 |
+| abort_trim_pins_ma | 4.893 | 4.894 | 4.961 |
+| abort_searching_ma | 6.377 | 6.38 | 6.463 |
+| abort_current_ma | 4.901 | 4.9 | 4.972 |
+| abort_current_error_pct | 0.1559 | 0.1265 | 0.2225 |
 | reference_code | 16 | 16 | 16 |
 
 ### enable dropped during a search
