@@ -546,6 +546,19 @@ def tap_strip(drawing, cell, x1, x2, y):
     return (x1 + 100, y - 200, x2 - 100, y + 200)
 
 
+def write_rated(drawing, top, pieces, transistors, out, png=None):
+    """Print the worst current-density piece, then write the GDS file and the pieces and finger counts beside it."""
+    import json
+    import metal
+    worst = metal.worst(metal.density(pieces))
+    print(f"{top.name}: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
+          f"({worst['current']:.4f} mA)")
+    out = pathlib.Path(out)
+    drawing.write(top, out, png)
+    record = {"gds": metal.digest(out), "transistors": transistors, "density": pieces}
+    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
 def arguments(name):
     """The command line of a block's script: the cells' folder, the GDS file and its picture."""
     parser = argparse.ArgumentParser(description=f"Draw {name} into a GDS file.")

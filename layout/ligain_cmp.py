@@ -1,6 +1,5 @@
 # ligain_cmp layout
 
-import json
 import os
 import pathlib
 import re
@@ -276,15 +275,9 @@ def main():
 
     # rate the DC paths, the load bars' heads among the rows' terminals
     pieces = top.density(metal.block_currents("ligain_cmp"), ports, trunks)
-    worst = metal.worst(metal.density(pieces))
-    print(f"ligain_cmp: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
-          f"({worst['current']:.4f} mA)")
 
     # write the GDS and the pieces beside it
-    out = pathlib.Path(args.out)
-    drawing.write(top.top, out, args.png)
-    record = {"gds": metal.digest(out), "transistors": top.transistors(), "density": pieces}
-    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
+    write_rated(drawing, top.top, pieces, top.transistors(), args.out, args.png)
 
 
 if __name__ == "__main__":

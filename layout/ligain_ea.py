@@ -1,6 +1,5 @@
 # ligain_ea layout
 
-import json
 import pathlib
 
 import metal
@@ -204,15 +203,9 @@ def main():
     # rate the DC paths, the nulling resistor at its recorded current (none)
     pieces = core.density(currents, ports, trunks)
     pieces += [{**piece, "current": currents[resistor]} for piece in heads]
-    worst = metal.worst(metal.density(pieces))
-    print(f"ligain_ea: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
-          f"({worst['current']:.4f} mA)")
 
     # write the GDS and the pieces beside it
-    out = pathlib.Path(args.out)
-    drawing.write(core.top, out, args.png)
-    record = {"gds": metal.digest(out), "transistors": core.transistors(), "density": pieces}
-    out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
+    write_rated(drawing, core.top, pieces, core.transistors(), args.out, args.png)
 
 
 if __name__ == "__main__":
