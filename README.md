@@ -19,7 +19,7 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 3cefbe0 on a clean clone. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. The part has two grounds, vss for the bias, trim and decoupling and vss_rf for the gain stages and the RF returns, and every bench returns each to board ground through its own package ground of 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 3cefbe0 on a clean clone, and the CI run of commit 7fc9590, whose changes were documents, the F2 patch and the sharing of two scripts' last lines, gave every row the same values. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. The part has two grounds, vss for the bias, trim and decoupling and vss_rf for the gain stages and the RF returns, and every bench returns each to board ground through its own package ground of 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-Each bench was timed in the CI run of commit 3cefbe0, with every drawn block extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores and the blocks' configurations ran beside it. For its first 15 minutes the crossings and datasheet records ran on the same cores too, so these times are longer than a quiet machine gives: that run took 41.4 minutes by `time` (2483 s by .ci/run's clock, spec section 2192 s, faults 215 s), and the search deck of trimmed at tt takes 95 s alone against 64 s on the design with one ground. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item.
+Each bench was timed in the CI run of commit 3cefbe0, with every drawn block extracted, from the files of each run folder, while signoff ran eight processes at a time on 8 cores and the blocks' configurations ran beside it. For its first 15 minutes the crossings and datasheet records ran on the same cores too: that run took 41.4 minutes by `time` (2483 s by .ci/run's clock, spec section 2192 s, faults 215 s). The CI run of commit 7fc9590, on a clean clone with nothing else running, took 36.1 minutes by `time` (2166 s by .ci/run's clock, spec section 1845 s, faults 251 s), over the 30 minutes that CI aims at, and that miss stands in signoff/pending. The design did not make it slower: on the same machine that day the search deck of trimmed at tt took 111 s on commit 8d4430d, the design with one ground, and 95 s on the design with two, where the 18.5-minute CI run of commit 86e179c had measured 64 s. The machine ran about 1.7 times slower than on that day. The critical path is the 44 runs of trimmed (161 to 273 s each in the run of 7fc9590), after which signoff starts p1db (747 s) and function (530 to 551 s). A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
@@ -172,7 +172,7 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 | Fault | Patch | Must fail | Caught |
 |---|---|---|---|
 | F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 3cefbe0: the rail latches and the margin counts as 0 deg at every corner |
-| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in `signoff run signoff/ligain.toml --only faults` on commit a5f3499: the model's lowest S21 falls to 9.40 to 10.04 dB on the network drawn from the patched cell. In the CI run of commit 3cefbe0 its patch no longer applied to the cell with the input MIM's plates exchanged, and that run failed; the patch now follows the cell |
+| F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the CI run of commit 7fc9590: the model's lowest S21 falls to 9.40 to 10.04 dB on the network drawn from the patched cell. In the CI run of commit 3cefbe0 its patch no longer applied to the cell with the input MIM's plates exchanged, and that run failed; the patch now follows the cell |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the CI run of commit 3cefbe0 |
 | Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in the CI run of commit 3cefbe0: 29.3 |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the CI run of commit 3cefbe0: 57 failed checks, 19 on each corner's parameter set |
