@@ -26,6 +26,9 @@ SWEPT_FINGERS = tuple(range(2, 59, 2))
 SIZING_POINTS = (kit.Point("tt", "typ", 27), kit.Point("ss", "high", 125), kit.Point("ff", "low", -40))
 STAGE_COUNTS = (2, 3)
 
+# Each stage returns through a ground pin of its own, so that no package inductance is shared between stages
+STAGE_GROUNDS = (0, 1, 2)
+
 
 def log(message):
     print(f"[sizing] {message}", flush=True)
@@ -81,7 +84,7 @@ _judge = None
 def _optimise(stages, seed, generations):
     """One stage count's search in its own process; its log lines come back with its design."""
     lines = []
-    design = search.optimise(_judge, stages, seed, generations, log=lines.append)
+    design = search.optimise(_judge, stages, seed, generations, log=lines.append, grounds=STAGE_GROUNDS)
     return design, lines
 
 

@@ -12,11 +12,19 @@ BOND_RESISTANCE = 0.2
 DECOUPLING = 100e-12
 GROUND_INDUCTANCE = 0.2e-9
 GROUND_RESISTANCE = 0.05
+STABILITY_GROUND = 0.5e-9
+
+# Metal and cuts from each stage's sources to its ground pin, as the core draws them at the typical corner
+SOURCE_METAL = (0.21, 0.11)
 
 
 @dataclass(frozen=True)
 class Design:
-    """Sizes of the chain. Capacitances and resistances are typical values at 27 C."""
+    """Sizes of the chain. Capacitances and resistances are typical values at 27 C.
+
+    grounds names the ground pin of each stage's sources, so (0, 0) shares one pin and (0, 1) gives each stage its
+    own. The gate filter, the damper and the poly bodies return to the first stage's pin, where the RF network's
+    substrate is tapped."""
     fingers: tuple
     feedback: tuple
     drain_inductance: tuple
@@ -28,10 +36,18 @@ class Design:
     gate_capacitance: float = 0.0
     filter_resistance: float = 200.0
     filter_capacitance: float = 10e-12
+    grounds: tuple = ()
+    damper_resistance: float = 0.0
+    damper_capacitance: float = 0.0
 
     @property
     def stages(self):
         return len(self.fingers)
+
+    @property
+    def pins(self):
+        """Ground pin of each stage, one shared pin when none is given."""
+        return tuple(self.grounds) if self.grounds else (0,) * self.stages
 
 
 class Parts:
@@ -56,6 +72,10 @@ class Parts:
     def poly(self, resistance, point):
         return self.sweep.passives.poly_per_um[point] * self.poly_length(resistance)
 
+    def body(self, resistance, point):
+        """Capacitance from a poly resistor's body to the substrate, by the kit's coefficient."""
+        return self.sweep.passives.poly_body_per_um[point] * self.poly_length(resistance)
+
     def inductor(self, inductance, point, frequency, wide=False):
         table = (self.sweep.passives.inductor_wide if wide else self.sweep.passives.inductor_band)[point]
         index = int(np.argmin(abs(table[0] - frequency)))
@@ -68,53 +88,104 @@ class Parts:
         return self.models.measured(point, fingers, frequency)
 
 
-def network(design, parts, point, frequency, wide=False):
-    """Nodal network of the chain with the rail stand-in and the package ground, ports at rfin and rfout on board
-    ground."""
+def nodes(design):
+    stages = design.stages
+    names = ["rfin", "g1", *[f"d{k}" for k in range(1, stages + 1)], "rail", "railg", "rfout", "vss"]
+    names += [f"s{k}" for k in range(1, stages + 1)]
+    names += [f"pin{pin}" for pin in sorted(set(design.pins))]
+    if design.damper_resistance > 0:
+        names.append("gdamp")
+    return names
+
+
+def elements(design):
+    """The chain as drawn, each element as (kind, first node, second node or None for board ground, value)."""
     stages = design.stages
     drains = [f"d{k}" for k in range(1, stages + 1)]
-    net = Network(["rfin", "g1", *drains, "rail", "railg", "rfout", "vss"])
-    omega = 2 * np.pi * frequency
+    pins = design.pins
+    substrate = f"pin{pins[0]}"
+    items = []
 
-    # Package ground and the rail: decoupling to vss, and the bond wire to the replica's voltage
-    net.shunt("vss", 1 / (GROUND_RESISTANCE + 1j * omega * GROUND_INDUCTANCE))
-    net.shunt("rail", 1 / (BOND_RESISTANCE + 1j * omega * BOND_INDUCTANCE))
-    net.series("rail", "vss", 1j * omega * parts.mim(DECOUPLING, point))
+    def poly(a, b, resistance):
+        # Split the body half to each end, as the kit's own poly models do
+        items.append(("poly", a, b, resistance))
+        items.append(("body", a, substrate, resistance / 2))
+        items.append(("body", b, substrate, resistance / 2))
+
+    # Package grounds, and the rail stand-in with its decoupling on vss
+    items.append(("ground", "vss", None, 1))
+    for pin in sorted(set(pins)):
+        items.append(("ground", f"pin{pin}", None, 1))
+    items.append(("bond", "rail", None, 1))
+    items.append(("mim", "rail", "vss", DECOUPLING))
 
     # Input match and the filtered gate bias
-    net.series("rfin", "g1", 1j * omega * parts.mim(design.input_capacitance, point))
-    net.series("rail", "railg", 1 / parts.poly(design.filter_resistance, point))
-    net.series("railg", "vss", 1j * omega * parts.mim(design.filter_capacitance, point))
-    net.series("railg", "g1", parts.inductor(design.input_inductance, point, frequency, wide))
-    net.series("g1", "vss", 1j * omega * WIRE)
+    items.append(("mim", "rfin", "g1", design.input_capacitance))
+    items.append(("poly", "rail", "railg", design.filter_resistance))
+    items.append(("mim", "railg", substrate, design.filter_capacitance))
+    items.append(("coil", "railg", "g1", design.input_inductance))
+    items.append(("wire", "g1", substrate, WIRE))
     if design.gate_capacitance > 0:
-        net.series("g1", "vss", 1j * omega * parts.mim(design.gate_capacitance, point))
+        items.append(("mim", "g1", substrate, design.gate_capacitance))
+    if design.damper_resistance > 0:
+        poly("g1", "gdamp", design.damper_resistance)
+        items.append(("mim", "gdamp", substrate, design.damper_capacitance))
 
-    # Stages
+    # Stages, each source through its own metal to its pin
     gate = "g1"
     for k, drain in enumerate(drains):
-        net.device(gate, drain, parts.device(design.fingers[k], point, frequency, wide), common="vss")
-        net.series(drain, gate, 1 / parts.poly(design.feedback[k], point))
-        net.series("rail", drain, parts.inductor(design.drain_inductance[k], point, frequency, wide))
-        net.series("rail", drain, 1j * omega * parts.mim(design.drain_capacitance[k], point))
-        net.series(drain, "vss", 1j * omega * WIRE)
+        source = f"s{k + 1}"
+        items.append(("device", gate, drain, (source, design.fingers[k])))
+        items.append(("metal", source, f"pin{pins[k]}", SOURCE_METAL[min(k, len(SOURCE_METAL) - 1)]))
+        poly(drain, gate, design.feedback[k])
+        items.append(("coil", "rail", drain, design.drain_inductance[k]))
+        items.append(("mim", "rail", drain, design.drain_capacitance[k]))
+        items.append(("wire", drain, substrate, WIRE))
         gate = drain
 
     # Output match
-    net.series(gate, "rfout", 1j * omega * parts.mim(design.output_capacitance, point))
+    items.append(("mim", gate, "rfout", design.output_capacitance))
     if design.output_inductance > 0:
-        net.series("rfout", "vss", parts.inductor(design.output_inductance, point, frequency, wide))
+        items.append(("coil", "rfout", None, design.output_inductance))
+    return items
+
+
+def network(design, parts, point, frequency, wide=False, ground_inductance=GROUND_INDUCTANCE):
+    """Nodal network of the chain with the rail stand-in and the package grounds, ports at rfin and rfout on board
+    ground."""
+    net = Network(nodes(design))
+    omega = 2 * np.pi * frequency
+    for kind, a, b, value in elements(design):
+        if kind == "device":
+            source, fingers = value
+            net.device(a, b, parts.device(fingers, point, frequency, wide), common=source)
+            continue
+        admittance = {
+            "ground": lambda: 1 / (GROUND_RESISTANCE + 1j * omega * ground_inductance),
+            "bond": lambda: 1 / (BOND_RESISTANCE + 1j * omega * BOND_INDUCTANCE),
+            "mim": lambda: 1j * omega * parts.mim(value, point),
+            "wire": lambda: 1j * omega * value,
+            "poly": lambda: 1 / parts.poly(value, point),
+            "body": lambda: 1j * omega * parts.body(value, point),
+            "metal": lambda: 1 / value,
+            "coil": lambda: parts.inductor(value, point, frequency, wide),
+        }[kind]()
+        if b is None:
+            net.shunt(a, admittance)
+        else:
+            net.series(a, b, admittance)
     return net
 
 
-def s_parameters(design, parts, point, frequency, wide=False):
-    return network(design, parts, point, frequency, wide).s_parameters("rfin", "rfout")
+def s_parameters(design, parts, point, frequency, wide=False, ground_inductance=GROUND_INDUCTANCE):
+    return network(design, parts, point, frequency, wide, ground_inductance).s_parameters("rfin", "rfout")
 
 
 class Batch:
     """The same network, built for every point and frequency at once, for the search."""
 
-    def __init__(self, parts, points=kit.SEARCH_POINTS, frequencies=(2.4e9, 2.45e9, 2.5e9), wide=False):
+    def __init__(self, parts, points=kit.SEARCH_POINTS, frequencies=(2.4e9, 2.45e9, 2.5e9), wide=False,
+                 ground_inductance=GROUND_INDUCTANCE):
         self.parts = parts
         self.points = tuple(points)
         self.frequencies = np.asarray(frequencies, dtype=float)
@@ -125,14 +196,14 @@ class Batch:
         self.mim_area = np.array([passives.mim_area[point] for point, _ in cases])
         self.mim_edge = np.array([passives.mim_edge[point] for point, _ in cases])
         self.poly_per_um = np.array([passives.poly_per_um[point] for point, _ in cases])
+        self.body_per_um = np.array([passives.poly_body_per_um[point] for point, _ in cases])
         self.inductor_per_nh = np.array([parts.inductor(1e-9, point, frequency, wide) for point, frequency in cases])
         counts = parts.models.counts
         self.counts = counts
         self.device_per_finger = np.array([[parts.device(n, point, frequency, wide) / n for n in counts]
                                            for point, frequency in cases])
         self.rail = 1 / (BOND_RESISTANCE + 1j * self.omega * BOND_INDUCTANCE)
-        self.decoupling = 1j * self.omega * self.mim(DECOUPLING)
-        self.ground = 1 / (GROUND_RESISTANCE + 1j * self.omega * GROUND_INDUCTANCE)
+        self.ground = 1 / (GROUND_RESISTANCE + 1j * self.omega * ground_inductance)
         self.shape = (len(self.points), len(self.frequencies))
 
     def mim(self, capacitance):
@@ -150,48 +221,49 @@ class Batch:
         share = (fingers - low) / (high - low)
         return fingers * ((1 - share) * self.device_per_finger[:, upper - 1] + share * self.device_per_finger[:, upper])
 
-    def s_parameters(self, design):
-        stages = design.stages
-        size = stages + 6
-        rfin, g1, rail, railg, rfout, vss = 0, 1, stages + 2, stages + 3, stages + 4, stages + 5
-        y = np.zeros((len(self.omega), size, size), dtype=complex)
+    def admittance(self, kind, value):
         jw = 1j * self.omega
+        if kind == "ground":
+            return self.ground
+        if kind == "bond":
+            return self.rail
+        if kind == "mim":
+            return jw * self.mim(value)
+        if kind == "wire":
+            return jw * value
+        if kind == "poly":
+            return 1 / self.poly(value)
+        if kind == "body":
+            return jw * self.body_per_um * self.parts.poly_length(value)
+        if kind == "metal":
+            return np.full(len(self.omega), 1 / value, dtype=complex)
+        if kind == "coil":
+            return self.inductor_per_nh / (value * 1e9)
+        raise ValueError(f"unknown element {kind}")
 
-        def shunt(node, admittance):
-            y[:, node, node] += admittance
-
-        def series(a, b, admittance):
-            y[:, a, a] += admittance
-            y[:, b, b] += admittance
-            y[:, a, b] -= admittance
-            y[:, b, a] -= admittance
-
-        shunt(vss, self.ground)
-        shunt(rail, self.rail)
-        series(rail, vss, self.decoupling)
-        series(rfin, g1, jw * self.mim(design.input_capacitance))
-        series(rail, railg, 1 / self.poly(design.filter_resistance))
-        series(railg, vss, jw * self.mim(design.filter_capacitance))
-        series(railg, g1, self.inductor_per_nh / (design.input_inductance * 1e9))
-        series(g1, vss, jw * WIRE)
-        if design.gate_capacitance > 0:
-            series(g1, vss, jw * self.mim(design.gate_capacitance))
-        gate = g1
-        for k in range(stages):
-            drain = 2 + k
-            full = indefinite(self.device(design.fingers[k]))
-            terminals = (gate, drain, vss)
-            for row, a in enumerate(terminals):
-                for column, b in enumerate(terminals):
-                    y[:, a, b] += full[:, row, column]
-            series(drain, gate, 1 / self.poly(design.feedback[k]))
-            series(rail, drain, self.inductor_per_nh / (design.drain_inductance[k] * 1e9))
-            series(rail, drain, jw * self.mim(design.drain_capacitance[k]))
-            series(drain, vss, jw * WIRE)
-            gate = drain
-        series(gate, rfout, jw * self.mim(design.output_capacitance))
-        if design.output_inductance > 0:
-            series(rfout, vss, self.inductor_per_nh / (design.output_inductance * 1e9))
+    def s_parameters(self, design):
+        names = nodes(design)
+        index = {name: number for number, name in enumerate(names)}
+        size = len(names)
+        y = np.zeros((len(self.omega), size, size), dtype=complex)
+        for kind, a, b, value in elements(design):
+            if kind == "device":
+                source, fingers = value
+                full = indefinite(self.device(fingers))
+                terminals = (index[a], index[b], index[source])
+                for row, first in enumerate(terminals):
+                    for column, second in enumerate(terminals):
+                        y[:, first, second] += full[:, row, column]
+                continue
+            admittance = self.admittance(kind, value)
+            first = index[a]
+            y[:, first, first] += admittance
+            if b is not None:
+                second = index[b]
+                y[:, second, second] += admittance
+                y[:, first, second] -= admittance
+                y[:, second, first] -= admittance
+        rfin, rfout = index["rfin"], index["rfout"]
         z0 = 50.0
         y[:, rfin, rfin] += 1 / z0
         y[:, rfout, rfout] += 1 / z0

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice, sweep
-from .chain import DECOUPLING, GROUND_INDUCTANCE, GROUND_RESISTANCE, WIRE
+from .chain import DECOUPLING, GROUND_INDUCTANCE, GROUND_RESISTANCE, SOURCE_METAL, STABILITY_GROUND, WIRE
 from .pick import REPLICA_CURRENT, label, metal4_length, replica_fingers
 
 CHAIN_CURRENT = 6.0e-3
@@ -24,13 +24,19 @@ erail src 0 vrep 0 1
 lbond src bond 1n
 rbond bond rail 0.2
 xdecouple rail vss sky130_fd_pr__cap_mim_m3_1 w={decoupling} l={decoupling}
-lground vss pad {ground_inductance}
-rground pad 0 {ground_resistance}
-xgm g1 {drains} vrep vss check_gm
-xrf rfin rfout rail g1 {drains} vss check_rf
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+{grounds}
+xgm g1 {drains} vrep {pins} check_gm
+xrf rfin rfout rail g1 {drains} {substrate} check_rf
+{ports}
 """
+
+PORTS = """vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"""
+
+# A 50 ohm source resistor and load in place of the ports, because .noise takes no port source
+NOISE_PORTS = """vsource source 0 dc 0 ac 1
+rsource source rfin 50
+rload rfout 0 50"""
 
 TRIM = """let supply = {replica_current}
 repeat 4
@@ -47,6 +53,20 @@ option temp=27
 {trim}
 op
 {report}
+.endc
+.end
+"""
+
+NOISE_DECK = """* ligain sizing noise estimate
+{circuit}
+.control
+option temp=27
+{trim}
+noise v(rfout) vsource lin 3 2.4e9 2.5e9 1
+setplot previous
+let nf_band = 10*log10(inoise_spectrum^2/(4*1.380649e-23*300.15*50))
+let nf = nf_band[1]
+echo "noise $&nf" > noise.txt
 .endc
 .end
 """
@@ -73,15 +93,22 @@ foreach t {temps}
   let k_min = vecmin(k)
   let delta_max = vecmax(mag(delta))
   echo "stability $&k_min $&delta_max" > stability_{{$t}}.txt
+{widen}
+  sp dec 10 1e8 1e10
+  let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
+  let k_ground = vecmin(k)
+{restore}
+  echo "$&k_ground" >> stability_{{$t}}.txt
 end
 .endc
 .end
 """
 
 
-def _device(name, drain, gate, fingers):
+def _device(name, drain, gate, fingers, source):
     area_drain, area_source, perimeter_drain, perimeter_source = sweep.junctions(fingers)
-    return (f"x{name} {drain} {gate} vss vss sky130_fd_pr__nfet_01v8 w={sweep.FINGER_WIDTH * fingers:g} "
+    return (f"x{name} {drain} {gate} {source} {source} sky130_fd_pr__nfet_01v8 w={sweep.FINGER_WIDTH * fingers:g} "
             f"l={sweep.LENGTH:g} nf={fingers} ad={area_drain:.4g} as={area_source:.4g} "
             f"pd={perimeter_drain:.4g} ps={perimeter_source:.4g}")
 
@@ -90,13 +117,17 @@ def cells(design, parts, lengths):
     """The chain's two cells as the pick draws them, with the replicas' met4 lengths given in um."""
     stages = design.stages
     drains = [f"d{k}" for k in range(1, stages + 1)]
-    gm = [f".subckt check_gm g1 {' '.join(drains)} vrep vss"]
+    pins = [f"pin{pin}" for pin in design.pins]
+    gm = [f".subckt check_gm g1 {' '.join(drains)} vrep {' '.join(sorted(set(pins)))}"]
     gate = "g1"
     for k, drain in enumerate(drains, 1):
-        gm.append(_device(f"m{k}", drain, gate, design.fingers[k - 1]))
+        gm.append(_device(f"m{k}", drain, gate, design.fingers[k - 1], f"s{k}"))
+        gm.append(f"rs{k} s{k} {pins[k - 1]} {SOURCE_METAL[min(k, len(SOURCE_METAL)) - 1]:g}")
         gate = drain
+
+    # Each replica on its own stage's ground
     for k, (fingers, length) in enumerate(zip(replica_fingers(design), lengths), 1):
-        gm.append(_device(f"rep{k}", f"vrep{k}", f"vrep{k}", fingers))
+        gm.append(_device(f"rep{k}", f"vrep{k}", f"vrep{k}", fingers, pins[k - 1]))
         gm.append(f"rcomp{k} vrep vrep{k} sky130_fd_pr__res_generic_m4 w={sweep.METAL4_WIDTH:g} l={length:.0f}")
     gm.append(".ends check_gm")
 
@@ -104,20 +135,29 @@ def cells(design, parts, lengths):
         side = parts.mim_side(capacitance)
         return f"x{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={side:.1f} l={side:.1f}"
 
-    def poly(name, a, b, resistance):
-        return f"x{name} {a} {b} sky130_fd_pr__res_generic_po w={sweep.POLY_WIDTH:g} l={parts.poly_length(resistance):.1f}"
+    def poly(name, a, b, resistance, body=False):
+        length = parts.poly_length(resistance)
+        lines = [f"x{name} {a} {b} sky130_fd_pr__res_generic_po w={sweep.POLY_WIDTH:g} l={length:.1f}"]
+        # Put half the body on each end, by the kit's parasitic model, since the resistor's card has none
+        if body:
+            lines += [f"x{name}body{end} {node} vss sky130_fd_pr__model__parasitic__cap_p2ps w={sweep.POLY_WIDTH:g} "
+                      f"l={length / 2:.2f}" for end, node in ((0, a), (1, b))]
+        return lines
 
     rf = [f".subckt check_rf rfin rfout rail g1 {' '.join(drains)} vss",
           mim("cin", "rfin", "g1", design.input_capacitance),
-          poly("rgate", "rail", "railg", design.filter_resistance),
+          *poly("rgate", "rail", "railg", design.filter_resistance),
           mim("cgate", "railg", "vss", design.filter_capacitance),
           f"xlin railg g1 ligain_ind ind={design.input_inductance * 1e9:.2f}n",
           f"cwg1 g1 vss {WIRE:g}"]
+    if design.damper_resistance > 0:
+        rf += [*poly("rdamp", "g1", "gdamp", design.damper_resistance, body=True),
+               mim("cdamp", "gdamp", "vss", design.damper_capacitance)]
     gate = "g1"
     for k, drain in enumerate(drains, 1):
         rf += [f"xl{k} rail {drain} ligain_ind ind={design.drain_inductance[k - 1] * 1e9:.2f}n",
                mim(f"ct{k}", drain, "rail", design.drain_capacitance[k - 1]),
-               poly(f"rf{k}", drain, gate, design.feedback[k - 1]),
+               *poly(f"rf{k}", drain, gate, design.feedback[k - 1], body=True),
                f"cw{drain} {drain} vss {WIRE:g}"]
         gate = drain
     rf.append(mim("cout", gate, "rfout", design.output_capacitance))
@@ -127,11 +167,22 @@ def cells(design, parts, lengths):
     return "\n".join(gm + rf), " ".join(drains)
 
 
-def _circuit(design, parts, lengths, models):
+def _pins(design):
+    return ["vss"] + [f"pin{pin}" for pin in sorted(set(design.pins))]
+
+
+def _circuit(design, parts, lengths, models, ports=PORTS):
     text, drains = cells(design, parts, lengths)
+    grounds = "\n".join(f"lground{k} {pin} pad{k} {GROUND_INDUCTANCE}\nrground{k} pad{k} 0 {GROUND_RESISTANCE}"
+                        for k, pin in enumerate(_pins(design)))
     return CIRCUIT.format(models=models, inductor=sweep.ROOT / "cells" / "ligain_ind.spice", cells=text,
                           replica_current=REPLICA_CURRENT, decoupling=f"{parts.mim_side(DECOUPLING):.1f}",
-                          drains=drains, ground_inductance=GROUND_INDUCTANCE, ground_resistance=GROUND_RESISTANCE)
+                          drains=drains, grounds=grounds, pins=" ".join(_pins(design)[1:]),
+                          substrate=f"pin{design.pins[0]}", ports=ports)
+
+
+def _grounds(design, inductance):
+    return "\n".join(f"  alter lground{k} = {inductance}" for k in range(len(_pins(design))))
 
 
 def _trim():
@@ -192,6 +243,7 @@ def run(folder, design, parts, compensation, log=print):
         where = folder / f"{process}_{rescap}"
         deck = CHECK_DECK.format(process=process, circuit=_circuit(design, parts, lengths, kit.models(process, rescap)),
                                  trim=_trim(), temps=" ".join(str(t) for t in temps),
+                                 widen=_grounds(design, STABILITY_GROUND), restore=_grounds(design, GROUND_INDUCTANCE),
                                  stage_currents=_stage_currents(design), stage_names=_stage_names(design))
         expect = [f"{kind}_{t}.txt" for t in temps for kind in ("band", "current", "stability")]
         spice.run(where, "check", deck, expect=expect)
@@ -203,7 +255,8 @@ def run(folder, design, parts, compensation, log=print):
             words = (where / f"current_{temp}.txt").read_text().split()
             stages = [abs(float(value)) for value in words[-design.stages:]]
             replica_current, chain = float(words[4]), -float(words[5])
-            k_min, delta_max = (float(value) for value in (where / f"stability_{temp}.txt").read_text().split()[1:3])
+            k_min, delta_max, k_ground = (float(value) for value in
+                                          (where / f"stability_{temp}.txt").read_text().split()[1:4])
             name = label(kit.Point(process, rescap, temp))
             figures[f"check_{name}_s21_db"] = f"{s21[centre]:.2f}"
             figures[f"check_{name}_s11_db"] = f"{s11[band].max():.2f}"
@@ -211,14 +264,27 @@ def run(folder, design, parts, compensation, log=print):
             figures[f"check_{name}_peak_ghz"] = f"{frequencies[int(np.argmax(s21))] * 1e-9:.3f}"
             figures[f"check_{name}_k_min"] = f"{k_min:.2f}"
             figures[f"check_{name}_delta_max"] = f"{delta_max:.4f}"
+            figures[f"check_{name}_k_ground_min"] = f"{k_ground:.2f}"
             figures[f"check_{name}_chain_ma"] = f"{chain * 1e3:.3f}"
             for k, value in enumerate(stages, 1):
                 figures[f"check_{name}_stage{k}_ma"] = f"{value * 1e3:.3f}"
             log(f"  {name:9s} S21 {s21[centre]:6.2f} dB (peak {frequencies[int(np.argmax(s21))] * 1e-9:.3f} GHz)  "
-                f"S11 {s11[band].max():6.2f} dB  S22 {s22[band].max():6.2f} dB  K {k_min:.2f}  |delta| {delta_max:.4f}  "
+                f"S11 {s11[band].max():6.2f} dB  S22 {s22[band].max():6.2f} dB  K {k_min:.2f} ({k_ground:.2f} at "
+                f"{STABILITY_GROUND * 1e9:g} nH)  |delta| {delta_max:.4f}  "
                 f"chain {chain * 1e3:.3f} mA ({', '.join(f'{value * 1e3:.3f}' for value in stages)}; "
                 f"replicas {replica_current * 1e3:.3f} mA)")
     s21 = [float(value) for key, value in figures.items() if key.endswith("s21_db")]
     figures["check_spread_db"] = f"{max(s21) - min(s21):.2f}"
     log(f"  spread {max(s21) - min(s21):.2f} dB")
+
+    # Estimate the noise figure at tt and 27 C; poly resistors and the coils' loss make noise, MIMs none
+    where = folder / "noise"
+    deck = NOISE_DECK.format(circuit=_circuit(design, parts, lengths, kit.models("tt", "typ"), NOISE_PORTS),
+                             trim=_trim())
+    spice.run(where, "noise", deck, expect=["noise.txt"])
+    words = (where / "noise.txt").read_text().split()
+    if len(words) != 2 or words[0] != "noise":
+        raise spice.SpiceError(f"{where}/noise.txt is not a noise line")
+    figures["check_tt_27_nf_db"] = f"{float(words[1]):.2f}"
+    log(f"  noise figure at tt and 27 C, from .noise: {float(words[1]):.2f} dB")
     return figures

@@ -53,9 +53,9 @@ class Network:
 
 
 def rollett(s):
-    """Rollett K and |delta| of a two-port."""
-    delta = s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0]
-    k = (1 - abs(s[0, 0]) ** 2 - abs(s[1, 1]) ** 2 + abs(delta) ** 2) / (2 * abs(s[0, 1] * s[1, 0]))
+    """Rollett K and |delta| of a two-port, or of a stack of them whose last two axes are the ports."""
+    delta = s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+    k = (1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta) ** 2) / (2 * abs(s[..., 0, 1] * s[..., 1, 0]))
     return k, abs(delta)
 
 

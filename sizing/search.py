@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .chain import Batch, Design
-from .network import db
+from .chain import STABILITY_GROUND, Batch, Design
+from .network import db, rollett
 from .sweep import PASSIVE_BAND
 
 TOTAL_FINGERS = 60
@@ -13,6 +13,7 @@ TARGET_S21_MIN = 14.0
 TARGET_S11 = -10.0
 TARGET_S22 = -12.0
 TARGET_K = 1.3
+TARGET_K_GROUND = 1.1
 BAND = (2.4e9, 2.5e9)
 CENTRE = 2.45e9
 PEAK_TOLERANCE = 50e6
@@ -28,6 +29,7 @@ class Score:
     peak_hz: np.ndarray
     k_min: float
     delta_max: float
+    k_ground_min: float = 0.0
 
     @property
     def spread_db(self):
@@ -37,8 +39,9 @@ class Score:
 class Space:
     """Bounds and decoding of the search variables for a stage count."""
 
-    def __init__(self, stages):
+    def __init__(self, stages, grounds=()):
         self.stages = stages
+        self.grounds = tuple(grounds)
 
         # Give every stage a whole number of tens of fingers, so that its own replica is exactly a tenth of it
         steps = TOTAL_FINGERS // FINGER_STEP
@@ -60,7 +63,8 @@ class Space:
         capacitance = tuple(value * 1e-12 for value in x[2 * stages:3 * stages])
         input_inductance, input_capacitance, output_capacitance, filter_resistance = x[3 * stages:]
         return Design(tuple(fingers), feedback, inductance, capacitance, input_inductance * 1e-9,
-                      input_capacitance * 1e-12, output_capacitance * 1e-12, filter_resistance=filter_resistance)
+                      input_capacitance * 1e-12, output_capacitance * 1e-12, filter_resistance=filter_resistance,
+                      grounds=self.grounds[:stages])
 
 
 class Judge:
@@ -69,6 +73,8 @@ class Judge:
     def __init__(self, parts, target_s21=TARGET_S21_MIN):
         self.band = Batch(parts, frequencies=FREQUENCIES)
         self.wide = Batch(parts, frequencies=parts.sweep.wide_frequencies, wide=True)
+        self.grounded = Batch(parts, frequencies=parts.sweep.wide_frequencies, wide=True,
+                              ground_inductance=STABILITY_GROUND)
         self.target_s21 = target_s21
         frequencies = self.band.frequencies
         self.in_band = (frequencies >= BAND[0] - 1) & (frequencies <= BAND[1] + 1)
@@ -76,21 +82,21 @@ class Judge:
 
     def score(self, design):
         if min(design.fingers) < FINGER_STEP:
-            return Score(1e3, np.zeros(1), np.zeros(1), np.zeros(1), np.zeros(1), 0.0, 1.0)
+            return Score(1e3, np.zeros(1), np.zeros(1), np.zeros(1), np.zeros(1), 0.0, 1.0, 0.0)
         band = self.band.s_parameters(design)
         s21 = db(band[:, self.centre, 1, 0])
         s11 = db(band[:, self.in_band, 0, 0]).max(axis=1)
         s22 = db(band[:, self.in_band, 1, 1]).max(axis=1)
         peak = peak_frequency(self.band.frequencies, db(band[..., 1, 0]))
-        wide = self.wide.s_parameters(design)
-        delta = wide[..., 0, 0] * wide[..., 1, 1] - wide[..., 0, 1] * wide[..., 1, 0]
-        k = (1 - abs(wide[..., 0, 0]) ** 2 - abs(wide[..., 1, 1]) ** 2 + abs(delta) ** 2) / (
-            2 * abs(wide[..., 0, 1] * wide[..., 1, 0]))
+        k, delta = rollett(self.wide.s_parameters(design))
+        k_ground, _ = rollett(self.grounded.s_parameters(design))
         spread = s21.max() - s21.min()
         off_centre = np.maximum(abs(peak - CENTRE) - PEAK_TOLERANCE, 0.0).max() / 50e6
         cost = (spread + 3 * max(0.0, self.target_s21 - s21.min()) + 2 * max(0.0, s11.max() - TARGET_S11)
-                + 2 * max(0.0, s22.max() - TARGET_S22) + off_centre + 5 * max(0.0, TARGET_K - k.min()))
-        return Score(float(cost), s21, s11, s22, peak, float(k.min()), float(abs(delta).max()))
+                + 2 * max(0.0, s22.max() - TARGET_S22) + off_centre + 5 * max(0.0, TARGET_K - k.min())
+                + 5 * max(0.0, TARGET_K_GROUND - k_ground.min()))
+        return Score(float(cost), s21, s11, s22, peak, float(k.min()), float(delta.max()), float(k_ground.min()))
+
 
 
 def peak_frequency(frequencies, gain_db):
@@ -104,11 +110,11 @@ def peak_frequency(frequencies, gain_db):
     return frequencies[index] + np.clip(shift, -1, 1) * step
 
 
-def optimise(judge, stages, seed, generations, log=print):
+def optimise(judge, stages, seed, generations, log=print, grounds=()):
     """Differential evolution over one stage count, with a fixed seed so that the pick repeats."""
     from scipy.optimize import differential_evolution
 
-    space = Space(stages)
+    space = Space(stages, grounds)
 
     def cost(x):
         return judge.score(space.design(x)).cost

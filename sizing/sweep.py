@@ -65,6 +65,11 @@ rmim2 nmim2 0 1e12
 im4 0 nm4 dc 0 ac 1
 rm4 nm4 0 sky130_fd_pr__res_generic_m4 w={metal4_width} l={metal4_length}
 
+* the body of the same poly resistor to the substrate, by the kit's own parasitic model
+ibody 0 nbody dc 0 ac 1
+xbody nbody 0 sky130_fd_pr__model__parasitic__cap_p2ps w={poly_width} l={poly_length}
+rbody nbody 0 1e12
+
 .include {inductor}
 
 .control
@@ -74,7 +79,7 @@ let Rbase = 50
 foreach t {temps}
   option temp=$t
   ac lin {passive_points} {passive_start} {passive_stop}
-  wrdata passive_band_{{$t}}.txt v(nind) v(npoly) v(nmim1) v(nmim2) v(nm4)
+  wrdata passive_band_{{$t}}.txt v(nind) v(npoly) v(nmim1) v(nmim2) v(nm4) v(nbody)
   ac dec {per_decade} {wide_start} {wide_stop}
   wrdata passive_wide_{{$t}}.txt v(nind)
 end
@@ -97,13 +102,14 @@ end
 @dataclass
 class Passives:
     """Per point: the inductor cell's admittance at 1 nH, poly and met4 resistance per um at the design widths, MIM
-    area and edge."""
+    area and edge, and the poly body's capacitance per um."""
     inductor_band: dict = field(default_factory=dict)
     inductor_wide: dict = field(default_factory=dict)
     poly_per_um: dict = field(default_factory=dict)
     mim_area: dict = field(default_factory=dict)
     mim_edge: dict = field(default_factory=dict)
     metal4_per_um: dict = field(default_factory=dict)
+    poly_body_per_um: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -165,6 +171,7 @@ def _passives(passives, point, where):
     passives.inductor_wide[point] = (wide_frequencies, 1 / wide_values[:, 0])
     passives.poly_per_um[point] = values[centre, 1].real / POLY_LENGTH
     passives.metal4_per_um[point] = values[centre, 4].real / METAL4_LENGTH
+    passives.poly_body_per_um[point] = (1 / (1j * omega[centre] * values[centre, 5])).real / POLY_LENGTH
 
     # Solve capacitance = area * (side + edge)^2 from the two squares
     small, large = (1 / (1j * omega[centre] * values[centre, 2])).real, (1 / (1j * omega[centre] * values[centre, 3])).real
