@@ -141,3 +141,126 @@ def test_mismatch_run_names_and_drift():
     hot = next(line for line in lines if line.startswith("| 125 C"))
     assert "+0.00% | +1.00%" in cold
     assert "-1.00% | +1.00%" in hot
+
+
+# Whole circuit at the crossings
+WHOLE = {
+    "library": {"cells": ["ligain_core", "ligain_ind"]},
+    "cell": [{"name": "ligain_core", "layout": "build/layout/ligain_core.gds", "parasitics": "c"}],
+    "spec": [{"name": "s21", "figure": "trimmed.s21_db", "min": 12, "unit": "dB", "at": {"temp": [-40, 27, 125]},
+              "about": "S21 after trim"},
+             {"name": "current", "figure": "trimmed.current_ma", "min": 5.64, "max": 6.36, "unit": "mA",
+              "at": {"temp": [-40, 27, 125]}, "about": "Chain current after trim"}],
+}
+CROSSINGS = [{"name": "ss_hot_low_rc"}, {"name": "ff_cold_high_rc"}]
+STAMP = {"command": "signoff sim records/ligain_crossings_trimmed.toml trimmed", "start": "2027-01-04T10:00:00",
+         "commit": "abc1234", "dirty": False, "wall_minutes": 30.0, "exit": 0}
+VERDICTS = {"S21 after trim": {"Status": "met on the schematic", "Worst": "13.1", "Where": "ss_hot_low_rc temp=125"},
+            "Chain current after trim": {"Status": "met on the schematic", "Worst": "5.9",
+                                         "Where": "ss_hot_low_rc temp=-40"}}
+
+
+def whole_rows(s21):
+    rows = []
+    for (corner, temp), value in s21.items():
+        rows.append({"row": "s21", "where": f"{corner} temp={temp}", "value": value})
+        rows.append({"row": "current", "where": f"{corner} temp={temp}", "value": 6.0})
+    return rows
+
+
+def whole_page(s21):
+    import crossings
+    return crossings.whole_circuit(WHOLE, CROSSINGS, whole_rows(s21), VERDICTS, STAMP, {"ligain_core"})
+
+
+def even_s21(low, high):
+    points = [(corner["name"], temp) for corner in CROSSINGS for temp in (-40, 27, 125)]
+    values = {point: (low + high) / 2 for point in points}
+    values[points[0]] = low
+    values[points[-1]] = high
+    return values
+
+
+def test_crossing_places_read():
+    print("reading the crossing and temperature of a whole-circuit figure")
+    import crossings
+    names = ["ss_hot_low_rc", "ff_cold_high_rc"]
+    assert crossings.point_of("ss_hot_low_rc temp=-40", names) == ("ss_hot_low_rc", -40.0)
+    assert crossings.point_of("ff_cold_high_rc temp=125.0", names) == ("ff_cold_high_rc", 125.0)
+    for where in ["ss_hot_low_rc", "tt temp=27", "ss_hot_low_rc temp=hot", "ss_hot_low_rc vdd=1.8"]:
+        with pytest.raises(common.RecordError):
+            crossings.point_of(where, names)
+
+
+def test_crossing_spread_known():
+    print("checking the whole circuit's S21 spread over six points")
+    import crossings
+    s21 = even_s21(13.13, 17.15)
+    result = crossings.spread(s21, list(s21))
+    assert result["spread"] == pytest.approx(4.02)
+    assert result["least"] == (13.13, ("ss_hot_low_rc", -40))
+    assert result["greatest"] == (17.15, ("ff_cold_high_rc", 125))
+    assert result["missing"] == [] and result["count"] == 6
+
+
+def test_crossing_spread_either_order():
+    print("checking that the spread and its ends do not depend on which point is higher")
+    import crossings
+    points = [("ss_hot_low_rc", 27.0), ("ff_cold_high_rc", 27.0)]
+    rising = crossings.spread(dict(zip(points, [13.5, 16.0])), points)
+    falling = crossings.spread(dict(zip(points, [16.0, 13.5])), points)
+    assert rising["spread"] == pytest.approx(2.5) and falling["spread"] == pytest.approx(2.5)
+    assert rising["least"][1] == points[0] and rising["greatest"][1] == points[1]
+    assert falling["least"][1] == points[1] and falling["greatest"][1] == points[0]
+
+
+def test_crossing_spread_over_limit_is_a_miss():
+    print("checking that a 4.02 dB spread is listed under the misses with its ends")
+    text, misses = whole_page(even_s21(13.13, 17.15))
+    assert any("spread of 4.02 dB, over" in line for line in text)
+    miss = next(miss for miss in misses if "spreads 4.02 dB" in miss)
+    assert "13.13 dB in ss_hot_low_rc at -40 C" in miss and "17.15 dB in ff_cold_high_rc at 125 C" in miss
+
+
+def test_crossing_spread_within_limit():
+    print("checking that a 3.5 dB spread is stated as within and leaves no miss")
+    text, misses = whole_page(even_s21(13.5, 17.0))
+    assert any("spread of 3.50 dB, within" in line for line in text)
+    assert misses == []
+
+
+def test_crossing_missing_figure_is_a_miss():
+    print("checking that a missing S21 is reported and not taken as a spread within the limit")
+    s21 = even_s21(13.5, 14.0)
+    del s21[("ff_cold_high_rc", 27)]
+    text, misses = whole_page(s21)
+    page = "\n".join(text)
+    assert "| ff_cold_high_rc | 27 C | no figure |" in page
+    assert "within" not in page and "not established" in page
+    assert any("no s21 figure in ff_cold_high_rc at 27 C" in miss for miss in misses)
+    assert any("so its spread is not established" in miss for miss in misses)
+
+
+def test_crossing_no_figures_at_all():
+    print("checking that a run without figures gives misses, not a pass")
+    text, misses = whole_page({})
+    assert any("0 of 6 points" in miss for miss in misses)
+    assert any("no current figure" in miss for miss in misses)
+
+
+def test_crossing_blocks_not_extracted_is_a_miss():
+    print("checking that a drawn block simulated from its schematic is reported")
+    import crossings
+    _, misses = crossings.whole_circuit(WHOLE, CROSSINGS, whole_rows(even_s21(13.5, 14.0)), VERDICTS, STAMP, set())
+    assert any("ligain_core as extracted" in miss for miss in misses)
+
+
+def test_crossing_circuit_follows_the_locked_configuration():
+    print("checking that the whole circuit at the crossings is the one that the locked rows simulate")
+    import crossings
+    whole = crossings.load(crossings.WHOLE_CONFIG)
+    locked = crossings.load(crossings.LOCKED)
+    assert crossings.circuit_differences(whole, locked) == []
+    changed = dict(locked, cell=locked["cell"][:-1])
+    assert crossings.circuit_differences(whole, changed) == ["[[cell]]"]
+    assert crossings.circuit_differences(dict(whole, bench=[]), locked) == ["bench trimmed"]
