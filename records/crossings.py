@@ -119,6 +119,8 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
     points = [(name, temp) for name in names for temp in temps]
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     plain = [cell for cell in config["library"]["cells"] if cell not in drawn]
+    if any(cell.startswith("sky130_") for cell in (bench_of(config, BENCH) or {}).get("cell", [])):
+        plain.append("the kit's standard cells")
     specs = config["spec"]
     found = {row["name"]: figures_of(rows, row["name"], names) for row in specs}
     misses = []
@@ -129,9 +131,10 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
         "",
         f"The bench {BENCH} runs the whole circuit as the locked rows s21, s11 and current do. It searches for "
         "the trim code at 27 C and 1.8 V, and then measures at the crossing's process, supply and passives at "
-        f"{', '.join(f'{temp:g}' for temp in temps)} C. These are extracted-blocks figures. The drawn blocks "
-        f"({', '.join(drawn)}) are simulated as Magic extracts them with their wiring capacitance, as in "
-        f"{LOCKED}, and {' and '.join(plain)} run from their schematics.",
+        f"{', '.join(f'{temp:g}' for temp in temps[:-1])} and {temps[-1]:g} C. These are extracted-blocks "
+        f"figures. The drawn blocks ({', '.join(drawn)}) are simulated as Magic extracts them with their wiring capacitance, as the "
+        "locked rows simulate them, and {', '.join(plain[:-1])} and {plain[-1]} run from their schematics. signoff marks the rows "
+        "\"on the schematic\" because of those last cells, which have no layout.",
         "",
         f"The figures come from {common.run_name(stamp)}.",
         "",
