@@ -96,6 +96,12 @@ def spread(found, points):
     return result
 
 
+def words(items):
+    """A list in running text: a, b and c."""
+    items = [str(item) for item in items]
+    return " and ".join(filter(None, [", ".join(items[:-1]), *items[-1:]]))
+
+
 def place(point):
     return f"{point[0]} at {point[1]:g} C"
 
@@ -131,10 +137,11 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
         "",
         f"The bench {BENCH} runs the whole circuit as the locked rows s21, s11 and current do. It searches for "
         "the trim code at 27 C and 1.8 V, and then measures at the crossing's process, supply and passives at "
-        f"{', '.join(f'{temp:g}' for temp in temps[:-1])} and {temps[-1]:g} C. These are extracted-blocks "
-        f"figures. The drawn blocks ({', '.join(drawn)}) are simulated as Magic extracts them with their wiring capacitance, as the "
-        "locked rows simulate them, and {', '.join(plain[:-1])} and {plain[-1]} run from their schematics. signoff marks the rows "
-        "\"on the schematic\" because of those last cells, which have no layout.",
+        f"{words(f'{temp:g}' for temp in temps)} C. These are extracted-blocks "
+        f"figures. The drawn blocks ({', '.join(drawn)}) are simulated as Magic extracts them with their wiring "
+        f"capacitance, as the locked rows simulate them, and {words(plain)} run from "
+        "their schematics. signoff marks the rows \"on the schematic\" because of those last cells, which have "
+        "no layout.",
         "",
         f"The figures come from {common.run_name(stamp)}.",
         "",
@@ -148,7 +155,7 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
     for row in specs:
         absent = [point for point in points if point not in found[row["name"]]]
         if absent:
-            misses.append(f"{BENCH} gave no {row['name']} figure in {', '.join(place(point) for point in absent)}.")
+            misses.append(f"{BENCH} gave no {row['name']} figure in {words(place(point) for point in absent)}.")
 
     # rows and their status
     text += ["", "| Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|"]
@@ -166,7 +173,7 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
     # check the blocks were extracted
     missing_blocks = [cell for cell in drawn if cell not in extracted]
     if missing_blocks:
-        misses.append(f"The runs of {BENCH} did not all simulate {', '.join(missing_blocks)} as extracted, so the "
+        misses.append(f"The runs of {BENCH} did not all simulate {words(missing_blocks)} as extracted, so the "
                       "whole-circuit figures are not those of the drawn blocks.")
 
     # spread of S21
@@ -181,7 +188,7 @@ def whole_circuit(config, crossings, rows, verdicts, stamp, extracted):
                      f"{len(points)} points that gave a figure. The spread over the crossings is not established, "
                      "because the missing points could widen it."]
         misses.append(f"S21 of the whole circuit has no figure in "
-                      f"{', '.join(place(point) for point in s21['missing'])}, so its spread is not established.")
+                      f"{words(place(point) for point in s21['missing'])}, so its spread is not established.")
     else:
         held = "within" if s21["spread"] <= SPREAD_DB else "over"
         text += ["", f"S21 of the whole circuit runs from {s21['least'][0]:.2f} dB ({place(s21['least'][1])}) to "
@@ -236,7 +243,10 @@ def block_benches(config, crossings, rows, verdicts, stamp):
 
     # spread of the chain's S21
     s21 = [values[("rf_s21", name)] for name in names if ("rf_s21", name) in values]
-    if s21:
+    if len(s21) < len(names):
+        text += ["", f"S21 of the chain's block bench gave {len(s21)} of {len(names)} figures, so its spread over "
+                     "the crossings is not established."]
+    else:
         width = max(s21) - min(s21)
         held = "within" if width <= SPREAD_DB else "over"
         text += ["", f"S21 of the chain's block bench runs from {min(s21):.2f} to {max(s21):.2f} dB over the "
@@ -246,8 +256,8 @@ def block_benches(config, crossings, rows, verdicts, stamp):
                      "nine of the locked corners."]
         if width > SPREAD_DB:
             misses.append(f"S21 of the chain block spreads {width:.2f} dB over the crossings, over {SPREAD_DB:g} dB.")
-    if stamp["exit"] != 0:
-        text += ["", f"signoff sim of the block benches ended with exit code {stamp['exit']}. Its output is in "
+    if stamp.get("exit") != 0:
+        text += ["", f"signoff sim of the block benches ended with exit code {stamp.get('exit', 'none')}. Its output is in "
                      f"{(OUT / 'sim.log').relative_to(common.ROOT)}."]
     return text, misses
 

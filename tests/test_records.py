@@ -147,6 +147,8 @@ def test_mismatch_run_names_and_drift():
 WHOLE = {
     "library": {"cells": ["ligain_core", "ligain_ind"]},
     "cell": [{"name": "ligain_core", "layout": "build/layout/ligain_core.gds", "parasitics": "c"}],
+    "bench": [{"name": "trimmed", "command": "build/venv/bin/python benches/trimmed.py",
+               "cell": ["ligain_core", "ligain_ind", "sky130_fd_sc_hd__inv_1"]}],
     "spec": [{"name": "s21", "figure": "trimmed.s21_db", "min": 12, "unit": "dB", "at": {"temp": [-40, 27, 125]},
               "about": "S21 after trim"},
              {"name": "current", "figure": "trimmed.current_ma", "min": 5.64, "max": 6.36, "unit": "mA",
@@ -179,6 +181,14 @@ def even_s21(low, high):
     values[points[0]] = low
     values[points[-1]] = high
     return values
+
+
+def test_crossing_lists_in_text():
+    print("checking lists of one, two and three items in running text")
+    import crossings
+    assert crossings.words(["a"]) == "a"
+    assert crossings.words(["a", "b"]) == "a and b"
+    assert crossings.words(x for x in ["a", "b", "c"]) == "a, b and c"
 
 
 def test_crossing_places_read():
@@ -226,6 +236,8 @@ def test_crossing_spread_within_limit():
     print("checking that a 3.5 dB spread is stated as within and leaves no miss")
     text, misses = whole_page(even_s21(13.5, 17.0))
     assert any("spread of 3.50 dB, within" in line for line in text)
+    assert any("blocks (ligain_core) are simulated as Magic extracts them" in line and
+               "and ligain_ind and the kit's standard cells run from their schematics" in line for line in text)
     assert misses == []
 
 
@@ -264,3 +276,21 @@ def test_crossing_circuit_follows_the_locked_configuration():
     changed = dict(locked, cell=locked["cell"][:-1])
     assert crossings.circuit_differences(whole, changed) == ["[[cell]]"]
     assert crossings.circuit_differences(dict(whole, bench=[]), locked) == ["bench trimmed"]
+
+
+def test_crossing_block_benches():
+    print("checking the block-bench section: the chain's S21 spread and a missing figure")
+    import crossings
+    config = {"spec": [{"name": "rf_s21", "figure": "rf_chain.s21_db", "min": 12, "unit": "dB",
+                        "about": "S21 of the chain"}]}
+    rows = [{"row": "rf_s21", "where": "ss_hot_low_rc", "value": 13.76},
+            {"row": "rf_s21", "where": "ff_cold_high_rc", "value": 17.37}]
+    verdicts = {"S21 of the chain": {"Status": "met on the schematic", "Worst": "13.76", "Where": "ss_hot_low_rc"}}
+    text, misses = crossings.block_benches(config, CROSSINGS, rows, verdicts, STAMP)
+    assert any("a spread of 3.61 dB, within" in line for line in text)
+    assert any("schematic figures" in line for line in text)
+    assert misses == []
+    text, misses = crossings.block_benches(config, CROSSINGS, rows[:1], verdicts, STAMP)
+    assert any("no figure for rf_s21 at ff_cold_high_rc" in miss for miss in misses)
+    assert any("1 of 2 figures, so its spread over the crossings is not established" in line for line in text)
+    assert not any("within" in line for line in text)
