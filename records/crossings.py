@@ -257,8 +257,8 @@ def block_benches(config, crossings, rows, verdicts, stamp):
         if width > SPREAD_DB:
             misses.append(f"S21 of the chain block spreads {width:.2f} dB over the crossings, over {SPREAD_DB:g} dB.")
     if stamp.get("exit") != 0:
-        text += ["", f"signoff sim of the block benches ended with exit code {stamp.get('exit', 'none')}. Its output is in "
-                     f"{(OUT / 'sim.log').relative_to(common.ROOT)}."]
+        text += ["", f"signoff sim of the block benches ended with exit code {stamp.get('exit', 'none')}. Its "
+                     f"output is in {(OUT / 'sim.log').relative_to(common.ROOT)}."]
     return text, misses
 
 
