@@ -17,14 +17,34 @@ def schematic():
     return re.sub(r"\bligain_rfnet\b", "ligain_rfnet_schematic", body[0])
 
 
+def bodies():
+    """Half of each poly resistor's body on each of its ends, by the kit's own parasitic model at the corner,
+    because the resistor's card and the extraction both leave the body out."""
+    lines = []
+    for line in (sim.ROOT / "cells" / "ligain_rfnet.spice").read_text().splitlines():
+        words = re.split(r"[;$]", line, maxsplit=1)[0].split()
+        if len(words) < 4 or words[3] != "sky130_fd_pr__res_generic_po":
+            continue
+        sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        if set(sizes) != {"w", "l"}:
+            raise sim.BenchError(f"cells/ligain_rfnet.spice: {words[0]} has no plain w and l")
+        for end, node in enumerate(words[1:3]):
+            lines.append(f"{words[0]}body{end} {node} ground sky130_fd_pr__model__parasitic__cap_p2ps "
+                         f"w={sizes['w']} l={float(sizes['l']) / 2:g}")
+    if not lines:
+        raise sim.BenchError("cells/ligain_rfnet.spice holds no poly resistor")
+    return lines
+
+
 def deck(settings):
     """One copy of each view a driven node, every other pin at AC ground, vss_rf through a source that reads its
-    current."""
+    current. The extracted view carries the poly bodies."""
     lines = ["* ligain_rfnet wiring capacitance", f".include {settings['SIGNOFF_HEADER']}",
              f".include {settings['SIGNOFF_NETLIST']}", schematic()]
-    for view in ("ligain_rfnet", "ligain_rfnet_schematic"):
+    for view, extra in (("ligain_rfnet", bodies()), ("ligain_rfnet_schematic", [])):
         lines += [f".subckt held_{view} rfin rfout rail railg g1 d1 d2",
-                  f"xnet rfin rfout rail railg g1 d1 d2 ground {view}", "vground ground 0 0", f".ends held_{view}"]
+                  f"xnet rfin rfout rail railg g1 d1 d2 ground {view}", *extra, "vground ground 0 0",
+                  f".ends held_{view}"]
     for node in NODES:
         lines.append(f"v{node} {node} 0 dc 0 ac 1")
         pins = " ".join(node if pin == node else "0" for pin in ["rfin", "rfout", "rail", "railg", *NODES])

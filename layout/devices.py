@@ -449,8 +449,8 @@ def poly_resistor(drawing, name, device, longest):
 def meander(drawing, cell, x0, y0, length, longest):
     """A met4 resistor of straight marked runs joined by unmarked turns, both ends at the left. The marked
     runs add up to the length; the last is shorter by under 5 nm a run. Returns the middles of both ends
-    and the top."""
-    count = max(2, math.ceil(length / longest))
+    and the top. It takes four runs at least, because the pads that join two ends a pitch apart would touch."""
+    count = max(4, math.ceil(length / longest))
     count += count % 2
     piece = 5 * math.ceil(length / count / 5)
     runs = [piece] * (count - 1) + [length - piece * (count - 1)]

@@ -23,11 +23,11 @@ M4_RESISTOR = "sky130_fd_pr__res_generic_m4"
 
 # Straps of the nets that carry the chain, pass and supply currents, sized for the kit's current density at 125 C
 TRACK_WIDTH = {"vdd": 800, "vss": 800, "pass_out": 4400, "d1": 600, "d2": 600, "g1": 800,
-               ("gm_row", "d1", "up"): 3200, ("gm_row", "d2", "up"): 3000,
+               ("gm_row", "d1", "up"): 4400, ("gm_row", "d2", "up"): 4400,
                ("gm_row", "xgm/vrep1", "up"): 1280, ("gm_row", "xgm/vrep2", "up"): 1280,
                ("cascode_row", "vrep", "up"): 1400, ("cascode_row", "xdac/yf", "up"): 800,
                ("cascode_row", "xdac/y4", "up"): 800, ("pass_row", "vdd", "up"): 8000}
-TRUNK_WIDTH = {"vdd": 4000, "vss": 2000, "vss_rf": 1000, "pass_out": 4000, "d1": 1400, "d2": 2400, "g1": 1000,
+TRUNK_WIDTH = {"vdd": 4000, "vss": 2000, "vss_rf": 1000, "pass_out": 4000, "d1": 2400, "d2": 2400, "g1": 1000,
                "vrep": 800, "xgm/vrep1": 800, "xgm/vrep2": 800, "xdac/yf": 800, "xdac/y4": 800, "xdac/y3": 800}
 
 # rows of the core
@@ -65,7 +65,7 @@ def stage_islands(gm, main, replica):
 
 def mirrored(islands):
     for chosen in islands:
-        for key in ("gates", "regions", "names"):
+        for key in ("gates", "regions", "names", "shares", "ends"):
             chosen[key].reverse()
         last = len(chosen["regions"]) - 1
         chosen["feeds"] = [last - region for region in reversed(chosen["feeds"])]

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import check, kit, pick, search, sweep
+from . import chain, check, kit, pick, search, sweep
 from .chain import Parts
 from .device import FitError
 from .models import Models
@@ -26,8 +26,9 @@ SWEPT_FINGERS = tuple(range(2, 59, 2))
 SIZING_POINTS = (kit.Point("tt", "typ", 27), kit.Point("ss", "high", 125), kit.Point("ff", "low", -40))
 STAGE_COUNTS = (2, 3)
 
-# Each stage returns through a ground pin of its own, so that no package inductance is shared between stages
-STAGE_GROUNDS = (0, 1, 2)
+# Every stage returns through the one vss_rf pin. A pin a stage was tried: its pick spread 4.4 dB, and its
+# transistor check fell to K of 0.98 at 0.2 nH and 0.47 at 0.5 nH (doc/failures/ground_inductance_dip.md).
+STAGE_GROUNDS = (0, 0, 0)
 
 
 def log(message):
@@ -108,7 +109,9 @@ def main(argv=None):
         parts = Parts(swept, models)
         screen(models, swept)
 
-        log("search of the complete loaded network at the nine points and the two crossings, package ground 0.2 nH")
+        log(f"search of the loaded network as drawn at the nine points and the two crossings: package ground "
+            f"{chain.GROUND_INDUCTANCE * 1e9:g} nH on vss and on the stages' pins {STAGE_GROUNDS[:2]}, poly bodies, "
+            f"and K with {chain.STABILITY_GROUND * 1e9:g} nH on each ground")
         global _judge
         judge = _judge = search.Judge(parts)
         # The stage counts search independently with the same seed, so each runs in a process of its own and
@@ -124,17 +127,20 @@ def main(argv=None):
             score = judge.score(design)
             log(f"  {stages} stages: fingers {design.fingers}, S21 {score.s21_db.min():.2f} to {score.s21_db.max():.2f} dB, "
                 f"spread {score.spread_db:.2f} dB, S11 {score.s11_db.max():.2f} dB, S22 {score.s22_db.max():.2f} dB, "
-                f"peak {score.peak_hz.min() * 1e-9:.3f} to {score.peak_hz.max() * 1e-9:.3f} GHz, K {score.k_min:.2f}")
+                f"peak {score.peak_hz.min() * 1e-9:.3f} to {score.peak_hz.max() * 1e-9:.3f} GHz, K {score.k_min:.2f}, "
+                f"K {score.k_ground_min:.2f} at {chain.STABILITY_GROUND * 1e9:g} nH")
             candidates.append((score.cost, stages, design, score))
         cost, stages, design, score = min(candidates, key=lambda item: (item[0], item[1]))
         log(f"picked {stages} stages (lowest cost {cost:.2f}; fewer stages win a tie)")
         log(f"  margins to the specification: S21 {score.s21_db.min() - 12:.2f} dB over 12 dB, spread "
             f"{4 - score.spread_db:.2f} dB under 4 dB, S11 {-7 - score.s11_db.max():.2f} dB under -7 dB, "
-            f"S22 {-10 - score.s22_db.max():.2f} dB under -10 dB, K {score.k_min - 1:.2f} over 1, "
+            f"S22 {-10 - score.s22_db.max():.2f} dB under -10 dB, K {score.k_min - 1:.2f} over 1 "
+            f"({score.k_ground_min - 1:.2f} at {chain.STABILITY_GROUND * 1e9:g} nH), "
             f"|delta| {1 - score.delta_max:.4f} under 1")
         missed = [name for name, bad in (("S21 of 13 dB", score.s21_db.min() < 13), ("spread of 3 dB", score.spread_db > 3),
                                          ("S11 of -10 dB", score.s11_db.max() > -10),
                                          ("S22 of -12 dB", score.s22_db.max() > -12), ("K of 1.3", score.k_min < 1.3),
+                                         ("K of 1.1 at 0.5 nH", score.k_ground_min < search.TARGET_K_GROUND),
                                          ("gain peak in 2.4 to 2.5 GHz",
                                           score.peak_hz.min() < 2.4e9 or score.peak_hz.max() > 2.5e9)) if bad]
         if missed:

@@ -139,7 +139,8 @@ def write(path, design, parts, compensation_ohm, score, checked=None):
         lines.append(f"{name}_s22_db = {s22:.2f}")
         lines.append(f"{name}_peak_ghz = {peak * 1e-9:.3f}")
     lines += [f"model_spread_db = {score.spread_db:.2f}", f"model_k_min = {score.k_min:.2f}",
-              f"model_delta_max = {score.delta_max:.4f}"]
+              f"model_delta_max = {score.delta_max:.4f}", f"model_k_ground_min = {score.k_ground_min:.2f}",
+              f"stage_grounds = {len(set(design.pins))}"]
     if checked:
         lines.append("# transistor check of the pick at the nine points and the two crossings")
         lines += [f"{key} = {value}" for key, value in checked.items()]

@@ -130,6 +130,7 @@ def test_topology():
     assert rf["xrf1"][0] == ["d1", "g1"] and rf["xrf2"][0] == ["d2", "d1"]
     # the input MIM's top plate on the gate, its bottom plate on the 50 ohm side
     assert rf["xcin"][0] == ["g1", "rfin"] and rf["xcout"][0] == ["d2", "rfout"]
-    assert rf["xrdamp"][0] == ["g1", "gdamp"] and rf["xcdamp"][0] == ["gdamp", "vss_rf"]
+    # no resistor loads the input gate but the feedback
+    assert [name for name, (nodes, model, _) in rf.items() if "g1" in nodes and "res" in model] == ["xrf1"]
     assert rf["xcgate"][0] == ["railg", "vss_rf"]
     assert gm["xm1"][0] == ["d1", "g1", "vss_rf", "vss_rf"] and gm["xm2"][0] == ["d2", "d1", "vss_rf", "vss_rf"]

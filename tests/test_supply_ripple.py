@@ -1,4 +1,4 @@
-# Supply ripple, gate damper and coil currents of the command benches
+# Supply ripple, network views and coil currents of the command benches
 
 import sys
 from pathlib import Path
@@ -55,4 +55,12 @@ def test_schematic_beside_its_extraction():
     print("checking that the network's own cell is renamed whole, so that both views can sit in one deck")
     text = rfnet_parasitic.schematic()
     assert text.startswith(".subckt ligain_rfnet_schematic ") and text.endswith(".ends ligain_rfnet_schematic")
-    assert "xcdamp" in text and "ligain_rfnet " not in text
+    assert "xcgate" in text and "ligain_rfnet " not in text
+
+
+def test_bodies_on_both_ends():
+    print("checking that each poly resistor of the network gets half its body on each end")
+    lines = rfnet_parasitic.bodies()
+    assert lines and all("sky130_fd_pr__model__parasitic__cap_p2ps" in line for line in lines)
+    assert len(lines) % 2 == 0
+    assert any(line.startswith("xrf1body0 d1 ground ") and line.endswith(" l=32") for line in lines)
