@@ -1,6 +1,7 @@
 # ligain_rfnet wiring capacitance to vss_rf at the chain's nodes
 
 import re
+from pathlib import Path
 
 import ligain_sim as sim
 
@@ -36,6 +37,24 @@ def bodies():
     return lines
 
 
+def untied(path):
+    """Capacitance in fF from each node to the extraction's untied substrate, which the simulation returns to the
+    global ground and not through vss_rf, so the source in vss_rf cannot read it."""
+    text = Path(path).read_text()
+    body = re.search(r"(?ms)^\.subckt ligain_rfnet\b.*?^\.ends", text)
+    if not body:
+        raise sim.BenchError(f"{path} holds no subcircuit ligain_rfnet")
+    found = dict.fromkeys(NODES, 0.0)
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c") or "untied_substrate" not in words[1:3]:
+            continue
+        other = words[2] if words[1] == "untied_substrate" else words[1]
+        if other in found:
+            found[other] += float(words[3]) * 1e15
+    return found
+
+
 def deck(settings):
     """One copy of each view a driven node, every other pin at AC ground, vss_rf through a source that reads its
     current. The extracted view carries the poly bodies."""
@@ -62,7 +81,11 @@ def body():
         control += [f"let {node}_ff = abs(imag(i(v.xe{node}.vground) - i(v.xs{node}.vground))) * scale",
                     f'echo "figure: {node}_ff $&{node}_ff"']
     values = sim.run(settings, "parasitic", deck(settings), "\n".join(control), [f"{node}_ff" for node in NODES])
-    figures = {f"{node}_ff": values[f"{node}_ff"] for node in NODES}
+
+    # add what the extraction puts on its untied substrate
+    substrate = untied(settings["SIGNOFF_NETLIST"])
+    figures = {f"{node}_ff": values[f"{node}_ff"] + substrate[node] for node in NODES}
+    figures.update({f"{node}_untied_ff": substrate[node] for node in NODES})
     figures["shunt_ff"] = max(figures.values())
     return figures
 

@@ -19,6 +19,6 @@ xrep2 vrep2 vrep2 vss_rf vss_rf sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 
 * and 29.0 mV for stage 2 at 27 C. The replicas share vrep, so the larger drop takes a little current from its
 * replica (0.33 and 0.28 mA), and each resistor is sized for the current that its replica then carries. The kit's
 * met4 card follows the coils' met5 over corner and temperature.
-rcomp1 vrep vrep1 sky130_fd_pr__res_generic_m4 w=0.4 l=81
-rcomp2 vrep vrep2 sky130_fd_pr__res_generic_m4 w=0.4 l=855
+rcomp1 vrep vrep1 sky130_fd_pr__res_generic_m4 w=0.4 l=154
+rcomp2 vrep vrep2 sky130_fd_pr__res_generic_m4 w=0.4 l=914
 .ends ligain_gm

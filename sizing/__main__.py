@@ -109,11 +109,16 @@ def main(argv=None):
         parts = Parts(swept, models)
         screen(models, swept)
 
+        # sweep again at code 31's density for the stability case with the wide grounds
+        log(f"two-port sweep at code 31's {sweep.CODE_31_DENSITY * 1e6:.1f} uA/um, for K with the wide grounds")
+        swept_high = sweep.run(work / "sweep_code31", SWEPT_FINGERS, log=log, density=sweep.CODE_31_DENSITY)
+        parts_high = Parts(swept_high, Models(swept_high, sweep.CENTRE))
+
         log(f"search of the loaded network as drawn at the nine points and the two crossings: package ground "
             f"{chain.GROUND_INDUCTANCE * 1e9:g} nH on vss and on the stages' pins {STAGE_GROUNDS[:2]}, poly bodies, "
-            f"and K with {chain.STABILITY_GROUND * 1e9:g} nH on each ground")
+            f"and K with {chain.STABILITY_GROUND * 1e9:g} nH on each ground at code 31's density")
         global _judge
-        judge = _judge = search.Judge(parts)
+        judge = _judge = search.Judge(parts, code_31=parts_high)
         # The stage counts search independently with the same seed, so each runs in a process of its own and
         # finds what it would find alone; their logs are printed in order once both are done
         with ProcessPoolExecutor(len(STAGE_COUNTS), mp_context=multiprocessing.get_context("fork")) as pool:
@@ -140,7 +145,7 @@ def main(argv=None):
         missed = [name for name, bad in (("S21 of 13 dB", score.s21_db.min() < 13), ("spread of 3 dB", score.spread_db > 3),
                                          ("S11 of -10 dB", score.s11_db.max() > -10),
                                          ("S22 of -12 dB", score.s22_db.max() > -12), ("K of 1.3", score.k_min < 1.3),
-                                         ("K of 1.1 at 0.5 nH", score.k_ground_min < search.TARGET_K_GROUND),
+                                         (f"K of {search.TARGET_K_GROUND:g} at 0.5 nH and code 31", score.k_ground_min < search.TARGET_K_GROUND),
                                          ("gain peak in 2.4 to 2.5 GHz",
                                           score.peak_hz.min() < 2.4e9 or score.peak_hz.max() > 2.5e9)) if bad]
         if missed:

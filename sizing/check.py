@@ -181,8 +181,10 @@ def _circuit(design, parts, lengths, models, ports=PORTS):
                           substrate=f"pin{design.pins[0]}", ports=ports)
 
 
-def _grounds(design, inductance):
-    return "\n".join(f"  alter lground{k} = {inductance}" for k in range(len(_pins(design))))
+def _grounds(design, inductance, scale=1.0):
+    """Each ground pin's inductance, and the replicas' feed at a scale of the trimmed one."""
+    return "\n".join([f"  alter lground{k} = {inductance}" for k in range(len(_pins(design)))]
+                     + [f"  alter irep = supply * {scale:.6g}"])
 
 
 def _trim():
@@ -243,7 +245,8 @@ def run(folder, design, parts, compensation, log=print):
         where = folder / f"{process}_{rescap}"
         deck = CHECK_DECK.format(process=process, circuit=_circuit(design, parts, lengths, kit.models(process, rescap)),
                                  trim=_trim(), temps=" ".join(str(t) for t in temps),
-                                 widen=_grounds(design, STABILITY_GROUND), restore=_grounds(design, GROUND_INDUCTANCE),
+                                 widen=_grounds(design, STABILITY_GROUND, sweep.CODE_31_DENSITY / sweep.DENSITY),
+                                 restore=_grounds(design, GROUND_INDUCTANCE),
                                  stage_currents=_stage_currents(design), stage_names=_stage_names(design))
         expect = [f"{kind}_{t}.txt" for t in temps for kind in ("band", "current", "stability")]
         spice.run(where, "check", deck, expect=expect)
@@ -270,7 +273,7 @@ def run(folder, design, parts, compensation, log=print):
                 figures[f"check_{name}_stage{k}_ma"] = f"{value * 1e3:.3f}"
             log(f"  {name:9s} S21 {s21[centre]:6.2f} dB (peak {frequencies[int(np.argmax(s21))] * 1e-9:.3f} GHz)  "
                 f"S11 {s11[band].max():6.2f} dB  S22 {s22[band].max():6.2f} dB  K {k_min:.2f} ({k_ground:.2f} at "
-                f"{STABILITY_GROUND * 1e9:g} nH)  |delta| {delta_max:.4f}  "
+                f"{STABILITY_GROUND * 1e9:g} nH, code 31)  |delta| {delta_max:.4f}  "
                 f"chain {chain * 1e3:.3f} mA ({', '.join(f'{value * 1e3:.3f}' for value in stages)}; "
                 f"replicas {replica_current * 1e3:.3f} mA)")
     s21 = [float(value) for key, value in figures.items() if key.endswith("s21_db")]

@@ -13,7 +13,7 @@ TARGET_S21_MIN = 15.5
 TARGET_S11 = -10.0
 TARGET_S22 = -12.0
 TARGET_K = 1.3
-TARGET_K_GROUND = 1.1
+TARGET_K_GROUND = 1.25
 BAND = (2.4e9, 2.5e9)
 CENTRE = 2.45e9
 PEAK_TOLERANCE = 50e6
@@ -70,10 +70,12 @@ class Space:
 class Judge:
     """Figures of a design at the nine points and the two crossings, and the cost that the search lowers."""
 
-    def __init__(self, parts, target_s21=TARGET_S21_MIN):
+    def __init__(self, parts, target_s21=TARGET_S21_MIN, code_31=None):
         self.band = Batch(parts, frequencies=FREQUENCIES)
         self.wide = Batch(parts, frequencies=parts.sweep.wide_frequencies, wide=True)
-        self.grounded = Batch(parts, frequencies=parts.sweep.wide_frequencies, wide=True,
+        # the ground case at code 31, where the stages' gm and so the dip are largest
+        high = code_31 or parts
+        self.grounded = Batch(high, frequencies=high.sweep.wide_frequencies, wide=True,
                               ground_inductance=STABILITY_GROUND)
         self.target_s21 = target_s21
         frequencies = self.band.frequencies

@@ -9,6 +9,9 @@ from . import kit, spice, touchstone
 FINGER_WIDTH = 2.0
 LENGTH = 0.15
 DENSITY = 50e-6
+
+# The DAC gives 750 uA at code 31 against 601 uA at code 16, so the chain runs 1.248 times its trimmed density there
+CODE_31_DENSITY = DENSITY * 750 / 601
 BAND = (2.4e9, 2.45e9, 2.5e9)
 CENTRE = 2.45e9
 PASSIVE_BAND = (2.0e9, 2.9e9, 37)
@@ -121,9 +124,9 @@ class Sweep:
     passives: Passives = field(default_factory=Passives)
 
 
-def deck(process, rescap, fingers, temps=kit.TEMPS):
+def deck(process, rescap, fingers, temps=kit.TEMPS, density=DENSITY):
     return DECK.format(process=process, models=kit.models(process, rescap), first=fingers[0],
-                       finger_width=FINGER_WIDTH, density=DENSITY, nfet=NFET.format(length=LENGTH),
+                       finger_width=FINGER_WIDTH, density=density, nfet=NFET.format(length=LENGTH),
                        poly_width=POLY_WIDTH, poly_length=POLY_LENGTH, mim1=MIM_SIDES[0], mim2=MIM_SIDES[1],
                        inductor=ROOT / "cells" / "ligain_ind.spice", temps=" ".join(str(t) for t in temps),
                        band_start=BAND[0], band_stop=BAND[-1], passive_start=PASSIVE_BAND[0],
@@ -142,15 +145,16 @@ def _read_columns(path):
     return frequencies, values
 
 
-def run(folder, fingers, log=print):
+def run(folder, fingers, log=print, density=DENSITY):
     """Run the two-port sweep and the passive probes at every point, one ngspice run per process."""
     folder = Path(folder)
     result = Sweep(tuple(fingers))
     for process, rescap, temps in kit.runs():
         where = folder / f"{process}_{rescap}"
         expect = [f"{kind}_{n}_{t}.s2p" for n in fingers for t in temps for kind in ("band", "wide")]
-        log(f"  ngspice: {process} with {rescap} passives, {len(fingers)} finger counts at {temps} C")
-        spice.run(where, "sweep", deck(process, rescap, fingers, temps), expect=expect)
+        log(f"  ngspice: {process} with {rescap} passives, {len(fingers)} finger counts at {temps} C, "
+            f"{density * 1e6:.1f} uA/um")
+        spice.run(where, "sweep", deck(process, rescap, fingers, temps, density), expect=expect)
         for temp in temps:
             point = kit.Point(process, rescap, temp)
             for n in fingers:

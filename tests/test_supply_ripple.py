@@ -64,3 +64,11 @@ def test_bodies_on_both_ends():
     assert lines and all("sky130_fd_pr__model__parasitic__cap_p2ps" in line for line in lines)
     assert len(lines) % 2 == 0
     assert any(line.startswith("xrf1body0 d1 ground ") and line.endswith(" l=32") for line in lines)
+
+
+def test_untied_substrate_counted():
+    print("checking that each node's capacitance to the untied substrate is summed, in either order, in its cell only")
+    found = rfnet_parasitic.untied(CASES.parent / "rfnet" / "untied.spice")
+    assert found["d1"] == pytest.approx(3.0) and found["d2"] == pytest.approx(3.5) and found["g1"] == 0.0
+    with pytest.raises(sim.BenchError):
+        rfnet_parasitic.untied(CASES / "band.txt")
