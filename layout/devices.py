@@ -547,15 +547,14 @@ def tap_strip(drawing, cell, x1, x2, y):
 
 
 def write_rated(drawing, top, pieces, transistors, out, png=None):
-    """Print the worst current-density piece, then write the GDS file and the pieces and finger counts beside it."""
+    """Write the GDS file and, beside it, the current-density pieces with the devices that each carries, and the
+    finger counts."""
     import json
     import metal
-    worst = metal.worst(metal.density(pieces))
-    print(f"{top.name}: worst current density {worst['ratio']:.3f} of the limit at 125 C, {worst['name']} "
-          f"({worst['current']:.4f} mA)")
+    print(f"{top.name}: {len(pieces)} current-density pieces")
     out = pathlib.Path(out)
     drawing.write(top, out, png)
-    record = {"gds": metal.digest(out), "transistors": transistors, "density": pieces}
+    record = {"gds": metal.digest(out), "transistors": transistors, "density": metal.carried(pieces)}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -665,8 +664,10 @@ class Stack:
 
     def density(self, currents, ports, trunks):
         """Current-density pieces of the drops, tracks, joints and trunks: each terminal carries its shares of
-        the devices' currents (mA), a track the larger sum on either side of its trunk joint (half its sum without
-        a trunk), a joint its track's sum, and a trunk the sum of its tracks for a port and half that inside."""
+        the devices' loads (metal.Load, or mA), a track the larger sum on either side of its trunk joint (half its
+        sum without a trunk), a joint its track's sum, and a trunk the sum of its tracks for a port and half that
+        inside."""
+        import metal
         pieces, along = [], {}
         for net, tracks in self.tracks.items():
             for number, track in enumerate(tracks):
@@ -695,7 +696,8 @@ class Stack:
                 where = f"{net} track {number} of {block.cell.name}"
                 if net in trunks:
                     joint = trunks[net]["x"]
-                    carried = max(sum(c for x, c in loads if x < joint), sum(c for x, c in loads if x >= joint))
+                    carried = metal.larger(sum(c for x, c in loads if x < joint),
+                                           sum(c for x, c in loads if x >= joint))
                     pieces.append({"name": f"{where} joint", "kind": "via2", "cuts": track["joint"],
                                    "current": total})
                     along[net] = along.get(net, 0) + total

@@ -273,8 +273,8 @@ def main():
     # label the ports on their trunks
     top.pins(ports, trunks)
 
-    # rate the DC paths, the load bars' heads among the rows' terminals
-    pieces = top.density(metal.block_currents("ligain_cmp"), ports, trunks)
+    # name what the DC paths carry, the load bars' heads among the rows' terminals
+    pieces = top.density(metal.loads(devices), ports, trunks)
 
     # write the GDS and the pieces beside it
     write_rated(drawing, top.top, pieces, top.transistors(), args.out, args.png)

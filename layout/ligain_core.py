@@ -439,21 +439,19 @@ def main():
         print(f"ligain_core: metal at res {corner}, 27 C: "
               + ", ".join(f"{name} {metal.resistance(pieces, unit):.3f} ohm" for name, pieces in paths.items()))
 
-    # current density of every DC path at code 31 and the fast corner
-    currents = metal.block_currents("ligain_core")
+    # Name the devices whose currents each DC path carries. The density bench simulates those currents and rates
+    # the pieces, so the drawing holds no current of its own.
+    currents = metal.loads(devices)
     pieces = core.density(currents, set(ports), trunks)
     pieces += return_pieces(drawing, core, gm_block, plates, pin, currents)
     pieces += lift_pieces(gm, ends, joints, trunks, currents)
-    rated = metal.density(pieces)
-    worst = metal.worst(rated)
-    print(f"ligain_core: {len(rated)} current-density pieces, worst {worst['name']} ({worst['kind']}), "
-          f"{worst['current']:.3f} mA against {worst['limit']:.3f} mA, ratio {worst['ratio']:.3f}")
+    print(f"ligain_core: {len(pieces)} current-density pieces")
 
     # write the GDS and the paths beside it
     out = pathlib.Path(args.out)
     drawing.write(core.top, out, args.png)
     record = {"gds": metal.digest(out), "fingers": fingers, "paths": paths, "transistors": core.transistors(),
-              "density": rated}
+              "density": metal.carried(pieces)}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 
 

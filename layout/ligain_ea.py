@@ -159,7 +159,7 @@ def main():
     core.draw(trunks)
 
     # draw the nulling resistor, one end strapped in m2 to the out trunk, the other in m3 to the bottom plate
-    currents = metal.block_currents("ligain_ea")
+    currents = metal.loads(ea)
     straps = poly_bar(drawing, core.top, bar_x, bar_y, bar_width, bar_length, vertical=True)
     heads = []
     for net, (x1, y1, x2, y2), away in zip(ea[resistor][1], straps, (-1, 1)):
@@ -200,7 +200,7 @@ def main():
     # label the ports on their trunks
     core.pins(ports, trunks)
 
-    # rate the DC paths, the nulling resistor at its recorded current (none)
+    # name what the DC paths carry, the nulling resistor's heads its own current
     pieces = core.density(currents, ports, trunks)
     pieces += [{**piece, "current": currents[resistor]} for piece in heads]
 

@@ -130,8 +130,8 @@ def whole_cuts(drawing, cell, layer, box):
 
 
 def density_pieces(drawing, cell, pads, currents, shares, loads, buses, feed):
-    """Current-density pieces of every unit's heads and of both buses and their tabs, each at its largest
-    current in mA. A head carries its unit's current. A bus layer carries its conductance share of the larger
+    """Current-density pieces of every unit's heads and of both buses and their tabs, each with the load that it
+    carries at most. A head carries its unit's current. A bus layer carries its conductance share of the larger
     side's sum at the feed, except m4, which may carry that whole side near the tab where the layers below
     rise to it; the tab and the cuts under it carry both sides. The cuts over a head move the share that
     leaves m2 (or, at the chain's tap, reaches it)."""
@@ -150,8 +150,8 @@ def density_pieces(drawing, cell, pads, currents, shares, loads, buses, feed):
 
     # buses, tabs and the cuts between the bus layers
     for side, (x1, y1, x2, y2) in buses.items():
-        larger = max(sum(current for x, current in loads[side] if x < feed),
-                     sum(current for x, current in loads[side] if x >= feed))
+        larger = metal.larger(sum(current for x, current in loads[side] if x < feed),
+                              sum(current for x, current in loads[side] if x >= feed))
         total = sum(current for _, current in loads[side])
         for layer in BUS_LAYERS:
             pieces.append({"name": f"{side} bus {layer}", "kind": layer, "width": y2 - y1,
@@ -349,34 +349,38 @@ def main():
         print(f"ligain_sense: at res {corner}, 27 C: metal in the comparison {total * 1000:.3f} mohm, "
               f"sense point to the rail pin {metal.resistance(paths['sense_point'], unit) * 1000:.3f} mohm")
 
-    # current density at code 31, fast corner
-    currents = metal.block_currents("ligain_sense")
+    # name what each DC path carries, for the density bench to rate at its simulated currents
+    currents = metal.loads(devices)
     missing = [name for name in units if name not in currents]
     if missing:
-        raise SystemExit(f"ligain_sense: no current for {', '.join(missing)} in {metal.CURRENTS}")
-    chain_ma = max(currents[name] for name, _ in chain)
-    rail_ma = sum(currents[name] for name in bank)
+        raise SystemExit(f"ligain_sense: {', '.join(missing)} not in the schematic")
+    chain_load = metal.larger(*(currents[name] for name, _ in chain))
     pieces = density_pieces(drawing, top, pads, currents, stacked_shares(metal.units("low", 125.0)),
-                            {"top": [*((x, currents[name]) for x, name in zip(drops, bank)), (tap, chain_ma)],
+                            {"top": [*((x, currents[name]) for x, name in zip(drops, bank)), (tap, chain_load)],
                              "bottom": list(zip(drops, (currents[name] for name in bank)))},
                             {"top": top_bus, "bottom": bottom_bus}, feed)
-    pieces += [{**piece, "current": chain_ma} for piece in links]
+    pieces += [{**piece, "current": chain_load} for piece in links]
 
-    # The comparator's and the amplifier's taps feed gates only; they count once the currents record holds them.
+    # The comparator's and the amplifier's taps feed gates only, and count at whatever they carry.
     for tap_device in taps.values():
-        if tap_device is not taps["reference"] and tap_device["name"] in currents:
+        if tap_device is not taps["reference"]:
             pieces.append({"name": f"{tap_device['name']} tap", "kind": "met4", "width": tap_device["w"],
                            "current": currents[tap_device["name"]]})
-    rated = metal.density(pieces)
-    worst = metal.worst(rated)
-    print(f"ligain_sense: worst current density {worst['ratio']:.3f} of the derated limit, {worst['name']} "
-          f"({worst['kind']}, {worst['current']:.4g} mA against {worst['limit']:.4g} mA)")
+    print(f"ligain_sense: {len(pieces)} current-density pieces")
+
+    # The sense point's printed drop still takes the rail current from the currents record.
+    recorded = metal.block_currents("ligain_sense")
+    absent = [name for name in bank if name not in recorded]
+    if absent:
+        raise SystemExit(f"ligain_sense: no current for {', '.join(absent)} in {metal.CURRENTS}")
+    rail_ma = sum(recorded[name] for name in bank)
 
     out = pathlib.Path(args.out)
     print(f"ligain_sense: feed at {feed / 1000:.3f} um, taps at {tap / 1000:.3f} um")
     drawing.write(top, out, args.png)
     record = {"gds": metal.digest(out), "units": {"bank": len(bank), "chain": len(chain), "taps": len(taps)},
-              "ratio": len(bank) * len(chain), "rail_ma": rail_ma, "paths": paths, "density": pieces,
+              "ratio": len(bank) * len(chain), "rail_ma": rail_ma, "paths": paths,
+              "density": metal.carried(pieces),
               "transistors": {}}
     out.with_name(out.stem + "_metal.json").write_text(json.dumps(record, indent=1) + "\n")
 

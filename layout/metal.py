@@ -212,6 +212,99 @@ def block_currents(cell, path=CURRENTS):
     return currents
 
 
+class Load:
+    """A piece's current as shares of its devices' currents: the largest of its alternatives, each a sum of
+    device currents times their shares. Sums, scaling and larger() work on it as on a number of mA, so a
+    layout script can write what a piece carries before any current is known."""
+
+    def __init__(self, *alternatives):
+        kept = []
+        for alternative in alternatives or ({},):
+            alternative = {name: share for name, share in alternative.items() if share}
+            if alternative not in kept:
+                kept.append(alternative)
+        self.alternatives = kept
+
+    def __add__(self, other):
+        if isinstance(other, (int, float)) and other == 0:
+            return self
+        if not isinstance(other, Load):
+            return NotImplemented
+        return Load(*({name: first.get(name, 0) + second.get(name, 0) for name in {**first, **second}}
+                      for first in self.alternatives for second in other.alternatives))
+
+    __radd__ = __add__
+
+    def __mul__(self, factor):
+        if not isinstance(factor, (int, float)) or factor < 0:
+            return NotImplemented
+        return Load(*({name: share * factor for name, share in alternative.items()}
+                      for alternative in self.alternatives))
+
+    __rmul__ = __mul__
+
+    def __truediv__(self, divisor):
+        return self * (1 / divisor)
+
+    def __bool__(self):
+        return any(self.alternatives)
+
+    def __eq__(self, other):
+        return isinstance(other, Load) and self.alternatives == other.alternatives
+
+    def value(self, currents):
+        """The piece's current in mA from each device's current in mA."""
+        return max(sum(share * currents[name] for name, share in alternative.items())
+                   for alternative in self.alternatives)
+
+
+def larger(*loads):
+    """The load that carries whichever of loads is largest; a side that carries nothing may be a plain 0."""
+    if all(isinstance(load, (int, float)) for load in loads):
+        return max(loads)
+    kept = [load for load in loads if not (isinstance(load, (int, float)) and load == 0)]
+    if not all(isinstance(load, Load) for load in kept):
+        raise KitError(f"loads and currents in mA mixed: {loads}")
+    return Load(*(alternative for load in kept for alternative in load.alternatives))
+
+
+def loads(names):
+    """Each named device's load: its own whole current."""
+    return {name: Load({name: 1.0}) for name in names}
+
+
+def carried(pieces):
+    """Pieces for the record beside the GDS: each load written as its list of alternatives under carries."""
+    written = []
+    for piece in pieces:
+        load = piece.get("current")
+        if not isinstance(load, Load):
+            raise KitError(f"a current-density piece carries no device shares: {piece}")
+        written.append({**{key: value for key, value in piece.items() if key != "current"},
+                        "carries": load.alternatives})
+    return written
+
+
+def piece_currents(pieces, currents):
+    """Each recorded piece with its current in mA, the largest of its alternatives' sums of shares of the
+    devices' currents. A device without a current, or a share that is no positive number, fails."""
+    found = []
+    for piece in pieces:
+        alternatives = piece.get("carries")
+        if not isinstance(alternatives, list) or not alternatives or not all(
+                isinstance(alternative, dict) and alternative for alternative in alternatives):
+            raise KitError(f"a current-density piece names no devices it carries: {piece}")
+        for alternative in alternatives:
+            for name, share in alternative.items():
+                if name not in currents:
+                    raise KitError(f"{piece.get('name')}: no simulated current for {name}")
+                if not isinstance(share, (int, float)) or not 0 < share < 1e6:
+                    raise KitError(f"{piece.get('name')}: the share of {name} reads {share}")
+        kept = {key: piece[key] for key in ("name", "kind", "width", "cuts") if key in piece}
+        found.append({**kept, "current": Load(*alternatives).value(currents)})
+    return found
+
+
 def density(pieces, limit=None, derate=None):
     """Each piece with its derated limit in mA and the ratio of its current to it: a layer's limit scales with
     its drawn width in nm, a cut array's with its number of cuts."""

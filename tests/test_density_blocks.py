@@ -100,25 +100,27 @@ def draw(cell, folder):
     result = subprocess.run([klayout_python(), str(ROOT / "layout" / f"{cell}.py"), "--out", str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "worst current density" in result.stdout
+    assert "current-density pieces" in result.stdout
     return json.loads((folder / f"{cell}_metal.json").read_text())
 
 
 def test_comparator_load_heads_carry_their_loads(tmp_path):
     print("checking that each of the 16 load-bar heads carries its load's whole current through its via1")
     record = draw("ligain_cmp", tmp_path)
-    currents = metal.block_currents("ligain_cmp")
     heads = [piece for piece in record["density"] if "load_bank" in piece["name"]]
     via1 = [piece for piece in heads if piece["kind"] == "via1"]
     assert len(via1) == 16
-    assert sorted(piece["current"] for piece in via1) == sorted([currents["xra"]] * 8 + [currents["xrb"]] * 8)
+    assert sorted(json.dumps(piece["carries"]) for piece in via1) == sorted(
+        [json.dumps([{"xra": 1.0}])] * 8 + [json.dumps([{"xrb": 1.0}])] * 8)
     assert all(piece["cuts"] > 1 for piece in heads if piece["kind"] == "mcon")
+    currents = metal.piece_currents(via1, {"xra": 0.05, "xrb": 0.1})
+    assert sorted(piece["current"] for piece in currents) == [0.05] * 8 + [0.1] * 8
 
 
-def test_amplifier_nulling_resistor_takes_its_recorded_current(tmp_path):
-    print("checking that the nulling resistor's heads, straps and cuts are rated at xrz's recorded current")
+def test_amplifier_nulling_resistor_carries_its_own_current(tmp_path):
+    print("checking that the nulling resistor's heads, straps and cuts carry xrz's current and nothing else")
     record = draw("ligain_ea", tmp_path)
-    current = metal.block_currents("ligain_ea")["xrz"]
     pieces = [piece for piece in record["density"] if piece["name"].startswith("xrz ")]
     assert {piece["kind"] for piece in pieces} == {"mcon", "met1", "via1", "met2", "via2", "met3"}
-    assert all(piece["current"] == current for piece in pieces)
+    assert all(piece["carries"] == [{"xrz": 1.0}] for piece in pieces)
+    assert all("current" not in piece for piece in record["density"])

@@ -26,8 +26,10 @@ trunks = place_trunks(stack, {"d", "s"}, {"s": -2000, "vss": -1200}, {}, [])
 stack.draw(trunks)
 tracks = [[net, track["side"], track["y"], track["h"]] for net, found in stack.tracks.items() for track in found]
 drops = sorted({shape.bbox().width() for shape in stack.top.shapes(drawing.layout.layer(*MET1)).each()})
-print(json.dumps({"pieces": stack.density({"xm": 1.0}, {"d", "s"}, trunks), "tracks": tracks,
-                  "top": row.y + row.height, "drops": drops}))
+import metal
+pieces = stack.density({"xm": 1.0}, {"d", "s"}, trunks)
+loads = metal.carried(stack.density(metal.loads(["xm"]), {"d", "s"}, trunks))
+print(json.dumps({"pieces": pieces, "loads": loads, "tracks": tracks, "top": row.y + row.height, "drops": drops}))
 """
 
 
@@ -74,3 +76,14 @@ def test_wide_track_keeps_its_space():
     low, high = sorted((y - h // 2, y + h // 2) for net, side, y, h in plain["tracks"] if side == "up")[0]
     assert low - plain["top"] == 180
 
+
+
+def test_pieces_name_the_device_they_carry():
+    print("checking that the same stack written with its devices' loads names xm with each piece's share")
+    found = stack("d,g,s,vss", {})
+    assert [piece["name"] for piece in found["loads"]] == [piece["name"] for piece in found["pieces"]]
+    for piece, number in zip(found["loads"], found["pieces"]):
+        assert all(set(alternative) == {"xm"} for alternative in piece["carries"])
+        assert max(alternative["xm"] for alternative in piece["carries"]) == pytest.approx(number["current"])
+    tracks = [piece for piece in found["loads"] if piece["kind"] == "met2"]
+    assert tracks and all(len(piece["carries"]) <= 2 for piece in tracks)
