@@ -78,7 +78,7 @@ ground: build
 coils: build
 	$(PYTHON) records/package.py coils
 
-# each drawn device's DC current at code 31 and the fast corner; the sense network's script still reads its rail current for the sense point's printed drop, so run make layout after it
+# each drawn device's DC current at code 31 and the fast corner, read only for the sense point's printed drop; run make layout after it
 dc-currents: build
 	$(PYTHON) records/dc_currents.py
 

@@ -102,15 +102,119 @@ def test_committed_record_covers_every_drawn_block():
 
 
 def test_report_reads_the_worst_and_each_kind():
-    print("checking the bench's figures from two pieces, and a record without pieces")
-    record = {"density": [{"name": "a", "kind": "met2", "width": 1000, "current": 0.5},
-                          {"name": "b", "kind": "via2", "cuts": 1, "current": 0.5}]}
-    figures, worst = density.report(record)
-    assert worst["name"] == "b"
-    assert figures["via2_ratio"] == pytest.approx(0.5 / (0.48 * metal.derating()))
-    assert figures["worst_ratio"] == figures["via2_ratio"] > figures["met2_ratio"]
+    print("checking the bench's figures from two pieces, and no pieces at all")
+    pieces = [{"name": "a", "kind": "met2", "width": 1000, "current": 0.5},
+              {"name": "b", "kind": "via2", "cuts": 1, "current": 0.5}]
+    for order in (pieces, pieces[::-1]):
+        figures, worst = density.report(order)
+        assert worst["name"] == "b"
+        assert figures["via2_ratio"] == pytest.approx(0.5 / (0.48 * metal.derating()))
+        assert figures["worst_ratio"] == figures["via2_ratio"] > figures["met2_ratio"]
     with pytest.raises(metal.KitError, match="no current-density pieces"):
-        density.report({"density": []})
+        density.report([])
+
+
+def test_loads_add_scale_and_take_the_larger():
+    print("checking loads: a track of half xa and a quarter xb, the larger of two sides, and their values")
+    load = metal.loads(["xa", "xb"])
+    track = 0.5 * load["xa"] + load["xb"] / 4
+    assert track.alternatives == [{"xa": 0.5, "xb": 0.25}]
+    assert track.value({"xa": 2.0, "xb": 4.0}) == pytest.approx(2.0)
+    assert sum([load["xa"], load["xb"]]).value({"xa": 1.0, "xb": 3.0}) == pytest.approx(4.0)
+    either = metal.larger(load["xa"], 2 * load["xb"])
+    swapped = metal.larger(2 * load["xb"], load["xa"])
+    for currents, expected in (({"xa": 5.0, "xb": 1.0}, 5.0), ({"xa": 1.0, "xb": 1.0}, 2.0)):
+        assert either.value(currents) == swapped.value(currents) == pytest.approx(expected)
+    assert metal.larger(0, load["xa"]) == load["xa"]
+    assert metal.larger(0.3, 0.7) == 0.7
+    assert not metal.Load() and load["xa"]
+    with pytest.raises(metal.KitError, match="mixed"):
+        metal.larger(0.5, load["xa"])
+
+
+def test_recorded_pieces_take_their_simulated_currents():
+    print("checking pieces written with their devices: read back at simulated currents, in either order")
+    load = metal.loads(["xa", "xb"])
+    pieces = [{"name": "drop", "kind": "met1", "width": 260, "current": load["xa"]},
+              {"name": "track", "kind": "met2", "width": 800, "current": metal.larger(load["xa"], 0.5 * load["xb"])}]
+    written = metal.carried(pieces)
+    assert written[1] == {"name": "track", "kind": "met2", "width": 800, "carries": [{"xa": 1.0}, {"xb": 0.5}]}
+    for order in (written, written[::-1]):
+        found = {piece["name"]: piece["current"] for piece in metal.piece_currents(order, {"xa": 0.2, "xb": 1.0})}
+        assert found == {"drop": pytest.approx(0.2), "track": pytest.approx(0.5)}
+    with pytest.raises(metal.KitError, match="no device shares"):
+        metal.carried([{"name": "drop", "kind": "met1", "width": 260, "current": 0.2}])
+
+
+def test_recorded_pieces_that_cannot_be_read_fail():
+    print("checking that a piece with a device left unsimulated, a garbled share or no devices fails")
+    base = {"name": "drop", "kind": "met1", "width": 260}
+    with pytest.raises(metal.KitError, match="no simulated current for xc"):
+        metal.piece_currents([{**base, "carries": [{"xc": 1.0}]}], {"xa": 0.2})
+    for carries in ([{"xa": "half"}], [{"xa": -1.0}], [{}], [], None, {"xa": 1.0}):
+        with pytest.raises(metal.KitError):
+            metal.piece_currents([{**base, "carries": carries}], {"xa": 0.2})
+    with pytest.raises(metal.KitError, match="names no devices"):
+        metal.piece_currents([{**base, "current": 0.2}], {"xa": 0.2})
+
+
+def block_devices(name, spice=None):
+    text = (CASES / name).read_text() if spice is None else spice
+    cells = density.subcircuits(text)
+    return density.flatten(cells, "block"), cells["block"][0]
+
+
+def test_extracted_devices_carry_the_schematic_ones():
+    print("matching an extraction to its schematic: fingers either way round, a dummy, a split load and a tap")
+    drawn, ports = block_devices("schematic.spice")
+    assert {device["name"]: device["nets"] for device in drawn if device["kind"] == "resistor"} == {
+        "xr0": ["vdd", "xload_mid"], "xr1": ["xload_mid", "out"], "rtap": ["out", "sense"]}
+    simulated, _ = block_devices("whole.spice")
+    shares = density.matched(drawn, simulated, ports)
+    carriers = {name: (sorted(device["path"] for device in found), share) for name, (found, share) in shares.items()}
+    assert carriers == {"xa": (["x0", "x1", "x2", "x3"], pytest.approx(0.75)),
+                        "xb": (["x0", "x1", "x2", "x3"], pytest.approx(0.25)),
+                        "xr0": (["x5"], 1.0), "xr1": (["x5"], 1.0), "rtap": (["r8"], 1.0)}
+    assert density.vector(shares["xr0"][0][0], "xdut.xblk") == "@r.xdut.xblk.x5.rsky130_fd_pr__res_generic_po[i]"
+    assert density.vector(shares["rtap"][0][0], "xdut.xblk") == "@r.xdut.xblk.r8[i]"
+    assert density.vector(next(d for d in shares["xa"][0] if d["path"] == "x1"), "xdut.xblk") == \
+        "@m.xdut.xblk.x1.msky130_fd_pr__nfet_01v8[id]"
+
+    # the larger mode of each device
+    modes = {"normal": {"x0": 1.0, "x1": 1.0, "x2": 1.0, "x3": 1.0, "x5": 0.1, "r8": 0.0},
+             "test": {"x0": 0.5, "x1": 0.5, "x2": 0.5, "x3": 0.5, "x5": 0.3, "r8": 0.01}}
+    currents = density.largest(shares, modes)
+    assert currents == {"xa": pytest.approx(3.0), "xb": pytest.approx(1.0), "xr0": pytest.approx(0.3),
+                        "xr1": pytest.approx(0.3), "rtap": pytest.approx(0.01)}
+    with pytest.raises(metal.KitError, match="no simulated current of r8"):
+        density.largest(shares, {"normal": {key: value for key, value in modes["normal"].items() if key != "r8"}})
+
+
+def test_extraction_in_reverse_order_matches_alike():
+    print("matching the same extraction with its lines in reverse order")
+    drawn, ports = block_devices("schematic.spice")
+    text = (CASES / "whole.spice").read_text().splitlines()
+    reverse = "\n".join(text[:2] + text[2:-1][::-1] + text[-1:])
+    simulated, _ = block_devices(None, reverse)
+    shares = density.matched(drawn, simulated, ports)
+    assert {name: share for name, (_, share) in shares.items()} == {
+        "xa": pytest.approx(0.75), "xb": pytest.approx(0.25), "xr0": 1.0, "xr1": 1.0, "rtap": 1.0}
+    assert [device["path"] for device in shares["xr0"][0]] in (["x5"], ["x7"])
+
+
+def test_extraction_short_of_the_schematic_fails():
+    print("checking that a missing finger, a missing tap and a broken load fail the match")
+    drawn, ports = block_devices("schematic.spice")
+    text = (CASES / "whole.spice").read_text()
+    cases = {"X3 ": "holds 6 where the schematic holds 8", "R9 ": "no simulated device on the terminals of rtap",
+             "X6 ": "does not run between two nets|no simulated device"}
+    for line, message in cases.items():
+        kept = "\n".join(row for row in text.splitlines() if not row.startswith(line))
+        simulated, _ = block_devices(None, kept)
+        with pytest.raises(metal.KitError, match=message):
+            density.matched(drawn, simulated, ports)
+    with pytest.raises(metal.KitError, match="no readable w"):
+        block_devices(None, text.replace("w=2 l=0.5", "w=two l=0.5", 1))
 
 
 def test_netlist_must_hold_the_cell(tmp_path):
