@@ -1,4 +1,4 @@
-# Current density of a drawn block's DC paths
+# Current density of the drawn blocks' DC paths
 
 import re
 import sys
@@ -21,14 +21,10 @@ TOLERANCE = 0.01
 
 
 def report(pieces):
-    """The worst ratio of current to derated limit, over all pieces and for each kind."""
+    """The piece with the worst ratio of current to derated limit."""
     if not isinstance(pieces, list) or not pieces:
         raise metal.KitError("no current-density pieces")
-    rated = metal.density(pieces)
-    figures = {"worst_ratio": metal.worst(rated)["ratio"]}
-    for kind in sorted({piece["kind"] for piece in rated}):
-        figures[f"{kind}_ratio"] = metal.worst([piece for piece in rated if piece["kind"] == kind])["ratio"]
-    return figures, metal.worst(rated)
+    return metal.worst(metal.density(pieces))
 
 
 def extracted(cell, netlist):
@@ -225,30 +221,45 @@ def operating_point(settings, name, vdd, test, vectors):
     return [result[key] for key in keys]
 
 
-def device_currents(settings, cell, netlist):
-    """Each drawn device's larger DC current in mA of normal and test mode, at code 31, simulated in the whole
-    circuit with the block as the netlist holds it."""
-    cells = subcircuits(netlist)
-    drawn_cells = subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+def block_shares(cell, cells, drawn_cells):
+    """The shares of each schematic device of a drawn block in the devices that the netlist holds for it."""
     if cell not in drawn_cells:
         raise metal.KitError(f"cells/ holds no schematic of {cell}")
     ports = cells[cell][0]
     if drawn_cells[cell][0] != ports:
         raise metal.KitError(f"the netlist's {cell} has ports {' '.join(ports)}, its schematic "
                              f"{' '.join(drawn_cells[cell][0])}")
-    shares = matched(flatten(drawn_cells, cell), flatten(cells, cell), ports)
-    instance = instances()[cell]
-    carriers = sorted({id(device): device for found, _ in shares.values() for device in found}.values(),
-                      key=lambda device: device["path"])
-    vectors = [vector(device, instance) for device in carriers]
-    print(f"density: {len(shares)} schematic devices through {len(vectors)} simulated devices under {instance}")
+    return matched(flatten(drawn_cells, cell), flatten(cells, cell), ports)
+
+
+def device_currents(settings, blocks, netlist):
+    """For each drawn block, each schematic device's larger DC current in mA of normal and test mode at code 31,
+    simulated once in the whole circuit with every block as the netlist holds it."""
+    cells = subcircuits(netlist)
+    drawn_cells = subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    paths = instances()
+    shares, probes = {}, {}
+    for cell in blocks:
+        shares[cell] = block_shares(cell, cells, drawn_cells)
+        for found, _ in shares[cell].values():
+            for device in found:
+                probes[(cell, device["path"])] = vector(device, paths[cell])
+        carriers = {device["path"] for found, _ in shares[cell].values() for device in found}
+        print(f"density: {cell}, {len(shares[cell])} schematic devices through {len(carriers)} simulated devices "
+              f"under {paths[cell]}")
+    keys = sorted(probes)
     vdd = float(settings["SIGNOFF_VDD"])
     modes = {}
     for mode, test in (("normal", False), ("test", True)):
         sim.log(f"{mode} mode at code {CODE}")
-        modes[mode] = dict(zip((device["path"] for device in carriers),
-                               operating_point(settings, mode, vdd, test, vectors)))
-    return largest(shares, modes)
+        modes[mode] = dict(zip(keys, operating_point(settings, mode, vdd, test, [probes[key] for key in keys])))
+    return {cell: largest(shares[cell], of_block(modes, cell)) for cell in blocks}
+
+
+def of_block(modes, cell):
+    """One block's simulated currents in each mode by device path, from currents keyed by block and path."""
+    return {mode: {path: value for (block, path), value in values.items() if block == cell}
+            for mode, values in modes.items()}
 
 
 def largest(shares, modes):
@@ -262,25 +273,36 @@ def largest(shares, modes):
     return currents
 
 
+def short(cell):
+    """A block's name in its figure: ligain_core gives core."""
+    return cell.removeprefix("ligain_")
+
+
 def main():
-    if len(sys.argv) != 2:
-        raise metal.KitError("usage: density.py CELL")
-    cell = sys.argv[1]
+    blocks = sys.argv[1:]
+    if not blocks:
+        raise metal.KitError("usage: density.py CELL [CELL ...]")
     settings = sim.environment()
-    print(f"density: pieces of {LAYOUT / (cell + '.gds')}, limits of {metal.TECH_LEF} derated by "
-          f"{metal.derating():.3f}, currents simulated at {settings['SIGNOFF_VDD']} V and {settings['SIGNOFF_TEMP']} C")
+    print(f"density: limits of {metal.TECH_LEF} derated by {metal.derating():.3f}, currents simulated at "
+          f"{settings['SIGNOFF_VDD']} V and {settings['SIGNOFF_TEMP']} C")
 
-    # check the record against the extraction
-    record = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds", "density", list)
+    # check each block's record against the extraction
     netlist = settings["SIGNOFF_NETLIST"]
-    text = extracted(cell, netlist)
-    print(f"density: {same_transistors(record, text, cell)} transistor fingers in {netlist}, as drawn")
+    records = {}
+    for cell in blocks:
+        records[cell] = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds", "density", list)
+        text = extracted(cell, netlist)
+        print(f"density: {cell}, {same_transistors(records[cell], text, cell)} transistor fingers in {netlist}, "
+              f"as drawn in {LAYOUT / (cell + '.gds')}")
 
-    # simulate the currents and rate each piece at them
-    currents = device_currents(settings, cell, text)
-    figures, worst = report(metal.piece_currents(record["density"], currents))
-    print(f"density: worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "
-          f"{worst['limit']:.4g} mA")
+    # simulate the currents once and rate each block's pieces at them
+    currents = device_currents(settings, blocks, text)
+    figures = {}
+    for cell in blocks:
+        worst = report(metal.piece_currents(records[cell]["density"], currents[cell]))
+        print(f"density: {cell}, worst piece {worst['name']} ({worst['kind']}), {worst['current']:.4g} mA against "
+              f"{worst['limit']:.4g} mA")
+        figures[f"{short(cell)}_worst_ratio"] = worst["ratio"]
     for name, value in figures.items():
         print(f"{name} = {value:.5f}")
 

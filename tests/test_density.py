@@ -101,17 +101,26 @@ def test_committed_record_covers_every_drawn_block():
     assert 1.0 < core["xm1"] < core["xm2"] < 8.0
 
 
-def test_report_reads_the_worst_and_each_kind():
-    print("checking the bench's figures from two pieces, and no pieces at all")
+def test_report_reads_the_worst():
+    print("checking the bench's worst piece from two pieces, in either order, and no pieces at all")
     pieces = [{"name": "a", "kind": "met2", "width": 1000, "current": 0.5},
               {"name": "b", "kind": "via2", "cuts": 1, "current": 0.5}]
     for order in (pieces, pieces[::-1]):
-        figures, worst = density.report(order)
+        worst = density.report(order)
         assert worst["name"] == "b"
-        assert figures["via2_ratio"] == pytest.approx(0.5 / (0.48 * metal.derating()))
-        assert figures["worst_ratio"] == figures["via2_ratio"] > figures["met2_ratio"]
+        assert worst["ratio"] == pytest.approx(0.5 / (0.48 * metal.derating()))
     with pytest.raises(metal.KitError, match="no current-density pieces"):
         density.report([])
+
+
+def test_blocks_keep_their_own_currents():
+    print("checking that two blocks with a device of the same path keep their currents apart, in both modes")
+    modes = {"normal": {("ligain_ea", "x0"): 0.1, ("ligain_cmp", "x0"): 0.2, ("ligain_cmp", "x1"): 0.3},
+             "test": {("ligain_ea", "x0"): 0.4, ("ligain_cmp", "x0"): 0.5, ("ligain_cmp", "x1"): 0.6}}
+    assert density.of_block(modes, "ligain_ea") == {"normal": {"x0": 0.1}, "test": {"x0": 0.4}}
+    assert density.of_block(modes, "ligain_cmp") == {"normal": {"x0": 0.2, "x1": 0.3}, "test": {"x0": 0.5, "x1": 0.6}}
+    assert density.of_block(modes, "ligain_core") == {"normal": {}, "test": {}}
+    assert [density.short(cell) for cell in ("ligain_core", "ligain_sense")] == ["core", "sense"]
 
 
 def test_loads_add_scale_and_take_the_larger():
