@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import ligain_sim as sim
-from startup import CONTROL as STARTUP_CONTROL
+import startup
 from trimmed import PORTS, STAGES, params, search, stage_currents
 
 CENTER = 2.45e9
@@ -17,6 +17,7 @@ Z0 = 50.0
 CODES = 32
 # The sweep's current at the trimmed code may differ from the operating point's by this much.
 SWEEP_AGREEMENT_PCT = 0.05
+RAIL_STEP_S = 5e-9
 
 
 def subfolder(settings, name):
@@ -142,17 +143,9 @@ def code_sweep(settings, vsup):
 
 def rail_start(settings, vsup, code):
     """Rail from a cold start at the code, as the startup bench runs it, resampled every 5 ns."""
-    values = dict(params(vsup, code, search=False), en0=0)
-    body = sim.circuit(settings, values) + PORTS
-    control = STARTUP_CONTROL + """linearize v(xdut.rail)
-let rail = v(xdut.rail)
-set wr_singlescale
-set wr_vecnames
-wrdata rail.txt rail
-"""
-    figures = sim.run(settings, "startup", body, control, ["settle_us", "rail_v"])
-    columns = read_columns(Path(settings["SIGNOFF_DIR"]) / "rail.txt", ["time", "rail"])
-    return figures, columns["time"], columns["rail"]
+    figures, times, rail = startup.code_figures(settings, vsup, code)
+    grid = np.arange(0, times[-1] + RAIL_STEP_S / 2, RAIL_STEP_S)
+    return figures, grid, np.interp(grid, times, rail)
 
 
 def body():
