@@ -114,8 +114,8 @@ def code_figures(settings, vdd, code):
     # start from cold and settle against the operating point
     sim.log(f"start from cold at code {code}")
     edge, times, rail = start_from_cold(settings, vdd, code)
-    figures["settle_us"] = 1e6 * settle_time(times, rail, final, edge)
-    figures["end_error_pct"] = 100 * (rail[-1] - final) / final
+    figures["settle_us"] = 1e6 * float(settle_time(times, rail, final, edge))
+    figures["end_error_pct"] = float(100 * (rail[-1] - final) / final)
     sim.log(f"code {code}: within {100 * BAND:g}% of {final:.6f} V {figures['settle_us']:.4f} us after enable, "
             f"{figures['end_error_pct']:+.4f}% from it at {1e6 * times[-1]:.2f} us")
     return figures, times, rail

@@ -93,6 +93,7 @@ Each bench was timed in the CI run of commit 3cefbe0, with every drawn block ext
 | stability | 3 corners x 2 temperatures | 16 to 31 s |
 | stability_ground | 3 corners x 2 temperatures | 16 to 23 s |
 | rail_loop | 3 corners, and the fault ea_inputs_swapped | 11 to 28 s |
+| density | fast, and the fault core_via_single_cut | 21 s, timed outside CI |
 | supply_ripple | 3 corners | 11 to 13 s |
 | logic_bench | once, and the fault search_keeps_bit | 9 s |
 | noise | tt | 5 s |
@@ -129,14 +130,14 @@ Every analog block but the coils is drawn, each by a short klayout.db script und
 
 | Block | Size | Matching and routes | Its own rows (CI run of commit 3cefbe0) |
 |---|---|---|---|
-| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return, current_density; 1.67%, 0.238 ohm, 0.122 ohm, 0 ohm and 0.892 |
-| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast. current_density: at most 1; 0.881, the enable switch xm7e's single via1 cuts |
-| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV. current_density: at most 1; 0.926, a load bar's single via1 cut in test mode |
-| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift, and the Kelvin taps as drawn metal resistors (below) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; sense_point_drop: metal from the error amplifier's sense point to the rail pin, at most 0.1 ohm; current_density: at most 1; -2.4 to -2.8 mohm, 0.003 to 0.004%, 0.77%, 2.0 to 2.6 mohm and 0.295 |
+| ligain_core | 69.7 x 224.9 um | see below | dac_lsb, stage1_metal, stage2_metal, shared_return; 1.67%, 0.238 ohm, 0.122 ohm and 0 ohm |
+| ligain_ea | 148.4 x 50.9 um | Input pair in common-centroid ABBA of 5 um fingers with dummies tied to the tail, mirror interdigitated with dummies, the nbias units side by side, the Miller MIM and nulling resistor beside o1 and out | ea_gain: open-loop gain across the pass gate's window, at least 65.3 dB; 71.69 dB at tt, 65.72 dB at fast |
+| ligain_cmp | 171.1 x 268.9 um | Input pair of 24 fingers a device in ABBA drain pairs with end dummies, each poly load four 200 um bars in ABBA across a bank closed by dummy bars, second stage and mirrors common-centroid with dummies, the kit's inv_1 placed from the kit's GDS | cmp_offset_sigma: offset sigma over 40 samples at tt, at most 0.5 mV; 0.415 mV |
+| ligain_sense | 490.0 x 242.4 um | One row of 104 vertical bars, the three chain units at centre offsets -3, +1 and +2 so that both centroids fall on the centre seat, dummies at both ends, buses of stacked m2 to m4 fed where their lift at the chain's seat equals the bank's mean lift, and the Kelvin taps as drawn metal resistors (below) | sense_metal: metal inside the comparison, within 25 mohm; sense_ratio: systematic ratio error within 0.1%; sense_ratio_mismatch: 3 sigma over 100 samples at most 0.9%; sense_point_drop: metal from the error amplifier's sense point to the rail pin, at most 0.1 ohm; -2.4 to -2.8 mohm, 0.003 to 0.004%, 0.77% and 2.0 to 2.6 mohm |
 | ligain_decap | 280.3 x 311.4 um | Plates of 30 um in one grid on a shared met3 bottom plate (vss), one met4 sheet a top net, the damping poly beside the supply's plates | rail_decap: rail capacitance at 1 MHz, at least 100 pF; 108.1 pF at fast |
 | ligain_rfnet | 187.8 x 100.7 um | Plates in signal order with their tops aligned, the damper's beside the input MIM, each snake resistor over the plates of its two nets, one short m2 track a net packed into lanes so that nets run side by side as little as possible (doc/failures/rfnet_track_coupling.md) | rfnet_shunt: capacitance to vss_rf on g1, d1 and d2 beyond the schematic, at most the 20 fF a node that the sizing tuned with; 12.4 fF |
 
-The core's, the error amplifier's and the comparator's scripts rate every drawn piece that carries DC current against the kit's limit. Each device's current comes from layout/dc_currents.json (code 31, fast corner, the larger of normal and test mode), and the limits are the technology LEF's at 90 C derated to 125 C by Black's equation (n = 2, Ea = 0.7 eV, a factor of 0.374). Li and licon have no limit in the LEF, so they are not rated. The pieces are written beside the GDS with a count of the drawn transistor fingers, and the bench density fails unless the extraction counts the same fingers. Its row current_density holds the worst piece at 1 or less. The comparator's vss trunk is 0.8 um wide because one via2 cut could not take the nmos row's 0.24 mA (doc/failures/cmp_vss_joint_density.md).
+The core's, the error amplifier's, the comparator's and the sense network's scripts write every drawn piece that carries DC current beside the GDS, with the devices whose currents it carries and each one's share, and a count of the drawn transistor fingers. The bench density in signoff/ligain.toml rates the pieces of all four blocks. It solves one operating point of the whole circuit at code 31 in normal mode and one in test mode, at the fast corner, with every drawn block extracted as in the other rows of ligain.toml, takes the larger of the two modes for each device, and rates each piece at the result. It fails unless each block's extraction counts the same fingers as its record. The limits are the technology LEF's at 90 C derated to 125 C by Black's equation (n = 2, Ea = 0.7 eV, a factor of 0.374). Li and licon have no limit in the LEF, so they are not rated. The rows core_current_density, ea_current_density, cmp_current_density and sense_current_density of ligain.toml hold each block's worst piece at 1 or less, at the fast corner only. They live in ligain.toml and not in the blocks' own configurations, because the whole circuit also holds the coils and the logic, which have no layout, and an analog configuration fails a row whose bench holds such a cell. doc/datasheet.md gives the worst pieces. The comparator's vss trunk is 0.8 um wide because one via2 cut could not take the nmos row's 0.24 mA (doc/failures/cmp_vss_joint_density.md).
 
 The core is drawn by layout/ligain_core.py. Each gain stage is one island in which its replica's finger pairs are spread among its own pairs at the same orientation, with a dummy finger at both ends of each stage. The source regions take two columns of contacts. The gain stages and their replicas have a ground of their own, vss_rf. Each stage's sources rise through its own met2 plate into its own met3 plate, which runs straight down to the vss_rf pin, a met3 bar 4 um tall along the core's bottom edge, so the two stages meet only in the pin, and the top level must join the RF stages' package ground along that bar. The gain row's two tap strips are tied to vss_rf and drawn under the kit's substrate marker (GDS 81/53), so that the extraction keeps that substrate region apart from the rest of the core (doc/failures/layout_rf_ground_substrate.md). The DAC, the mirrors and the logic stay on vss, whose pin is its trunk at the core's left edge. The extraction is capacitance only, so the script computes the metal and cuts in series with each stage's sources, in their shared return and on the g1 route from its own shapes and the kit's resistor cards at each resistor corner, and the bench core_metal prints them. The met4 lifts are meanders under the met4 resistor marker, each end joined to its trunk through four via3 cuts. The pass device is twelve islands of 10 fingers of 10 um. The DAC's units sit in a common-centroid array of four rows with dummies, beside their cascodes, switches and the NMOS mirror.
 
@@ -153,7 +154,7 @@ The sense network's Kelvin connections are nets of their own. Each reaches its p
 | ref | the reference chain's bottom, to the comparator and the 20 uA copy | m3 pad at (254.0, 3.1) um | |
 | vss | substrate tap only | m3 strip at (245.0, -17.4) um | |
 
-The reference chain's top (pass_ref, inside the block) meets the pass_out bus at the chain's own seat through rtap_ref (met2, 0.5 x 1.1 um). Coordinates are from the first bar's left edge and the bodies' lower end. The error amplifier therefore senses the rail where the route to the coils leaves the block, and the sense-point row holds the tab's metal between its tap and the rail pin. The layout script computes the metal inside the comparison, the sense point's metal and each DC path's current density from its own shapes, and the benches sense_metal and density read them at each resistor corner, because the extraction shorts the plain metal.
+The reference chain's top (pass_ref, inside the block) meets the pass_out bus at the chain's own seat through rtap_ref (met2, 0.5 x 1.1 um). Coordinates are from the first bar's left edge and the bodies' lower end. The error amplifier therefore senses the rail where the route to the coils leaves the block, and the sense-point row holds the tab's metal between its tap and the rail pin. The layout script computes the metal inside the comparison, the sense point's metal and each DC path's current density from its own shapes, and the bench sense_metal reads the metal at each resistor corner, because the extraction shorts the plain metal.
 
 Magic's extraction in the kit's tech file adds the met4 to met3 overlap capacitance under every MIM plate (0.084 fF/um2) to the MIM device itself, although the capm plate between them shields it. Every extracted MIM therefore reads about 4.5% above its drawn value (149 fF beside the 41.2 um output MIM, 5.2 pF beside the rail's 64 plates), which detunes the matches slightly in every extracted row. The figures above include it.
 
@@ -174,7 +175,7 @@ A fault whose patch changes a drawn block's cell or script rebuilds the layouts 
 | F1: the error amplifier's input pair with its gates exchanged, drawn again from the patched cell | tests/faults/ea_inputs_swapped.patch | rail_pm | yes, in the CI run of commit 3cefbe0: the rail latches and the margin counts as 0 deg at every corner |
 | F2: the input and output series MIMs exchanged, drawn again from the patched cell | tests/faults/mims_exchanged.patch | model_s21 | yes, in the CI run of commit 7fc9590: the model's lowest S21 falls to 9.40 to 10.04 dB on the network drawn from the patched cell. In the CI run of commit 3cefbe0 its patch no longer applied to the cell with the input MIM's plates exchanged, and that run failed; the patch now follows the cell |
 | F3: one contact left out of the stage-1 replica's gate strap | tests/faults/replica_gate_contact.patch | lvs of ligain_core | yes, in the CI run of commit 3cefbe0 |
-| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | current_density of ligain_core | yes, in the CI run of commit 3cefbe0: 29.3 |
+| Stage 2's plate joined to its met3 plate through a single via2 cut | tests/faults/core_via_single_cut.patch | core_current_density of ligain | yes, in a run outside CI on commit 625c362: 29.65, stage 2's 5.33 mA through one via2 cut rated 0.18 mA |
 | F4: the search keeps bit 0 after the comparator rejects it | tests/faults/search_keeps_bit.patch | logic_bench | yes, in the CI run of commit 3cefbe0: 57 failed checks, 19 on each corner's parameter set |
 | F5: the first unit of the sense bank left open (its top pad and via1 cuts left out) | tests/faults/sense_unit_open.patch | sense_ratio of ligain_sense | yes, in the CI run of commit 3cefbe0: sense_ratio reads -0.99% at every corner, one unit in 101 missing |
 | The two drain coils exchanged | tests/faults/drain_coils_exchanged.patch | model_s21 | no: since the resize the coils are 9.85 and 7.0 nH, and the model's lowest S21 falls only to 12.32 dB at slow (CI run of commit 3cefbe0). This miss stands in signoff/pending, and doc/failures/model_fault_mims.md gives its cause |
@@ -215,7 +216,7 @@ You need ngspice (45 or newer, with XSPICE and d_cosim), Icarus Verilog, Magic, 
 | `make datasheet-plots` | Renews the datasheet's figures (doc/datasheet_figures.md) and plots (doc/plots/) |
 | `make flow` | Runs ligain_ctrl through the OpenROAD flow into build/flow/ and prints its slack and violations |
 | `make crossings`, `make mismatch`, `make failure-modes`, `make ground`, `make coils` | Renew the records in doc/ that are too long for CI |
-| `make dc-currents` | Renews layout/dc_currents.json from an operating point of the schematic at the fast corner, code 31, in normal and test mode; run `make layout` after it |
+| `make dc-currents` | Renews layout/dc_currents.json from an operating point of the schematic at the fast corner, code 31, in normal and test mode. Only the sense network's script reads it, for the rail current of the sense point's printed drop; run `make layout` after it |
 | `make model-params` | Renews the model's fitted parameter sets in rtl/ from the model bench at tt, slow and fast |
 
 CI (.ci/run) installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in signoff/ (ligain.toml, and one for each drawn block: ligain_core, ligain_ea, ligain_cmp, ligain_sense, ligain_decap and ligain_rfnet), and prints signoff/pending. The sizing script, the tests and the blocks' configurations run beside ligain.toml, and their output follows its own.
@@ -229,7 +230,7 @@ CI (.ci/run) installs what is missing, builds everything from source, runs `make
 | flow/ | The OpenROAD flow script and configuration of ligain_ctrl |
 | benches/ | ngspice decks and command benches of the locked rows; benches/blocks/ holds block benches, benches/logic/ the Icarus testbenches and benches/model/ the model's trim and sweep |
 | sizing/ | The maximum-achievable-gain sizing script |
-| layout/ | One klayout.db script a drawn block, their shared device primitives (devices.py), the metal and current-density computation (metal.py), the pictures' script (plot.py), and dc_currents.json, each drawn device's DC current at code 31 and the fast corner, generated by `make dc-currents` (records/dc_currents.py) |
+| layout/ | One klayout.db script a drawn block, their shared device primitives (devices.py), the metal and current-density computation (metal.py), the pictures' script (plot.py), and dc_currents.json, each drawn device's DC current at code 31 and the fast corner, generated by `make dc-currents` (records/dc_currents.py), which only the sense network's script reads, for the sense point's printed drop |
 | records/ | Scripts and configurations of the records too long for CI |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the sizing script, the bench measurements and the logic; planted faults in tests/faults/ |

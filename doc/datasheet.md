@@ -198,6 +198,8 @@ S21 after a 27 C trim against temperature comes from the real-number model, beca
 
 ![Rail start-up from enable](plots/startup.png)
 
+The settling time runs from the enable edge to the moment the rail last enters a band of 1% around its final value. The final value is the operating point at the same code with enable high, and the startup bench solves it twice, once by ngspice's own sequence and once by source stepping alone, which must agree within 0.1 mV. A rail that is still outside the band at the end of the 2.4 us run counts as the whole run after enable, 2.2 us, which fails the row.
+
 ## Layout
 
 Every analog block but the coils is drawn and passes DRC in KLayout and Magic and LVS against its schematic, each in its own configuration (CI run of commit 3cefbe0). The top level is not drawn. You place the blocks, the three coils and the logic, and join them as cells/ligain.spice does.
@@ -215,16 +217,16 @@ Each gain stage returns its sources through its own plates to the core's vss_rf 
 
 ## Current density
 
-Every drawn path that carries DC current is rated against the kit's limit. The limits are the average DC current densities of the kit's technology LEF (sky130_fd_sc_hd, nom), given for a 90 C junction: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29, 0.48 and 0.48 mA a cut for mcon, via1, via2 and via3. Because the part is specified to 125 C, each limit is derated by Black's equation with a current exponent of 2 (Black, Electromigration failure modes in aluminum metallization for semiconductor devices, Proceedings of the IEEE, 1969) and an activation energy of 0.7 eV, which gives a factor of 0.374. Each device's current is its largest DC current at trim code 31 at the fast corner (ff, 1.98 V, 125 C), in normal or test mode (layout/dc_currents.json, commit 1ea5d7e). The LEF gives li and licon no limit, so they are not rated.
+Every drawn path that carries DC current is rated against the kit's limit. The limits are the average DC current densities of the kit's technology LEF (sky130_fd_sc_hd, nom), given for a 90 C junction: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29, 0.48 and 0.48 mA a cut for mcon, via1, via2 and via3. Because the part is specified to 125 C, each limit is derated by Black's equation with a current exponent of 2 (Black, Electromigration failure modes in aluminum metallization for semiconductor devices, Proceedings of the IEEE, 1969) and an activation energy of 0.7 eV, which gives a factor of 0.374. Each device's current is its largest DC current at trim code 31 at the fast corner (ff, 1.98 V, 125 C), in normal or test mode. The density bench of signoff/ligain.toml simulates these currents in one operating point for each mode of the whole circuit, with every drawn block extracted, and rates the pieces of the core, the error amplifier, the comparator and the sense network at them. Its rows core_current_density, ea_current_density, cmp_current_density and sense_current_density hold each block's worst ratio at 1 or less. The LEF gives li and licon no limit, so they are not rated.
 
 | Block | Worst ratio to the derated limit | Where |
 |---|---|---|
-| ligain_core | 0.892 | the pass row's vdd track, 7.48 mA in 8 um of met2 |
-| ligain_cmp | 0.926 | a load bar head's via1 cut, 0.10 mA in test mode |
-| ligain_ea | 0.881 | the enable switch's via1 cuts, 0.096 mA |
-| ligain_sense | 0.295 | the top tab's met4, 7.50 mA |
+| ligain_core | 0.902 | the pass row's vdd track, 7.56 mA in 8 um of met2 |
+| ligain_ea | 0.881 | the enable switch xm7e's single via1 cut to vss, 0.096 mA |
+| ligain_cmp | 0.917 | the single via1 cut of a load bar's head (xrb) to vdd, 0.100 mA |
+| ligain_sense | 0.298 | the top tab's met4, 7.58 mA |
 
-The figures are those of each block's row current_density in the CI run of commit 3cefbe0.
+The figures come from `signoff sim signoff/ligain.toml density --corner fast` on commit 625c362, one run at the fast corner outside CI.
 
 The decoupling carries no DC current, and the RF network only the few microamperes that the feedback resistors pass between the coils' drops (13.5 uA at most), so neither has a row. The routes between the blocks are yours until the top level is drawn. Size every one that carries the chain's current to the same derated limit: at 7.5 mA that is at least 7.2 um of met1 or met2, 3.0 um of met3 or met4, and 42 via2 or via3 cuts.
 
