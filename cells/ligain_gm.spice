@@ -15,10 +15,10 @@ xm2 d2 d1 vss_rf vss_rf sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=9.28
 xrep1 vrep1 vrep1 vss_rf vss_rf sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xrep2 vrep2 vrep2 vss_rf vss_rf sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* Lift each replica by its own stage's gate drop below the rail, which the coils' metal sets: 3.3 mV for stage 1
-* and 29.0 mV for stage 2 at 27 C. The replicas share vrep, so the larger drop takes a little current from its
-* replica (0.33 and 0.28 mA), and each resistor is sized for the current that its replica then carries. The kit's
+* Lift each replica by its own stage's gate drop below the rail, which the coils' metal sets: 10.6 mV for stage 1
+* and 27.2 mV for stage 2 at 27 C. The replicas share vrep, so the larger drop takes a little current from its
+* replica (0.32 and 0.28 mA), and each resistor is sized for the current that its replica then carries. The kit's
 * met4 card follows the coils' met5 over corner and temperature.
-rcomp1 vrep vrep1 sky130_fd_pr__res_generic_m4 w=0.4 l=154
-rcomp2 vrep vrep2 sky130_fd_pr__res_generic_m4 w=0.4 l=914
+rcomp1 vrep vrep1 sky130_fd_pr__res_generic_m4 w=0.4 l=271
+rcomp2 vrep vrep2 sky130_fd_pr__res_generic_m4 w=0.4 l=785
 .ends ligain_gm

@@ -15,7 +15,7 @@ DROP = 3000
 TRACK_W, TRACK_GAP = 2000, 600
 TAP_Y = -3000
 LANE_GAP = 3000
-ORDER = ["xcin", "xct1", "xct2", "xcout", "xcgate"]
+ORDER = ["xcin", "xct1", "xcshunt", "xct2", "xcout", "xcgate"]
 GROUND = "vss_rf"
 SUBSTRATE_MARGIN = 2000
 

@@ -12,12 +12,14 @@ SWEEPS = {
         "doc": "doc/ground.md",
         "prefix": "ground",
         "limit": "ground_limit_nh",
+        "corners": ("tt", "slow", "fast"),
     },
     "coils": {
         "out": common.BUILD / "coils",
         "doc": "doc/coils.md",
         "prefix": "srf",
         "limit": "srf_lowest_ghz",
+        "corners": ("tt",),
     },
 }
 KEYS = ("k_min", "delta_max", "s21_db", "s11_db")
@@ -49,31 +51,37 @@ def table(found, heading):
     return lines
 
 
-def ground_page(stamp, figures):
-    found = points(figures, "ground")
-    limit = figures["ground_limit_nh"]
-    end = figures["ground_limit_is_sweep_end"] == 1
-    verdict = (f"K stays above 1 and S21 at least 12 dB over the whole sweep, up to {limit:g} nH." if end else
-               f"K stays above 1 and S21 at least 12 dB up to {limit:g} nH of package ground, the largest value "
-               "swept before the first that fails.")
+CORNER_NAMES = {"tt": "tt (1.8 V, 27 C)", "slow": "slow (ss, 1.62 V, -40 C, high R and C)",
+                "fast": "fast (ff, 1.98 V, 125 C, low R and C)"}
+
+
+def ground_page(stamp, by_corner):
+    sections = []
+    for corner, figures in by_corner.items():
+        found = points(figures, "ground")
+        limit = figures["ground_limit_nh"]
+        end = figures["ground_limit_is_sweep_end"] == 1
+        verdict = (f"K stays above 1 and S21 at least 12 dB over the whole sweep, up to {limit:g} nH." if end else
+                   f"K stays above 1 and S21 at least 12 dB up to {limit:g} nH of package ground, the largest value "
+                   "swept before the first that fails.")
+        sections += [f"## {CORNER_NAMES[corner]}", "", f"Trim code {figures['trim_code']:.0f}.", "",
+                     *table(found, "Ground inductance (nH)"), "", verdict, ""]
     return "\n".join([
         "# Package ground",
         "",
         "The part's two grounds, vss (bias, trim and decoupling) and vss_rf (the gain stages and the RF returns), "
         "each return to the board through the package. Every bench models each return as 0.2 nH and 0.05 ohm "
         "(several downbonds to an exposed paddle), with the RF ports, the supply and the reference on board ground. "
-        "This record trims the part at tt with those grounds, then holds the trimmed code on the pins and sweeps the "
-        "inductance of both grounds together with each resistance kept at 0.05 ohm, so that you can see how much "
-        "ground your package may have.",
+        "This record trims the part at each corner with those grounds, then holds the trimmed code on the pins and "
+        "sweeps the inductance of both grounds together with each resistance kept at 0.05 ohm, so that you can see "
+        "how much ground your package may have.",
         "",
         f"The figures come from {common.run_name(stamp)}, with every drawn block (all but the "
-        f"coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code {figures['trim_code']:.0f}. K and "
-        "|delta| are taken from 0.1 to 10 GHz in 50 MHz steps. You can renew the record with `make ground`.",
+        "coils) as Magic extracts it and the coils as lumped models. K and |delta| are taken from 0.1 to 10 GHz in "
+        "50 MHz steps. You can renew the record with `make ground`.",
         "",
-        *table(found, "Ground inductance (nH)"),
-        "",
-        verdict,
-    ]) + "\n"
+        *sections,
+    ]).rstrip("\n") + "\n"
 
 
 def coil_values():
@@ -131,23 +139,29 @@ def coils_page(stamp, figures):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="package ground or coil self-resonance sweep at tt")
+    parser = argparse.ArgumentParser(description="package ground sweep at tt, slow and fast, or coil self-resonance "
+                                                 "sweep at tt")
     parser.add_argument("sweep", choices=sorted(SWEEPS))
     parser.add_argument("--write-only", action="store_true", help="write the page from the last run")
     options = parser.parse_args()
     sweep = SWEEPS[options.sweep]
 
     if not options.write_only:
-        stamp = common.simulate([CONFIG, options.sweep, "--corner", "tt"], sweep["out"])
+        corners = sweep["corners"]
+        stamp = common.simulate([CONFIG, options.sweep, "--corner", ",".join(corners), "-j", str(len(corners))],
+                                sweep["out"])
         if stamp["exit"] != 0:
             raise common.RecordError(f"signoff sim ended with exit code {stamp['exit']}; see {sweep['out']}/sim.log")
     stamp = common.stamp_of(sweep["out"])
-    log = sweep["out"] / "spec" / options.sweep / "tt" / "command.log"
-    figures = common.printed(log)
-    if sweep["limit"] not in figures:
-        raise common.RecordError(f"{log} has no {sweep['limit']}")
-    page = ground_page if options.sweep == "ground" else coils_page
-    common.write(sweep["doc"], "records/package.py", page(stamp, figures))
+    by_corner = {}
+    for corner in sweep["corners"]:
+        log = sweep["out"] / "spec" / options.sweep / corner / "command.log"
+        figures = common.printed(log)
+        if sweep["limit"] not in figures:
+            raise common.RecordError(f"{log} has no {sweep['limit']}")
+        by_corner[corner] = figures
+    page = ground_page(stamp, by_corner) if options.sweep == "ground" else coils_page(stamp, by_corner["tt"])
+    common.write(sweep["doc"], "records/package.py", page)
 
 
 if __name__ == "__main__":

@@ -7,15 +7,18 @@ from . import kit
 from .network import Network, indefinite
 
 WIRE = 20e-15
-BOND_INDUCTANCE = 1e-9
-BOND_RESISTANCE = 0.2
+# The rail's feed at RF: the pass device holds the rail at DC only, so above the loop's bandwidth the rail sees the
+# sense resistance into pass_out, which carries the pass device's drain and its wiring (estimated)
+FEED_RESISTANCE = 25.0
+FEED_CAPACITANCE = 1e-12
 DECOUPLING = 100e-12
 GROUND_INDUCTANCE = 0.2e-9
 GROUND_RESISTANCE = 0.05
 STABILITY_GROUND = 0.5e-9
 
-# Metal and cuts from each stage's sources to its ground pin, as the core draws them at the typical corner
-SOURCE_METAL = (0.21, 0.11)
+# Metal and cuts from each stage's sources to its ground pin, as layout/ligain_core.py computes them from its shapes at
+# the typical corner and 27 C (0.091 ohm for each stage, one island pattern for both)
+SOURCE_METAL = (0.09, 0.09)
 
 
 @dataclass(frozen=True)
@@ -23,7 +26,7 @@ class Design:
     """Sizes of the chain. Capacitances and resistances are typical values at 27 C.
 
     grounds names the ground pin of each stage's sources, so (0, 0) shares one pin and (0, 1) gives each stage its
-    own. The gate filter, the damper and the poly bodies return to the first stage's pin, where the RF network's
+    own. The gate filter, stage 1's drain shunt and the poly bodies return to the first stage's pin, where the RF network's
     substrate is tapped."""
     fingers: tuple
     feedback: tuple
@@ -37,8 +40,7 @@ class Design:
     filter_resistance: float = 200.0
     filter_capacitance: float = 10e-12
     grounds: tuple = ()
-    damper_resistance: float = 0.0
-    damper_capacitance: float = 0.0
+    drain_shunt: float = 0.0
 
     @property
     def stages(self):
@@ -93,8 +95,6 @@ def nodes(design):
     names = ["rfin", "g1", *[f"d{k}" for k in range(1, stages + 1)], "rail", "railg", "rfout", "vss"]
     names += [f"s{k}" for k in range(1, stages + 1)]
     names += [f"pin{pin}" for pin in sorted(set(design.pins))]
-    if design.damper_resistance > 0:
-        names.append("gdamp")
     return names
 
 
@@ -112,11 +112,11 @@ def elements(design):
         items.append(("body", a, substrate, resistance / 2))
         items.append(("body", b, substrate, resistance / 2))
 
-    # Package grounds, and the rail stand-in with its decoupling on vss
+    # Package grounds, and the rail with its feed and its decoupling on vss
     items.append(("ground", "vss", None, 1))
     for pin in sorted(set(pins)):
         items.append(("ground", f"pin{pin}", None, 1))
-    items.append(("bond", "rail", None, 1))
+    items.append(("feed", "rail", None, 1))
     items.append(("mim", "rail", "vss", DECOUPLING))
 
     # Input match and the filtered gate bias
@@ -127,9 +127,6 @@ def elements(design):
     items.append(("wire", "g1", substrate, WIRE))
     if design.gate_capacitance > 0:
         items.append(("mim", "g1", substrate, design.gate_capacitance))
-    if design.damper_resistance > 0:
-        poly("g1", "gdamp", design.damper_resistance)
-        items.append(("mim", "gdamp", substrate, design.damper_capacitance))
 
     # Stages, each source through its own metal to its pin
     gate = "g1"
@@ -141,6 +138,11 @@ def elements(design):
         items.append(("coil", "rail", drain, design.drain_inductance[k]))
         items.append(("mim", "rail", drain, design.drain_capacitance[k]))
         items.append(("wire", drain, substrate, WIRE))
+        # Part of stage 1's tank capacitance returned to the RF ground instead of the rail: it holds K with the
+        # shared ground's inductance at 0.5 nH, where the chain is otherwise unstable near 4 GHz, and puts no
+        # resistor on the input gate
+        if k == 0 and design.drain_shunt > 0:
+            items.append(("mim", drain, substrate, design.drain_shunt))
         gate = drain
 
     # Output match
@@ -162,7 +164,7 @@ def network(design, parts, point, frequency, wide=False, ground_inductance=GROUN
             continue
         admittance = {
             "ground": lambda: 1 / (GROUND_RESISTANCE + 1j * omega * ground_inductance),
-            "bond": lambda: 1 / (BOND_RESISTANCE + 1j * omega * BOND_INDUCTANCE),
+            "feed": lambda: 1 / (FEED_RESISTANCE + 1 / (1j * omega * FEED_CAPACITANCE)),
             "mim": lambda: 1j * omega * parts.mim(value, point),
             "wire": lambda: 1j * omega * value,
             "poly": lambda: 1 / parts.poly(value, point),
@@ -202,7 +204,7 @@ class Batch:
         self.counts = counts
         self.device_per_finger = np.array([[parts.device(n, point, frequency, wide) / n for n in counts]
                                            for point, frequency in cases])
-        self.rail = 1 / (BOND_RESISTANCE + 1j * self.omega * BOND_INDUCTANCE)
+        self.rail = 1 / (FEED_RESISTANCE + 1 / (1j * self.omega * FEED_CAPACITANCE))
         self.ground = 1 / (GROUND_RESISTANCE + 1j * self.omega * ground_inductance)
         self.shape = (len(self.points), len(self.frequencies))
 
@@ -225,7 +227,7 @@ class Batch:
         jw = 1j * self.omega
         if kind == "ground":
             return self.ground
-        if kind == "bond":
+        if kind == "feed":
             return self.rail
         if kind == "mim":
             return jw * self.mim(value)

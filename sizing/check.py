@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice, sweep
-from .chain import DECOUPLING, GROUND_INDUCTANCE, GROUND_RESISTANCE, SOURCE_METAL, STABILITY_GROUND, WIRE
+from .chain import DECOUPLING, FEED_CAPACITANCE, FEED_RESISTANCE, GROUND_INDUCTANCE, GROUND_RESISTANCE, SOURCE_METAL, STABILITY_GROUND, WIRE
 from .pick import REPLICA_CURRENT, label, metal4_length, replica_fingers
 
 CHAIN_CURRENT = 6.0e-3
@@ -18,11 +18,13 @@ CIRCUIT = """{models}
 .temp 27
 {cells}
 
-* rail stand-in: the replicas' voltage through a bond wire, with the rail decoupling
+* rail stand-in: the replicas' voltage at DC only, as the pass device's loop holds it, and at RF the sense
+* resistance into pass_out's capacitance, with the rail decoupling
 irep 0 vrep {replica_current}
 erail src 0 vrep 0 1
-lbond src bond 1n
-rbond bond rail 0.2
+lhold src rail 1u
+rsense rail pass_out {feed_resistance:g}
+cpass pass_out 0 {feed_capacitance:g}
 xdecouple rail vss sky130_fd_pr__cap_mim_m3_1 w={decoupling} l={decoupling}
 {grounds}
 xgm g1 {drains} vrep {pins} check_gm
@@ -87,14 +89,14 @@ foreach t {temps}
   let s21 = db(s_2_1)
   let s22 = db(s_2_2)
   wrdata band_{{$t}}.txt s11 s21 s22
-  sp dec 10 1e8 1e10
+  sp dec {per_decade} 1e8 1e10
   let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
   let k_min = vecmin(k)
   let delta_max = vecmax(mag(delta))
   echo "stability $&k_min $&delta_max" > stability_{{$t}}.txt
 {widen}
-  sp dec 10 1e8 1e10
+  sp dec {per_decade} 1e8 1e10
   let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
   let k_ground = vecmin(k)
@@ -150,15 +152,14 @@ def cells(design, parts, lengths):
           mim("cgate", "railg", "vss", design.filter_capacitance),
           f"xlin railg g1 ligain_ind ind={design.input_inductance * 1e9:.2f}n",
           f"cwg1 g1 vss {WIRE:g}"]
-    if design.damper_resistance > 0:
-        rf += [*poly("rdamp", "g1", "gdamp", design.damper_resistance, body=True),
-               mim("cdamp", "gdamp", "vss", design.damper_capacitance)]
     gate = "g1"
     for k, drain in enumerate(drains, 1):
         rf += [f"xl{k} rail {drain} ligain_ind ind={design.drain_inductance[k - 1] * 1e9:.2f}n",
                mim(f"ct{k}", drain, "rail", design.drain_capacitance[k - 1]),
                *poly(f"rf{k}", drain, gate, design.feedback[k - 1], body=True),
                f"cw{drain} {drain} vss {WIRE:g}"]
+        if k == 1 and design.drain_shunt > 0:
+            rf.append(mim("cshunt", drain, "vss", design.drain_shunt))
         gate = drain
     rf.append(mim("cout", gate, "rfout", design.output_capacitance))
     if design.output_inductance > 0:
@@ -178,7 +179,8 @@ def _circuit(design, parts, lengths, models, ports=PORTS):
     return CIRCUIT.format(models=models, inductor=sweep.ROOT / "cells" / "ligain_ind.spice", cells=text,
                           replica_current=REPLICA_CURRENT, decoupling=f"{parts.mim_side(DECOUPLING):.1f}",
                           drains=drains, grounds=grounds, pins=" ".join(_pins(design)[1:]),
-                          substrate=f"pin{design.pins[0]}", ports=ports)
+                          substrate=f"pin{design.pins[0]}", ports=ports, feed_resistance=FEED_RESISTANCE,
+                          feed_capacitance=FEED_CAPACITANCE)
 
 
 def _grounds(design, inductance, scale=1.0):
@@ -247,7 +249,8 @@ def run(folder, design, parts, compensation, log=print):
                                  trim=_trim(), temps=" ".join(str(t) for t in temps),
                                  widen=_grounds(design, STABILITY_GROUND, sweep.CODE_31_DENSITY / sweep.DENSITY),
                                  restore=_grounds(design, GROUND_INDUCTANCE),
-                                 stage_currents=_stage_currents(design), stage_names=_stage_names(design))
+                                 stage_currents=_stage_currents(design), stage_names=_stage_names(design),
+                                 per_decade=sweep.WIDE_POINTS_PER_DECADE)
         expect = [f"{kind}_{t}.txt" for t in temps for kind in ("band", "current", "stability")]
         spice.run(where, "check", deck, expect=expect)
         for temp in temps:

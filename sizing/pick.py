@@ -44,7 +44,8 @@ def quantised(design, parts):
                    output_inductance=coil(design.output_inductance),
                    gate_capacitance=mim(design.gate_capacitance),
                    filter_resistance=poly(design.filter_resistance),
-                   filter_capacitance=mim(design.filter_capacitance))
+                   filter_capacitance=mim(design.filter_capacitance),
+                   drain_shunt=mim(design.drain_shunt))
 
 
 def _mim_value(parts, side):
@@ -130,6 +131,7 @@ def write(path, design, parts, compensation_ohm, score, checked=None):
               f"output_inductance_nh = {design.output_inductance * 1e9:.2f}",
               f"filter_length_um = {parts.poly_length(design.filter_resistance):.1f}",
               f"filter_mim_side_um = {parts.mim_side(design.filter_capacitance):.1f}",
+              f"drain_shunt_mim_side_um = {parts.mim_side(design.drain_shunt):.1f}",
               f"decoupling_mim_side_um = {parts.mim_side(DECOUPLING):.1f}"]
     lines.append("# model figures at the nine points and the two crossings")
     for point, s21, s11, s22, peak in zip(kit.SEARCH_POINTS, score.s21_db, score.s11_db, score.s22_db, score.peak_hz):

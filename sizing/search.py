@@ -50,6 +50,8 @@ class Space:
         bounds += [(0.5, 10.0)] * stages
         bounds += [(0.02, 5.0)] * stages
         bounds += [(1.0, 10.0), (0.1, 3.0), (0.1, 5.0), (100.0, 2000.0)]
+        # stage 1's drain shunt to the RF ground, in pF
+        bounds += [(0.0, 0.4)]
         self.bounds = bounds
 
     def design(self, x):
@@ -61,10 +63,10 @@ class Space:
         feedback = tuple(10 ** value for value in x[:stages])
         inductance = tuple(value * 1e-9 for value in x[stages:2 * stages])
         capacitance = tuple(value * 1e-12 for value in x[2 * stages:3 * stages])
-        input_inductance, input_capacitance, output_capacitance, filter_resistance = x[3 * stages:]
+        input_inductance, input_capacitance, output_capacitance, filter_resistance, drain_shunt = x[3 * stages:]
         return Design(tuple(fingers), feedback, inductance, capacitance, input_inductance * 1e-9,
                       input_capacitance * 1e-12, output_capacitance * 1e-12, filter_resistance=filter_resistance,
-                      grounds=self.grounds[:stages])
+                      grounds=self.grounds[:stages], drain_shunt=drain_shunt * 1e-12)
 
 
 class Judge:

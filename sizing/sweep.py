@@ -15,7 +15,8 @@ CODE_31_DENSITY = DENSITY * 750 / 601
 BAND = (2.4e9, 2.45e9, 2.5e9)
 CENTRE = 2.45e9
 PASSIVE_BAND = (2.0e9, 2.9e9, 37)
-WIDE_POINTS_PER_DECADE = 10
+# as the stability benches sample, so that a narrow dip of K is not missed between two points
+WIDE_POINTS_PER_DECADE = 40
 POLY_WIDTH = 1.0
 POLY_LENGTH = 20.0
 MIM_SIDES = (10.0, 40.0)

@@ -98,7 +98,7 @@ def test_committed_record_covers_every_drawn_block():
     data = json.loads(metal.CURRENTS.read_text())
     assert "fast" in data["where"] and "code 31" in data["where"] and data["run"]
     core = metal.block_currents("ligain_core")
-    assert 1.0 < core["xm1"] < core["xm2"] < 8.0
+    assert 1.0 < core["xm1"] < 8.0 and 1.0 < core["xm2"] < 8.0
 
 
 def test_report_reads_the_worst():

@@ -43,18 +43,18 @@ def fake_parts():
     return Parts(sweep, Models())
 
 
-def design(output_inductance=0.0, grounds=(), damper=(0.0, 0.0)):
+def design(output_inductance=0.0, grounds=(), shunt=0.0):
     return Design((30, 30), (600.0, 6000.0), (9.8e-9, 9.0e-9), (0.3e-12, 0.25e-12), 7e-9, 1.2e-12, 0.35e-12,
-                  output_inductance, 0.05e-12, 700.0, 10e-12, grounds, *damper)
+                  output_inductance, 0.05e-12, 700.0, 10e-12, grounds, shunt)
 
 
-@pytest.mark.parametrize("output_inductance, grounds, damper", [
-    (0.0, (), (0.0, 0.0)), (6e-9, (0, 0), (0.0, 0.0)), (0.0, (0, 1), (0.0, 0.0)), (0.0, (1, 0), (200.0, 0.1e-12))])
-def test_batch_matches_the_nodal_model(output_inductance, grounds, damper):
+@pytest.mark.parametrize("output_inductance, grounds, shunt", [
+    (0.0, (), 0.0), (6e-9, (0, 0), 0.0), (0.0, (0, 1), 0.0), (0.0, (1, 0), 0.15e-12)])
+def test_batch_matches_the_nodal_model(output_inductance, grounds, shunt):
     print(f"batched model against the nodal model, output coil {output_inductance * 1e9:g} nH, grounds {grounds}, "
-          f"damper {damper}")
+          f"drain shunt {shunt * 1e12:g} pF")
     parts = fake_parts()
-    chosen = design(output_inductance, grounds, damper)
+    chosen = design(output_inductance, grounds, shunt)
     for ground in (0.2e-9, 0.5e-9):
         batch = Batch(parts, ground_inductance=ground).s_parameters(chosen)
         for i, point in enumerate(kit.SEARCH_POINTS):

@@ -119,6 +119,7 @@ def test_passives(chosen):
         assert side(f"xct{stage}") == pytest.approx(chosen[f"drain_mim_{stage}_side_um"])
         assert poly(f"xrf{stage}") == pytest.approx(chosen[f"feedback_{stage}_length_um"])
     assert side("xcout") == pytest.approx(chosen["output_mim_side_um"])
+    assert side("xcshunt") == pytest.approx(chosen["drain_shunt_mim_side_um"])
     assert ("xlout" in cells) == (chosen["output_inductance_nh"] > 0)
 
 
@@ -133,4 +134,6 @@ def test_topology():
     # no resistor loads the input gate but the feedback
     assert [name for name, (nodes, model, _) in rf.items() if "g1" in nodes and "res" in model] == ["xrf1"]
     assert rf["xcgate"][0] == ["railg", "vss_rf"]
+    # stage 1's drain shunt, its MIM's bottom plate on the RF ground
+    assert rf["xcshunt"][0] == ["d1", "vss_rf"]
     assert gm["xm1"][0] == ["d1", "g1", "vss_rf", "vss_rf"] and gm["xm2"][0] == ["d2", "d1", "vss_rf", "vss_rf"]

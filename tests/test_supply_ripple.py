@@ -1,5 +1,6 @@
 # Supply ripple, network views and coil currents of the command benches
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import ligain_sim as sim  # noqa: E402
 import rfnet_parasitic  # noqa: E402
 import supply_ripple  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "ripple"
 
 
@@ -63,7 +65,10 @@ def test_bodies_on_both_ends():
     lines = rfnet_parasitic.bodies()
     assert lines and all("sky130_fd_pr__model__parasitic__cap_p2ps" in line for line in lines)
     assert len(lines) % 2 == 0
-    assert any(line.startswith("xrf1body0 d1 ground ") and line.endswith(" l=32") for line in lines)
+    # half of the stage-1 feedback resistor's length, as the cell gives it, on its d1 end
+    length = float(re.search(r"^xrf1 d1 g1 \S+ w=1 l=([\d.]+)", (ROOT / "cells" / "ligain_rfnet.spice").read_text(),
+                             re.M)[1])
+    assert any(line.startswith("xrf1body0 d1 ground ") and line.endswith(f" l={length / 2:g}") for line in lines)
 
 
 def test_untied_substrate_counted():

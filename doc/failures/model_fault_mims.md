@@ -33,3 +33,16 @@ F2 stays in signoff/ligain.toml as it was planned, and its miss stands in signof
 The sizing search with the package ground and the crossed passives made the input MIM an 18 um square and the output MIM a 41.2 um one, 5.2 times apart in area. With them exchanged, the model's lowest S21 after trim falls to 10.55 dB at tt, 10.05 dB at slow and 9.72 dB at fast on the model bench before it fitted its timing (commit 43c3aad), and to 9.72 dB at tt, 10.02 dB at slow and 9.09 dB at fast on the bench that fits it (commit 467de06), below 12 dB at every corner in both, with the patch applied to a copy. The resize was made for the ground, not for the fault.
 
 The same resize brought the two drain coils to 9.85 and 7.0 nH, 1.4 times apart. With them exchanged the model's lowest S21 after trim falls only to 14.28 dB at tt, 13.60 dB at slow and 14.72 dB at fast, so that second fault is no longer caught by model_s21 (CI run of commit dd74746). It stays in the configuration and stands in signoff/pending.
+
+## Missed again after the resize for the drawn network
+
+The chain sized again on the network as drawn, with a MIM from stage 1's drain to vss_rf, made the input MIM an 18.4 um square and the output MIM a 22.7 um one (1.52 times apart in area), and the drain coils 8.7 and 5.0 nH. The model bench with each slip applied to a copy of the working tree (`signoff sim signoff/ligain.toml model --corner tt,slow,fast -j 3`, working tree of 2026-12-23 on top of commit ecd1189, every drawn block extracted) gave the model's lowest S21 after trim:
+
+| Slip | tt | slow | fast |
+|---|---|---|---|
+| None (`make model-params` on the same tree) | 16.33 dB | 15.49 dB | 16.81 dB |
+| F2: the input and output series MIMs exchanged | 15.39 dB | 14.83 dB | 15.55 dB |
+| The two drain coils exchanged | 14.08 dB | 13.12 dB | 15.02 dB |
+| The two feedback resistors exchanged (52.1 and 15.5 um of poly) | 15.30 dB | 14.81 dB | no figure: the bench's load fit did not converge |
+
+Each slip moves the model's figure, by 0.7 to 2.4 dB, and the model follows the transistors within 0.13 dB with each, but none takes it below the 12 dB of model_s21: the new pick has 3.5 dB of margin at slow, where the previous one had 1.1 dB. A crash of the fit is no catch, so the third slip was not added as a fault. F2 and the drain coils' fault stay in the configuration as listed misses in signoff/pending; the design is not made weaker to catch them.
