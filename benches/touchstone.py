@@ -123,22 +123,25 @@ def code_sweep(settings, vsup):
     control = ["option maxopalter=100", f"save all {' '.join(sim.COIL_VECTORS)}", f"dc vcode 0.5 {CODES - 0.5} 1"]
     for index, vector in enumerate(STAGES, 1):
         control.append(f"let stage{index} = 1000*abs({vector})")
+    # the chain's whole current, through the three coils as the operating point reads it: the input coil carries
+    # the stage-1 feedback resistor's current
+    control.append(f"let chain = 1000*abs({sim.CHAIN_CURRENT})")
     control += ["let pin4 = v(xdut.c4)", "let pin3 = v(xdut.c3)", "let pin2 = v(xdut.c2)", "let pin1 = v(xdut.c1)",
                 "let pin0 = v(xdut.c0)", "set wr_singlescale", "set wr_vecnames",
-                "wrdata codes.txt stage1 stage2 pin4 pin3 pin2 pin1 pin0",
+                "wrdata codes.txt chain stage1 stage2 pin4 pin3 pin2 pin1 pin0",
                 "let points = length(stage1)", 'echo "figure: points $&points"']
     values = sim.run(settings, "codes", text + "\nvcode code 0 0\n" + PORTS, "\n".join(control), ["points"])
     if values["points"] != CODES:
         raise sim.BenchError(f"the code sweep has {values['points']:g} points")
 
     columns = read_columns(Path(settings["SIGNOFF_DIR"]) / "codes.txt",
-                           ["stage1", "stage2", "pin4", "pin3", "pin2", "pin1", "pin0"])
+                           ["chain", "stage1", "stage2", "pin4", "pin3", "pin2", "pin1", "pin0"])
     for code in range(CODES):
         levels = [columns[f"pin{bit}"][code] for bit in (4, 3, 2, 1, 0)]
         seen = sim.code_from_levels(levels, vsup)
         if seen != code:
             raise sim.BenchError(f"the DAC pins read code {seen} at sweep point {code}")
-    return columns["stage1"] + columns["stage2"], columns["stage1"], columns["stage2"]
+    return columns["chain"], columns["stage1"], columns["stage2"]
 
 
 def rail_start(settings, vsup, code):

@@ -11,7 +11,9 @@ specification, which found figures that held only under conditions a packaged pa
 not have. Cases B1 to B8 come from drawing every analog block but the coils, when
 every whole-circuit row began to simulate them extracted. Cases E1 to E7 come from a review
 of the drawn blocks, which looked for what a capacitance-only extraction and the benches
-cannot see. E2 and E4 belong to the drawing of the top level and are marked for it. The last
+cannot see. E2 and E4 belong to the drawing of the top level and are marked for it. Cases
+G1 to G10 come from a review of the part with two grounds; G5 belongs to the drawing of the
+top level and G6 and G7 to the modes, and are marked for them. The last
 column names the run that covers the case, and a case whose check still misses stands in
 signoff/pending.
 
@@ -456,3 +458,93 @@ signoff/pending.
        marker, tapped to vss_rf, so that a level above keeps the two grounds
        apart (doc/failures/shared_ground_ripple.md).
      - supply_ripple in signoff/ligain.toml, CI run of commit 3cefbe0
+   * - G1
+     - The body capacitance of res_generic_po is in no view: the kit's card is a
+       bare resistor and Magic does not extract resistor bodies, so 12 to 25 fF
+       along the stage-1 feedback resistor were missing from the wiring budget.
+     - moderate
+     - rfnet_shunt adds half of each poly resistor's body, by the kit's own
+       parasitic model, to each of its ends; the sizing search's network and its
+       transistor check hold the same bodies. A trial with 12 and 25 fF along
+       the resistor moved S21 by at most 0.03 dB, so the bodies are counted, not
+       designed around.
+     - rfnet_shunt in signoff/ligain_rfnet.toml (pending: 23.7 fF on d1 at tt
+       since the drain shunt, signoff/pending), and the sizing check of
+       `make sizing`, CI run of commit @CI@
+   * - G2
+     - The sizing search described one ground and no damper while the part had
+       two grounds and a 200 ohm, 0.1 pF damper on the input gate, which cost
+       worst S21 (13.96 to 13.10 dB) and noise figure (3.78 to 4.34 dB).
+     - serious
+     - The search and its check hold the network as drawn: each ground pin with
+       0.2 nH and 0.05 ohm, the stages' shared vss_rf pin, the gate filter, the
+       tank capacitors on the rail, the poly bodies, the core's source metal and
+       the rail fed through the sense resistance, with K at 0.5 nH and code 31's
+       density among the constraints, sampled at 40 points a decade. The damper
+       is gone; a MIM from stage 1's drain to vss_rf holds the dip with no
+       resistor on the input gate (doc/failures/ground_inductance_dip.md). A
+       test holds the cells to the pick, and the model's tests hold a shared
+       ground against one a stage, in both orders.
+     - s21, s11, s22, k_factor, k_ground (the project's own), nf and the
+       sizing check, CI run of commit @CI@
+   * - G3
+     - The crossings record ran the chain's block bench once at each crossing's
+       own temperature; the whole circuit at both ends of the temperature range
+       gave a spread of 4.02 dB.
+     - serious
+     - The crossings record also runs the trimmed bench on the whole circuit,
+       every drawn block extracted, at the four crossings and -40, 27 and
+       125 C, and prints the spread over all of them.
+     - the crossings record (doc/crossings.md, `make crossings`)
+   * - G4
+     - 11 of trimmed's 44 runs repeated another exactly, because rows without
+       temperatures ran apart from those with them.
+     - moderate
+     - The lock's s11 holds at -40, 27 and 125 C and current_untrimmed at
+       27 C; the project's rows s22 and supply_drift carry temperatures too, so
+       trimmed makes 33 runs.
+     - the lock check and CI's time, CI run of commit @CI@
+   * - G5
+     - rail_loop builds its own copy of the top level from the six blocks, which
+       would simulate schematics once the top level is drawn.
+     - serious
+     - Marked for the drawing of the top level.
+     - not yet covered; the top level is not drawn
+   * - G6
+     - A gain step switched at the drains cannot switch at slow.
+     - serious
+     - Marked for the modes.
+     - not yet covered; the modes are not built
+   * - G7
+     - Low power by the replica's ratio runs the chain 5 to 6.5% high.
+     - moderate
+     - Marked for the modes.
+     - not yet covered; the modes are not built
+   * - G8
+     - startup took the rail's final value 2.1 us after enable, so a later tail
+       was invisible.
+     - moderate
+     - startup takes the final value from an operating point at the same code,
+       solved by two routes that must agree within 0.1 mV, and fails when the
+       rail is outside the band at the end of the transient.
+     - rail_settle, CI run of commit @CI@; tests/test_startup.py
+   * - G9
+     - The current-density rows read a committed record of a schematic
+       operating point.
+     - moderate
+     - One density bench in signoff/ligain.toml simulates the whole circuit,
+       every drawn block extracted, at code 31 in normal and test mode at the
+       fast corner in its own run, and rates each block's drawn pieces from
+       those currents.
+     - core_, ea_, cmp_ and sense_current_density, CI run of commit @CI@;
+       fault core_via_single_cut
+   * - G10
+     - The RF network's substrate extracts as untied_substrate, tied to board
+       ground by the simulation, while the text said it was tapped to vss_rf.
+     - minor
+     - The documents say what is drawn: the marker over the whole block leaves
+       the wiring's substrate capacitance on an untied node (four marker trials
+       in doc/failures/untied_substrate.md), and rfnet_shunt adds each RF
+       node's capacitance to it to the node's figure. The top level closes the
+       RF ground's substrate.
+     - rfnet_shunt and LVS of ligain_rfnet, CI run of commit @CI@
