@@ -470,7 +470,7 @@ signoff/pending.
        designed around.
      - rfnet_shunt in signoff/ligain_rfnet.toml (pending: 23.7 fF on d1 at tt
        since the drain shunt, signoff/pending), and the sizing check of
-       `make sizing`, CI run of commit @CI@
+       `make sizing`, CI run of commit 08fe658
    * - G2
      - The sizing search described one ground and no damper while the part had
        two grounds and a 200 ohm, 0.1 pF damper on the input gate, which cost
@@ -486,7 +486,7 @@ signoff/pending.
        test holds the cells to the pick, and the model's tests hold a shared
        ground against one a stage, in both orders.
      - s21, s11, s22, k_factor, k_ground (the project's own), nf and the
-       sizing check, CI run of commit @CI@
+       sizing check, CI run of commit 08fe658
    * - G3
      - The crossings record ran the chain's block bench once at each crossing's
        own temperature; the whole circuit at both ends of the temperature range
@@ -503,7 +503,7 @@ signoff/pending.
      - The lock's s11 holds at -40, 27 and 125 C and current_untrimmed at
        27 C; the project's rows s22 and supply_drift carry temperatures too, so
        trimmed makes 33 runs.
-     - the lock check and CI's time, CI run of commit @CI@
+     - the lock check and CI's time, CI run of commit 08fe658
    * - G5
      - rail_loop builds its own copy of the top level from the six blocks, which
        would simulate schematics once the top level is drawn.
@@ -527,7 +527,7 @@ signoff/pending.
      - startup takes the final value from an operating point at the same code,
        solved by two routes that must agree within 0.1 mV, and fails when the
        rail is outside the band at the end of the transient.
-     - rail_settle, CI run of commit @CI@; tests/test_startup.py
+     - rail_settle, CI run of commit 08fe658; tests/test_startup.py
    * - G9
      - The current-density rows read a committed record of a schematic
        operating point.
@@ -536,7 +536,7 @@ signoff/pending.
        every drawn block extracted, at code 31 in normal and test mode at the
        fast corner in its own run, and rates each block's drawn pieces from
        those currents.
-     - core_, ea_, cmp_ and sense_current_density, CI run of commit @CI@;
+     - core_, ea_, cmp_ and sense_current_density, CI run of commit 08fe658;
        fault core_via_single_cut
    * - G10
      - The RF network's substrate extracts as untied_substrate, tied to board
@@ -547,4 +547,4 @@ signoff/pending.
        in doc/failures/untied_substrate.md), and rfnet_shunt adds each RF
        node's capacitance to it to the node's figure. The top level closes the
        RF ground's substrate.
-     - rfnet_shunt and LVS of ligain_rfnet, CI run of commit @CI@
+     - rfnet_shunt and LVS of ligain_rfnet, CI run of commit 08fe658

@@ -3,28 +3,28 @@
 
 The coils are lumped models (ligain_ind) with no winding capacitance. This record adds a capacitance across every coil that resonates it at the self-resonant frequency in the first column, trims the part at tt with the coils as drawn, holds the trimmed code on the pins, and reads stability and gain. The row at 1000 GHz stands for coils without self-resonance.
 
-The figures come from `signoff sim records/ligain_datasheet.toml coils --corner tt --out build/records/coils` on commit a5f3499 (2026-12-23), 5.5 minutes of wall time, with every drawn block (all but the coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code 16, with the package ground of 0.2 nH. You can renew the record with `make coils`.
+The figures come from `signoff sim records/ligain_datasheet.toml coils --corner tt -j 1 --out build/records/coils` on the working tree of 2026-12-23 (on commit 08fe658), 1.3 minutes of wall time, with every drawn block (all but the coils) as Magic extracts it and the coils as lumped models, at tt (1.8 V, 27 C), trim code 16, with the package ground of 0.2 nH. You can renew the record with `make coils`.
 
 | Coil | Role | Inductance (nH) | Q at 2.45 GHz |
 |---|---|---|---|
-| xlin | input match, shunt to the gate bias | 6.95 | 10 |
-| xl1 | stage 1 load | 9.85 | 10 |
-| xl2 | stage 2 load and output match | 7 | 10 |
+| xlin | input match, shunt to the gate bias | 7.15 | 10 |
+| xl1 | stage 1 load | 8.7 | 10 |
+| xl2 | stage 2 load and output match | 5 | 10 |
 
 Each coil's series metal is the kit's met5 resistor at 1 ohm per nH (tt, 27 C), and a parallel resistor brings its Q to 10 at 2.45 GHz.
 
 | Self-resonance of every coil (GHz) | Lowest K | Highest \|delta\| | S21 at 2.45 GHz (dB) | Worst S11, 2.4 to 2.5 GHz (dB) |
 |---|---|---|---|---|
-| 1000 | 2.424 | 0.9950 | 15.41 | -10.64 |
-| 40 | 2.429 | 0.9950 | 15.40 | -10.54 |
-| 30 | 2.434 | 0.9950 | 15.40 | -10.46 |
-| 20 | 2.446 | 0.9950 | 15.39 | -10.24 |
-| 15 | 2.465 | 0.9950 | 15.37 | -9.93 |
-| 12 | 2.488 | 0.9950 | 15.35 | -9.55 |
-| 10 | 2.516 | 0.9950 | 15.31 | -9.10 |
-| 8 | 2.570 | 0.9950 | 15.23 | -8.32 |
-| 6 | 2.688 | 0.9950 | 14.99 | -6.87 |
-| 5 | 2.811 | 0.9950 | 14.65 | -5.67 |
-| 4 | 3.047 | 0.9950 | 13.77 | -3.99 |
+| 1000 | 2.249 | 0.9991 | 17.63 | -11.87 |
+| 40 | 2.254 | 0.9991 | 17.63 | -11.78 |
+| 30 | 2.258 | 0.9991 | 17.63 | -11.71 |
+| 20 | 2.270 | 0.9991 | 17.63 | -11.51 |
+| 15 | 2.287 | 0.9991 | 17.62 | -11.24 |
+| 12 | 2.308 | 0.9991 | 17.60 | -10.91 |
+| 10 | 2.334 | 0.9991 | 17.58 | -10.51 |
+| 8 | 2.382 | 0.9991 | 17.53 | -9.82 |
+| 6 | 2.488 | 0.9991 | 17.35 | -8.49 |
+| 5 | 2.597 | 0.9991 | 17.08 | -7.35 |
+| 4 | 2.806 | 0.9991 | 16.37 | -5.63 |
 
-K stays above 1 and S21 at least 12 dB over the whole sweep, down to a self-resonance of 4 GHz. S11 stays below -7 dB down to 8 GHz, so for the input match every coil must resonate at 8 GHz or above.
+K stays above 1 and S21 at least 12 dB over the whole sweep, down to a self-resonance of 4 GHz. S11 stays below -7 dB down to 5 GHz, so for the input match every coil must resonate at 5 GHz or above.
