@@ -55,6 +55,6 @@ Three differences between the check and the part were found by editing copies of
 The dip lives in vss_rf's inductance, and a load on d1 to vss_rf damps it where one on g1's side or d2's does not.
 
 5. The search given a series poly and MIM from d1 to vss_rf, its resistance and capacitance free: it drove the resistance to its lower bound (0.7 um of poly, about 35 ohm, drawn at 1 um, which failed LVS) and the MIM to 0.15 pF. The whole circuit read K at 0.5 nH of 1.23 at tt, 1.27 at slow and 1.17 at fast, S21 after trim 16.49 to 18.92 dB at tt and NF 3.28 dB. The same deck with the resistor shorted read 1.18 at tt, and S21 0.15 dB higher.
-6. The search given a plain MIM from d1 to vss_rf, part of stage 1's tank capacitance returned to the RF ground in place of the rail: the pick (xcshunt, 9.6 um), with the source metal at the core's drawn 0.091 ohm for each stage. The check reads S21 of 15.79 to 19.24 dB, a spread of 3.45 dB and K at 0.5 nH and code 31 of at least 1.22 (ff with high passives, -40 C), NF 3.23 dB. The whole circuit reads K at 0.5 nH of at least 1.10 at tt, 1.12 at slow and 1.05 at fast (-40 C, code 31), NF 3.24 dB at tt and supply ripple at rfout -39.6 dB at tt (`signoff sim signoff/ligain.toml BENCH --corner CORNER` on the working tree before its commit).
+6. The search given a plain MIM from d1 to vss_rf, part of stage 1's tank capacitance returned to the RF ground in place of the rail: the pick (xcshunt, 9.6 um), with the source metal at the core's drawn 0.091 ohm for each stage. The check reads S21 of 15.79 to 19.24 dB, a spread of 3.45 dB and K at 0.5 nH and code 31 of at least 1.22 (ff with high passives, -40 C), NF 3.23 dB. The whole circuit reads K at 0.5 nH of at least 1.10 at tt, 1.12 at slow and 1.05 at fast (-40 C, code 31), NF 3.24 dB at tt and supply ripple at rfout -39.6 dB at tt (`signoff sim signoff/ligain.toml BENCH --corner CORNER` on the working tree before its commit, and the same K, NF and ripple in the CI run of commit 08fe658, whose worst S21 after trim is 15.59 dB at slow and 125 C).
 
 The MIM on d1 stands, with no resistor on the input gate.
