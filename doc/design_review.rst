@@ -486,7 +486,9 @@ signoff/pending.
        test holds the cells to the pick, and the model's tests hold a shared
        ground against one a stage, in both orders.
      - s21, s11, s22, k_factor, k_ground (the project's own), nf and the
-       sizing check, CI run of commit 08fe658
+       sizing check, CI run of commit 08fe658; tests/test_sizing_netlist.py
+       holds the cells to the pick, the check's figures to the limits and the
+       source metal to the core's drawn returns
    * - G3
      - The crossings record ran the chain's block bench once at each crossing's
        own temperature; the whole circuit at both ends of the temperature range

@@ -204,7 +204,7 @@ class Batch:
         self.counts = counts
         self.device_per_finger = np.array([[parts.device(n, point, frequency, wide) / n for n in counts]
                                            for point, frequency in cases])
-        self.rail = 1 / (FEED_RESISTANCE + 1 / (1j * self.omega * FEED_CAPACITANCE))
+        self.feed = 1 / (FEED_RESISTANCE + 1 / (1j * self.omega * FEED_CAPACITANCE))
         self.ground = 1 / (GROUND_RESISTANCE + 1j * self.omega * ground_inductance)
         self.shape = (len(self.points), len(self.frequencies))
 
@@ -228,7 +228,7 @@ class Batch:
         if kind == "ground":
             return self.ground
         if kind == "feed":
-            return self.rail
+            return self.feed
         if kind == "mim":
             return jw * self.mim(value)
         if kind == "wire":

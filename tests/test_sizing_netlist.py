@@ -1,5 +1,7 @@
 # Chain netlist against the sizing pick
+import json
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -137,3 +139,35 @@ def test_topology():
     # stage 1's drain shunt, its MIM's bottom plate on the RF ground
     assert rf["xcshunt"][0] == ["d1", "vss_rf"]
     assert gm["xm1"][0] == ["d1", "g1", "vss_rf", "vss_rf"] and gm["xm2"][0] == ["d2", "d1", "vss_rf", "vss_rf"]
+
+
+# The specification's limits and the project's own rows that the transistor check of the pick must meet at each of
+# its eleven points, so that a pick whose check misses one fails here and not only in a log line. K must stay above 1
+# and |delta| below 1; the dB limits may be reached.
+CHECK_LIMITS = {"s21_db": lambda value: value >= 12.0, "s11_db": lambda value: value <= -7.0,
+                "s22_db": lambda value: value <= -10.0, "k_min": lambda value: value > 1.0,
+                "k_ground_min": lambda value: value > 1.0, "delta_max": lambda value: value < 1.0}
+SPREAD_LIMIT_DB = 4.0
+CHECK_POINTS = 11
+
+
+def test_pick_check_meets_the_limits(chosen):
+    print("checking the pick's transistor check against the limits at every point it ran")
+    for figure, holds in CHECK_LIMITS.items():
+        values = {key: value for key, value in chosen.items() if key.startswith("check_") and key.endswith("_" + figure)}
+        assert len(values) == CHECK_POINTS, f"the check gave {figure} at {len(values)} points, not {CHECK_POINTS}"
+        missed = {key: value for key, value in values.items() if not holds(value)}
+        assert not missed, f"the pick's check misses {figure}: {missed}"
+    assert chosen["check_spread_db"] <= SPREAD_LIMIT_DB
+
+
+def test_source_metal_is_the_drawn_one():
+    print("checking the sizing network's source metal against the core's drawn returns at tt and 27 C")
+    sys.path.insert(0, str(ROOT / "layout"))
+    import metal
+    from sizing import chain
+    record = json.loads((ROOT / "build" / "layout" / "ligain_core_metal.json").read_text())
+    unit = metal.units("typ", 27.0)
+    for stage, value in enumerate(chain.SOURCE_METAL, 1):
+        drawn = metal.resistance(record["paths"][f"stage{stage}"], unit)
+        assert value == pytest.approx(drawn, abs=0.005), f"stage {stage}: {value} ohm in sizing, {drawn:.4f} drawn"
