@@ -27,16 +27,17 @@ def report(pieces):
     return metal.worst(metal.density(pieces))
 
 
-def extracted(cell, netlist):
-    """The text of the netlist that signoff simulates at this corner; stops unless it holds the cell that the
-    record was drawn for."""
+def extracted(cells, netlist):
+    """The text of the netlist that signoff simulates at this corner, read once; stops unless it holds every cell
+    that a record was drawn for."""
     if not netlist:
         raise metal.KitError("no $SIGNOFF_NETLIST; the bench runs as a command bench of signoff")
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise metal.KitError(f"{netlist}: cannot be read ({error.strerror})") from None
-    metal.subcircuit(text, cell)
+    for cell in cells:
+        metal.subcircuit(text, cell)
     return text
 
 
@@ -288,10 +289,10 @@ def main():
 
     # check each block's record against the extraction
     netlist = settings["SIGNOFF_NETLIST"]
+    text = extracted(blocks, netlist)
     records = {}
     for cell in blocks:
         records[cell] = metal.load(LAYOUT / f"{cell}_metal.json", LAYOUT / f"{cell}.gds", "density", list)
-        text = extracted(cell, netlist)
         print(f"density: {cell}, {same_transistors(records[cell], text, cell)} transistor fingers in {netlist}, "
               f"as drawn in {LAYOUT / (cell + '.gds')}")
 

@@ -230,13 +230,13 @@ def test_netlist_must_hold_the_cell(tmp_path):
     print("checking that the bench stops on a missing netlist, an unreadable one and one without the cell")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt ligain_sense pass_out rail\n.ends\n")
-    density.extracted("ligain_sense", str(netlist))
+    density.extracted(["ligain_sense"], str(netlist))
     with pytest.raises(metal.KitError, match="no ligain_ea"):
-        density.extracted("ligain_ea", str(netlist))
+        density.extracted(["ligain_sense", "ligain_ea"], str(netlist))
     with pytest.raises(metal.KitError, match="SIGNOFF_NETLIST"):
-        density.extracted("ligain_sense", None)
+        density.extracted(["ligain_sense"], None)
     with pytest.raises(metal.KitError, match="cannot be read"):
-        density.extracted("ligain_sense", str(tmp_path / "missing.spice"))
+        density.extracted(["ligain_sense"], str(tmp_path / "missing.spice"))
 
 
 STACK = """
