@@ -19,7 +19,7 @@ ligain is a 2.45 GHz DC-coupled common-source gain block for the receive chain o
 
 The datasheet for integrators, with the pins, modes, trimming, match and curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 08fe658 on a clean clone. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. The part has two grounds, vss for the bias, trim and decoupling and vss_rf for the gain stages and the RF returns, and every bench returns each to board ground through its own package ground of 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
+The figures below come from `signoff run signoff/ligain.toml` in the CI run of commit 08fe658 on a clean clone, and the CI run of commit 0f7726e gave every row the same values. Every row runs each drawn block (the core, the error amplifier, the comparator, the sense network, the decoupling and the RF network) as Magic extracts it, with its wiring capacitance, the coils as lumped models, and estimated wire loads on the routes between blocks, because the top level is not drawn. The part has two grounds, vss for the bias, trim and decoupling and vss_rf for the gain stages and the RF returns, and every bench returns each to board ground through its own package ground of 0.2 nH and 0.05 ohm, with the RF ports, the supply and the reference on board ground. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 125 C, low R and C), and a row marked with temperatures is run at each of them at every corner. The trim search runs at 1.8 V and 27 C, as a tester runs it, and the part is measured at the corner's own supply and temperature.
 
 | Row | Limit | tt | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ What is still unmet, and every part not built yet, stands in signoff/pending.
 
 ## Bench run times
 
-The CI run of commit 08fe658, on a clean clone with an empty HOME and nothing else running on 8 cores, took 18.0 minutes by `time` (1079 s by .ci/run's clock; spec section 849 s, faults 190 s) and 106 CPU-minutes (103.1 minutes of user and 3.2 of system time). The CI run of commit 6450334 had taken 100 CPU-minutes in the review of the two grounds, so the resize, the density bench's two operating points and the sizing's second sweep at code 31 cost about 6 CPU-minutes. The sizing script, which now samples K at 40 points a decade and sweeps a second density, took 395 s beside signoff in that run. Each bench was timed in the same run from each run folder's command file to its log, while signoff ran eight processes at a time and the blocks' configurations ran beside it. The critical path is the 33 runs of trimmed, after which signoff starts p1db and function. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item.
+The CI run of commit 0f7726e, on a clean clone with an empty HOME and nothing else running on 8 cores, took 20.8 minutes by `/usr/bin/time -v` (1246 s by .ci/run's clock; spec section 987 s, faults 214 s) and 122.3 CPU-minutes (119.1 minutes of user and 3.2 of system time), and gave every row of ligain.toml and of the blocks' configurations the same values as the run of commit 08fe658 that the tables quote. That earlier run took 18.0 minutes by the shell's `time` and 106.3 CPU-minutes (103.1 user, 3.2 system); the changes between the two are tests, the density bench's reading of its netlist and documents. The CI run of commit 6450334 had taken 100 CPU-minutes in the review of the two grounds; the resize, the density bench's two operating points and the sizing's second sweep at code 31 add 6 to 22 CPU-minutes over it on these two runs. The sizing script, which now samples K at 40 points a decade and sweeps a second density, took 395 and 461 s beside signoff in them. Each bench was timed in the run of commit 08fe658 from each run folder's command file to its log, while signoff ran eight processes at a time and the blocks' configurations ran beside it. The critical path is the 33 runs of trimmed, after which signoff starts p1db and function. A run of trimmed holds seven ngspice processes (the untrimmed point, the search, the trimmed point, the S-parameters and three points for the drift rows), because Icarus runs once in an ngspice process, and the mismatch row runs its 8 samples at -40, 27 and 125 C, which makes trimmed the largest item.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
